@@ -130,7 +130,7 @@ def unwrapped(data_codes, edge_codes):
 
 
 def bar_colours(trace):
-    """The chosen point red, the CTLE2 sweep's best cyan."""
+    """The chosen point red, the CTLE2 sweep's choice cyan."""
     colours = ["tab:blue"] * POINTS
     colours[trace.chosen[1]] = "tab:cyan"
     colours[trace.chosen_point] = "tab:red"
@@ -191,7 +191,7 @@ def plot(trace, path, title, note=""):
                          (trace.chosen_point, trace.widths[trace.chosen_point]),
                          xytext=(0, 4), textcoords="offset points", ha="center", fontsize=7,
                          color="tab:red")
-    widths_axes.annotate("best CTLE2", (trace.chosen[1], trace.widths[trace.chosen[1]]),
+    widths_axes.annotate("chosen CTLE2", (trace.chosen[1], trace.widths[trace.chosen[1]]),
                          xytext=(0, 4), textcoords="offset points", ha="center", fontsize=7,
                          color="tab:cyan")
 

@@ -121,6 +121,7 @@ module rx_logic (
   logic [15:0]       relock_updates;
   logic [15:0]       scan_updates;
   logic [15:0]       scan_threshold;
+  logic [5:0]        search_margin;
   logic [15:0]       timeout;
   logic [15:0]       prbs_time;
   logic              request_toggle;
@@ -288,7 +289,7 @@ module rx_logic (
     .start(start), .manual_ctle(manual_ctle), .manual_offset(manual_offset), .manual_pi(manual_pi),
     .cal_wait(cal_wait), .cal_samples(cal_samples), .settle(settle),
     .lock_updates(lock_updates), .relock_updates(relock_updates),
-    .scan_updates(scan_updates), .scan_threshold(scan_threshold),
+    .scan_updates(scan_updates), .scan_threshold(scan_threshold), .search_margin(search_margin),
     .timeout(timeout), .prbs_time(prbs_time),
     .manual_ctle1(manual_ctle1), .manual_ctle2(manual_ctle2),
     .manual_data_code(register_data_code), .manual_edge_code(register_edge_code),
@@ -320,7 +321,7 @@ module rx_logic (
     .slip_value(slip_value), .slip_toggle(slip_toggle),
     .cal_wait(cal_wait), .cal_samples(cal_samples), .settle(settle),
     .lock_updates(lock_updates), .relock_updates(relock_updates),
-    .scan_updates(scan_updates), .scan_threshold(scan_threshold),
+    .scan_updates(scan_updates), .scan_threshold(scan_threshold), .search_margin(search_margin),
     .timeout(timeout), .prbs_time(prbs_time),
     .step(step), .fault(fault), .busy(busy), .done(done), .failed(failed),
     .bias_ok(bias_ok), .clock_present(clock_present), .prbs_locked(prbs_locked),

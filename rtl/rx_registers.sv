@@ -34,6 +34,7 @@ module rx_registers (
   output logic [15:0] relock_updates,
   output logic [15:0] scan_updates,
   output logic [15:0] scan_threshold,
+  output logic [5:0]  search_margin,
   output logic [15:0] timeout,
   output logic [15:0] prbs_time,
 
@@ -94,6 +95,7 @@ module rx_registers (
   localparam logic [5:0] PRBS_GROUPS_HIGH = 6'h18;
   localparam logic [5:0] CAL_FLAGS        = 6'h19;
   localparam logic [5:0] BEST             = 6'h1a;
+  localparam logic [5:0] SEARCH_MARGIN    = 6'h1b;
 
   // Writes
   always_ff @(posedge clock or negedge reset_n) begin
@@ -122,6 +124,7 @@ module rx_registers (
       relock_updates    <= 16'd32;
       scan_updates      <= 16'd32;
       scan_threshold    <= 16'd0;
+      search_margin     <= 6'd4;
       timeout           <= 16'd1024;
       prbs_time         <= 16'd16;
     end else begin
@@ -167,6 +170,7 @@ module rx_registers (
           RELOCK_UPDATES: relock_updates <= write_data;
           SCAN_UPDATES:   scan_updates <= write_data;
           SCAN_THRESHOLD: scan_threshold <= write_data;
+          SEARCH_MARGIN:  search_margin <= write_data[5:0];
           TIMEOUT:        timeout <= write_data;
           PRBS_TIME:      prbs_time <= write_data;
           default: ;
@@ -213,6 +217,7 @@ module rx_registers (
           PRBS_GROUPS_HIGH: read_data <= prbs_groups[31:16];
           CAL_FLAGS:        read_data <= {11'd0, cal_flags};
           BEST:             read_data <= {1'b0, ctle2, 1'b0, ctle1, 2'd0, best_width};
+          SEARCH_MARGIN:    read_data <= {10'd0, search_margin};
           default: ;
         endcase
     end

@@ -3,9 +3,11 @@
 // voting, then each sampler's DAC, each by a bisection that needs a sign
 // change between the ends of its range), locks the loop, and scores 16 CTLE
 // code points by the width of the eye that an edge interpolator scan finds.
-// It then trims again at the best code, locks, and checks the PRBS. Work in
-// the recovered domain goes through one command handshake, and every wait has
-// a time-out, so a dead bias or clock ends in a fault code, never a hang.
+// Each stage keeps the middle code unless another code's eye is wider by more
+// than the search margin. It then trims again at the chosen codes, locks, and
+// checks the PRBS. Work in the recovered domain goes through one command
+// handshake, and every wait has a time-out, so a dead bias or clock ends in a
+// fault code, never a hang.
 module rx_sequencer (
   input  logic              clock,
   input  logic              reset_n,
@@ -22,6 +24,7 @@ module rx_sequencer (
   input  logic [15:0]       relock_updates,
   input  logic [15:0]       scan_updates,
   input  logic [15:0]       scan_threshold,
+  input  logic [5:0]        search_margin,
   input  logic [15:0]       timeout,
   input  logic [15:0]       prbs_time,
   input  logic [2:0]        manual_ctle1,
@@ -124,6 +127,7 @@ module rx_sequencer (
     SEARCH_RESULT,
     SEARCH_RELOCK,
     SEARCH_NEXT,
+    SEARCH_CHOOSE,
     PRBS_BEGIN,
     PRBS_WAIT,
     MANUAL_PI,
@@ -181,12 +185,11 @@ module rx_sequencer (
   logic [3:0]        point;
   logic signed [5:0] scan_offset;
   logic [5:0]        width;
-  logic [2:0]        best_ctle1;
   logic [2:0]        best_ctle2;
   logic [5:0]        sweep_width;
-  logic [15:0]       sweep_crossings;
-  logic [15:0]       crossings;
-  logic              better;
+  logic [5:0]        sweep_widths [8];
+  logic [7:1]        near_widest;
+  logic [2:0]        nearest_code;
   logic [15:0]       minority;
   logic [16:0]       transitions;
   logic [18:0]       transitions_needed;
@@ -218,14 +221,41 @@ module rx_sequencer (
 
   // Scan score
   assign minority           = (early_total < late_total) ? early_total : late_total;
-
-  // The widest eye wins, and of equal widths the one with fewer crossings in the scan
-  assign better = (point[2:0] == 3'd0) || (width > sweep_width)
-                  || (width == sweep_width && crossings < sweep_crossings);
   assign transitions        = 17'(early_total) + 17'(late_total);
   // At most 1023 updates a scan offset, so that 64 votes an update stay within 16 bits
   assign scan_length        = (scan_updates > 16'd1023) ? 16'd1023 : scan_updates;
   assign transitions_needed = 19'(scan_length) << 3;
+
+  // Codes within the margin of the sweep's widest eye
+  always_comb begin
+    for (int code = 0; code < 8; code++)
+      sweep_widths[code] = widths[{point[3], 3'(code)}];
+    for (int code = 1; code < 8; code++)
+      near_widest[code] = 7'(sweep_widths[code]) + 7'(search_margin) >= 7'(sweep_width);
+  end
+
+  // Of two codes at the same distance from the middle, the wider, then the lower
+  function automatic logic [2:0] nearer_pair(input logic [2:0] lower, input logic [2:0] upper,
+                                             input logic lower_near, input logic upper_near,
+                                             input logic [5:0] lower_width, input logic [5:0] upper_width);
+    if (upper_near && (!lower_near || upper_width > lower_width))
+      return upper;
+    return lower;
+  endfunction
+
+  // Nearest the middle code among them, outwards from code 4
+  always_comb begin
+    if (near_widest[4])
+      nearest_code = MIDDLE_CODE;
+    else if (near_widest[3] || near_widest[5])
+      nearest_code = nearer_pair(3'd3, 3'd5, near_widest[3], near_widest[5], sweep_widths[3], sweep_widths[5]);
+    else if (near_widest[2] || near_widest[6])
+      nearest_code = nearer_pair(3'd2, 3'd6, near_widest[2], near_widest[6], sweep_widths[2], sweep_widths[6]);
+    else if (near_widest[1] || near_widest[7])
+      nearest_code = nearer_pair(3'd1, 3'd7, near_widest[1], near_widest[7], sweep_widths[1], sweep_widths[7]);
+    else
+      nearest_code = 3'd0;  // then the widest
+  end
 
   // One limit for whichever wait the state is in
   always_comb begin
@@ -343,11 +373,8 @@ module rx_sequencer (
       point             <= '0;
       scan_offset       <= '0;
       width             <= '0;
-      best_ctle1        <= MIDDLE_CODE;
       best_ctle2        <= MIDDLE_CODE;
       sweep_width       <= '0;
-      sweep_crossings   <= '0;
-      crossings         <= '0;
     end else if (start) begin
       state       <= BIAS_WAIT;
       step        <= STEP_BIAS;
@@ -553,7 +580,6 @@ module rx_sequencer (
           command_clear <= 1'b0;
           scan_offset   <= -6'sd16;
           width         <= '0;
-          crossings     <= '0;
           return_state  <= SEARCH_SCAN;
           state         <= CALL_SETTLE;
           timer         <= '0;
@@ -573,7 +599,6 @@ module rx_sequencer (
         SEARCH_RESULT: begin
           if (minority <= scan_threshold && 19'(transitions) >= transitions_needed)
             width <= width + 6'd1;
-          crossings <= (17'(crossings) + 17'(minority) > 17'hffff) ? 16'hffff : crossings + minority;
           command       <= COMMAND_LOCK;
           command_count <= relock_updates;
           command_clear <= 1'b0;
@@ -591,29 +616,33 @@ module rx_sequencer (
           end
         end
 
-        // Best of each sweep
+        // Widest eye of the sweep so far
         SEARCH_NEXT: begin
           widths[point] <= width;
-          if (better) begin
-            sweep_width     <= width;
-            sweep_crossings <= crossings;
-            if (!point[3])
-              best_ctle2 <= point[2:0];
-            else
-              best_ctle1 <= point[2:0];
-          end
-
-          if (point != 4'd15) begin
+          if (point[2:0] == 3'd0 || width > sweep_width)
+            sweep_width <= width;
+          if (point[2:0] != 3'd7) begin
             point <= point + 4'd1;
             state <= SEARCH_POINT;
-          end else if (width == 6'd0 && sweep_width == 6'd0) begin
+          end else begin
+            state <= SEARCH_CHOOSE;
+          end
+        end
+
+        // Code of the sweep by the margin rule
+        SEARCH_CHOOSE: begin
+          if (!point[3]) begin
+            best_ctle2 <= nearest_code;
+            point      <= point + 4'd1;
+            state      <= SEARCH_POINT;
+          end else if (sweep_width == 6'd0) begin
             fault  <= FAULT_EYE;
             failed <= 1'b1;
             busy   <= 1'b0;
             state  <= FINISHED;
           end else begin
-            best_width  <= better ? width : sweep_width;
-            ctle1       <= better ? point[2:0] : best_ctle1;
+            best_width  <= sweep_widths[nearest_code];
+            ctle1       <= nearest_code;
             ctle2       <= best_ctle2;
             second_pass <= 1'b1;
             if (manual_offset)

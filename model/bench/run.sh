@@ -108,6 +108,15 @@ sed -e 's/^frontend_offset_mv .*/frontend_offset_mv 200/' "$typical" >"$work/par
 grep -q '^frontend_offset_mv 200$' "$work/params_offset.txt" || {
     echo "logic bench: $typical has no frontend_offset_mv line" >&2; exit 1; }
 
+# Eyes narrow at the middle codes: CTLE2 4 with the values of CTLE2 0, no
+# peaking, and CTLE1 4 at a sixteenth of its gain, so the search must leave both
+awk 'NR == FNR { if ($1 ~ /^ctle2_[a-z_]+\[0\]$/) { key = $1; sub(/\[0\]$/, "", key); code_0[key] = $2 }; next }
+     $1 ~ /^ctle2_[a-z_]+\[4\]$/ { key = $1; sub(/\[4\]$/, "", key); if (key in code_0) { print $1, code_0[key]; changed++; next } }
+     $1 == "ctle1_dc_gain[4]" { print $1, $2 / 16; changed++; next }
+     { print }
+     END { if (changed != 5) exit 1 }' "$typical" "$typical" >"$work/params_middle.txt" || {
+    echo "logic bench: $typical lacks a CTLE line of code 0 or 4" >&2; exit 1; }
+
 # Cases: name, then the plusargs
 cases=()
 for entry in "${corners[@]}"; do
@@ -118,6 +127,7 @@ for delay in 15.625 31.25 46.875; do
 done
 cases+=("ppm_plus_200|+case=train +params=$typical +seed=3 +ppm=200")
 cases+=("ppm_minus_200|+case=train +params=$typical +seed=4 +ppm=-200")
+cases+=("middle_narrow|+case=train +params=$work/params_middle.txt +seed=9")
 cases+=("cal_fail|+case=cal_fail +params=$work/params_offset.txt +seed=5")
 cases+=("no_bias|+case=no_bias +params=$typical +seed=6 +no_bias")
 cases+=("no_clock|+case=no_clock +params=$typical +seed=7 +no_clock")
@@ -169,6 +179,17 @@ for name in ppm_plus_200 ppm_minus_200; do
         ppm_tracked=0
     fi
 done
+echo "CTLE1,CTLE2 at 0, +200 and -200 ppm: $reference $(code_of ppm_plus_200 1),$(code_of ppm_plus_200 2)" \
+     "$(code_of ppm_minus_200 1),$(code_of ppm_minus_200 2)"
+
+# The search must leave middle codes whose eyes are narrow
+if grep -q "^case [a-z_0-9]* pass:" "$work/middle_narrow.log" 2>/dev/null; then
+    chosen="$(code_of middle_narrow 1),$(code_of middle_narrow 2)"
+    if [ "$(code_of middle_narrow 1)" = 4 ] || [ "$(code_of middle_narrow 2)" = 4 ]; then
+        echo "middle_narrow: FAIL CTLE1,CTLE2 $chosen keeps a middle code with a narrow eye"
+        failures=$((failures + 1))
+    fi
+fi
 
 if [ "$broken" -ne 0 ]; then
     echo "logic bench: $broken case(s) could not run; no figures" >&2

@@ -67,6 +67,8 @@ module loop_bench;
   bit     no_clock = 0;
   bit     align = 0;
   real    sampler_offset_mv [4] = '{5.0, -7.0, 3.0, -9.0};
+  real    jitter_step_ps = 8.0;
+  int     search_margin = -1;
 
   // PRBS7 stream
   bit     prbs [127];
@@ -107,14 +109,16 @@ module loop_bench;
   endfunction
 
   // Crossing jitter in ps, uniform and fixed by the bit index and the codes.
-  // A code step adds 2 ps of spread, about one interpolator code, because the
-  // scan cannot resolve less and the loop dithers by about a code.
+  // A code step adds 8 ps of spread, which narrows the eye by about eight
+  // interpolator codes, more than the search margin of four even at 200 ppm,
+  // so the best code stands out of the margin. With 2 ps a step it stays
+  // within the margin.
   function automatic real crossing(input longint index);
     longint hash;
     real    spread;
     hash   = (index * 64'd2654435761 + longint'(seed) * 64'd40503) & 64'hffff_ffff;
-    spread = 3.0 + 2.0 * ((ctle2 > BEST_CTLE2) ? ctle2 - BEST_CTLE2 : BEST_CTLE2 - ctle2)
-                 + 2.0 * ((ctle1 > BEST_CTLE1) ? ctle1 - BEST_CTLE1 : BEST_CTLE1 - ctle1);
+    spread = 3.0 + jitter_step_ps * ((ctle2 > BEST_CTLE2) ? ctle2 - BEST_CTLE2 : BEST_CTLE2 - ctle2)
+                 + jitter_step_ps * ((ctle1 > BEST_CTLE1) ? ctle1 - BEST_CTLE1 : BEST_CTLE1 - ctle1);
     return real'(index) * unit_interval + delay_ps
            + spread * (2.0 * real'((hash >> 8) & 16'hffff) / 65535.0 - 1.0);
   endfunction
@@ -299,6 +303,8 @@ module loop_bench;
     if ($value$plusargs("seed=%d", seed)) ;
     if ($value$plusargs("extra_offset_mv=%f", extra_offset_mv)) ;
     if ($value$plusargs("front_end_offset_mv=%f", front_end_offset_mv)) ;
+    if ($value$plusargs("jitter_step_ps=%f", jitter_step_ps)) ;
+    if ($value$plusargs("search_margin=%d", search_margin)) ;
     no_bias  = $test$plusargs("no_bias");
     no_clock = $test$plusargs("no_clock");
     align    = $test$plusargs("align");
@@ -328,6 +334,8 @@ module loop_bench;
       write_register(6'h0e, 16'd256);             // TIMEOUT, 16384 cycles
       write_register(6'h0f, 16'd4);               // PRBS_TIME
     end
+    if (search_margin >= 0)
+      write_register(6'h1b, 16'(search_margin));  // SEARCH_MARGIN
     // Manual interpolator codes 21 and 37, far from the loop's own
     if ($test$plusargs("manual_pi")) begin
       write_register(6'h03, {2'd0, 6'd37, 2'd0, 6'd21});
@@ -369,6 +377,8 @@ module loop_bench;
     $display("cal_flags = %0d", value[4:0]);
     read_register(6'h1a, value);
     $display("best_width = %0d", value[5:0]);
+    read_register(6'h1b, value);
+    $display("search_margin = %0d", value[5:0]);
     for (int point = 0; point < 16; point++) begin
       read_register(6'(6'h20 + point), value);
       $display("width_%0d = %0d", point, value[5:0]);

@@ -7,6 +7,10 @@ from tests.logic.benches import build_verilator, run_figures
 # The bench's jitter is least at these codes
 BEST = (3, 5)
 
+# Starting codes, kept unless another eye is wider by more than the margin
+MIDDLE = (4, 4)
+SEARCH_MARGIN = 4
+
 # 200 ppm is 0.41 code an update, in 1/1024 code; the data runs fast, so the code falls
 FREQUENCY_AT_200_PPM = -200e-6 * 64 * 32 * 1024
 
@@ -16,10 +20,10 @@ def bench(tmp_path_factory):
     return build_verilator("loop_bench", tmp_path_factory.mktemp("loop_bench"))
 
 
-def assert_trained(figures):
+def assert_trained(figures, codes=BEST):
     assert figures["done"] == 1 and figures["failed"] == 0 and figures["fault"] == 0
     assert figures["step"] == 13
-    assert (figures["ctle1"], figures["ctle2"]) == BEST
+    assert (figures["ctle1"], figures["ctle2"]) == codes
     assert figures["prbs_locked"] == 1
     assert figures["prbs_errors"] == 0 and figures["prbs_groups"] > 100
     assert figures["word_valid"] == 1
@@ -50,11 +54,29 @@ def test_eye_widths_order(nominal):
     assert max(ctle2_sweep) == ctle2_sweep[BEST[1]]
     assert max(ctle1_sweep) == ctle1_sweep[BEST[0]] == nominal["best_width"]
     assert ctle2_sweep[0] < ctle2_sweep[BEST[1]] - 5
+    # The middle codes lie beyond the margin, so the search must leave them
+    assert ctle2_sweep[MIDDLE[1]] < ctle2_sweep[BEST[1]] - nominal["search_margin"]
+    assert ctle1_sweep[MIDDLE[0]] < ctle1_sweep[BEST[0]] - nominal["search_margin"]
+
+
+def test_best_code_within_the_margin_keeps_the_middle(bench):
+    # 2 ps of jitter a code step: the best codes are two offsets wider than the middle
+    figures = run_figures(bench, ["+jitter_step_ps=2"])
+    assert_trained(figures, MIDDLE)
+    assert figures["width_5"] - figures["width_4"] <= SEARCH_MARGIN
+    assert figures["best_width"] == figures[f"width_{8 + MIDDLE[0]}"]
+
+
+def test_margin_of_zero_takes_the_widest(bench):
+    figures = run_figures(bench, ["+jitter_step_ps=2", "+search_margin=0"])
+    assert_trained(figures)
+    assert figures["search_margin"] == 0
 
 
 def test_reset_values(bench):
     figures = run_figures(bench, ["+reset_values"])
     assert_trained(figures)
+    assert figures["search_margin"] == SEARCH_MARGIN
     assert figures["training_us"] < 1000
 
 

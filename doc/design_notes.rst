@@ -512,7 +512,20 @@ Ties of eye width
    At −200 ppm CTLE1 codes 2 and 3 both scored 28 open offsets and the first
    won, so the chosen code followed the sign of the frequency offset (loop
    bench). Equal widths now go to the code with fewer crossings counted over
-   the scan.
+   the scan. The margin of the code search (below) has since replaced this
+   rule.
+
+Code search chose by noise
+   On the model at typical, 15 of the 16 code points scored 23 to 28 open
+   offsets of 33 and moved by up to two from run to run, so the widest eye
+   followed the noise: six seeds gave six CTLE pairs, and the codes chosen at
+   +200 and −200 ppm (CTLE1 4 and 1, CTLE2 1 and 1) were not those at 0 ppm
+   (0 and 2), which failed two checks of the logic bench. Each sweep now keeps
+   the middle code unless another eye is wider by more than SEARCH_MARGIN
+   (four offsets at reset), and takes the code nearest the middle among those
+   within the margin of the widest. The loop bench's jitter grows by 8 ps a
+   code instead of 2, so that its best codes still stand out of the margin,
+   and a case at 2 ps a code shows the middle codes kept.
 
 Alignment on a run already passed
    The first alignment moved the boundary onto the run of seven ones that it
@@ -584,6 +597,47 @@ No bias and no clock looked like hangs
    logic's own time-out at its reset value (65,536 cycles), so both cases
    read as hangs. The bench now programs a time-out of 16,384 cycles and keeps
    its limit above twice that.
+
+Stability of the code search
+   With the search margin of four offsets, we trained the typical sample by
+   hand at seeds other than the bench's, with the bench's registers (model,
+   not in CI). Every training chose CTLE1 4 and CTLE2 4 with 0 PRBS errors.
+   Over these 60 runs the widest CTLE1 code beat code 4 by at most three
+   offsets and the widest CTLE2 code by at most four, each once. With a
+   margin of three that CTLE2 run (+200 ppm, seed 103) chose CTLE2 3, which
+   is why the margin is four. The bench's case with narrow eyes at both
+   middle codes leaves them (CTLE1 5, CTLE2 2).
+
+   ==============  =============  ======================
+   seeds           frequency      CTLE1 4 and CTLE2 4
+   ==============  =============  ======================
+   101 to 124      0 ppm          24 of 24
+   101 to 118      +200 ppm       18 of 18
+   101 to 118      −200 ppm       18 of 18
+   ==============  =============  ======================
+
+Dither at the middle codes
+   At CTLE1 4 and CTLE2 4 the typical training reads 3.95 ps of dither (2.0
+   codes peak to peak, seed 1), against 2.06 ps at the codes that the old
+   search chose (CTLE1 0, CTLE2 2), and the cdr_dither row fails. The two-code
+   dither follows where the eye's centre falls between two interpolator
+   codes, not the CTLE code. With the codes given by hand (logic bench,
+   model, seeds 101 to 124), the two-code share moved with the channel's
+   delay as the table shows. The channel delay cases of the bench, a quarter
+   UI apart, land on the same fraction and all read 3.9 to 4.1 ps, and 6 of
+   the 24 hand trainings at 0 ppm above read two codes. We leave the loop as
+   it is; its limit cycle stays open.
+
+   ============  ===========  =========  ========================
+   CTLE1, CTLE2  extra delay  mean code  seeds with two codes
+   ============  ===========  =========  ========================
+   4, 4          0            59.9       10 of 24
+   4, 4          0.5 ps       60.1       1 of 24
+   4, 4          1.0 ps       60.4       0 of 24
+   4, 2          0            63.5       0 of 24
+   4, 7          0            57.1       1 of 24
+   4, 7          1.5 ps       58.0       13 of 24
+   ============  ===========  =========  ========================
 
 Block characterisation
 ----------------------

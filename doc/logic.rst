@@ -117,7 +117,7 @@ step  name            action
 4     CAL_DAC         the four sampler DACs side by side
 5     LOCK            loop on from a cleared frequency register
 6     SEARCH_CTLE2    CTLE2 0 to 7 at CTLE1 4
-7     SEARCH_CTLE1    CTLE1 0 to 7 at the best CTLE2
+7     SEARCH_CTLE1    CTLE1 0 to 7 at the chosen CTLE2
 8–10  RECAL           steps 2 to 4 again at the chosen codes
 11    FINAL_LOCK      loop on from a cleared frequency register
 12    PRBS            checker counters cleared, PRBS_TIME waited, lock required
@@ -147,8 +147,13 @@ arrives, the engine counts the early and late votes over SCAN_UPDATES
 updates, brings the edge back and the loop re-locks for RELOCK_UPDATES
 updates. An offset counts as open when the smaller of the two counts is at
 most SCAN_THRESHOLD and there were at least eight transitions an update.
-The widest eye wins; of equal widths, the one with fewer crossings summed
-over the scan wins, and after that the first.
+
+Each sweep keeps the middle code, 4, unless another code's eye is wider by
+more than SEARCH_MARGIN offsets: of the codes within that margin of the
+widest, the one nearest the middle wins, and at equal distance the wider, then
+the lower. The margin (four at reset) lies above the scatter of a width from
+one scan to the next, so noise does not pick the code, while an eye that is
+really narrower at the middle still gives way.
 
 The register bits MANUAL_CTLE, MANUAL_OFFSET and MANUAL_PI replace the search,
 the calibration or the loop with the codes in the manual registers.
@@ -214,7 +219,8 @@ address  name              fields                                               
 0x17     PRBS_GROUPS_LOW   32-bit groups checked while locked, low half                      ro
 0x18     PRBS_GROUPS_HIGH  the same, high half                                               ro
 0x19     CAL_FLAGS         no sign change: 0 FTRIM, 1 D0, 2 D180, 3 E90, 4 E270              ro
-0x1a     BEST              5:0 best eye width, 10:8 CTLE1, 14:12 CTLE2                       ro
+0x1a     BEST              5:0 width of the chosen eye, 10:8 CTLE1, 14:12 CTLE2              ro
+0x1b     SEARCH_MARGIN     5:0 margin of the code search, in scan offsets            4       rw
 0x20+p   WIDTH             5:0 eye width of code point p (0 to 15)                           ro
 =======  ================  ========================================================  ======  ======
 
@@ -237,8 +243,9 @@ A copy with the word phase counter left without reset
 
 The loop bench (tests/logic/loop_bench.sv, run through Verilator by
 tests/logic/test_loop.py) trains rx_logic on a behavioural slice: a PRBS7
-stream with crossing jitter that grows by 2 ps a code away from CTLE1 3 and
-CTLE2 5, the interpolator phase applied after 1.6 ns, CK500 moving with the
+stream with crossing jitter that grows by 8 ps a code away from CTLE1 3 and
+CTLE2 5, so that these codes beat the middle ones by more than the search
+margin, the interpolator phase applied after 1.6 ns, CK500 moving with the
 data interpolator, and a fixed offset with 1.5 mV rms of noise per sampler
 under CAL. It is a check of the logic alone. The real-number models of the
 slice close the loop in the logic bench.
@@ -253,6 +260,9 @@ nominal                                         DONE, CTLE1 3 and CTLE2 5, 0 PRB
 reset values of every register                  the same, trained in about 0.45 ms
 +200 and −200 ppm                               same codes, frequency register about
                                                 −419 and +419 (0.41 code an update)
+jitter growing by 2 ps a code, the best codes   CTLE1 4 and CTLE2 4 kept
+two offsets wider than the middle ones
+the same with SEARCH_MARGIN 0                   CTLE1 3 and CTLE2 5
 channel delay of 1/4, 1/2 and 3/4 UI            same codes
 divider start states 1, 6 and 15                same codes
 front-end offset of ±35 mV                      coarse trim at 11 to 15 steps against it
@@ -268,9 +278,9 @@ Unit tests compare the interpolator decode with sokami/pi_code.py for all 64
 codes and the PRBS generator with sokami/prbs.py, and check the accumulator's
 late carry and saturation. The design passes `verilator --lint-only -Wall`
 without a warning and synthesises with
-`yosys -p 'read_slang rtl/*.sv; synth -top rx_logic'` to 10724 generic cells,
-2349 of them flops. Mapped by Yosys and ABC onto the kit's slow library
-(1.08 V, 125 °C), the cells take 0.208 mm², 55 % of it in flops.
+`yosys -p 'read_slang rtl/*.sv; synth -top rx_logic'` to 11040 generic cells,
+2320 of them flops. Mapped by Yosys and ABC onto the kit's slow library
+(1.08 V, 125 °C), the cells take 0.209 mm², 54 % of it in flops.
 
 The OpenROAD flow is not built, so there is no sign-off timing. A pre-layout
 estimate (the mapped netlist, the slow library without derate, ideal clocks,

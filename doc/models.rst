@@ -180,6 +180,9 @@ other lengths for a single case.
      - the same as training, at each delay
    * - +200 and −200 ppm
      - training passes, and CTLE1 and CTLE2 equal the codes chosen at 0 ppm
+   * - narrow eyes at the middle codes: CTLE2 4 with the values of CTLE2 0,
+       CTLE1 4 at a sixteenth of its gain
+     - training passes, and the search leaves code 4 of both stages
    * - front-end offset of 200 mV
      - the calibration ends in the FTRIM or DAC fault within its time-out
    * - no bias, no clock
@@ -200,8 +203,8 @@ Results
 
 All figures below are from the model with the hand-written typical sample,
 not from a characterisation, with rx_logic as merged last. One whole run of
-``model/bench/run.sh`` took 60 to 85 CPU seconds, most of it the Verilator
-build, and a training about 2.5 CPU seconds.
+``tests/logic/run.sh`` (the reset test, the Verilator build and 33 cases)
+took 55 CPU seconds, and a training about 2.5 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -209,13 +212,16 @@ build, and a training about 2.5 CPU seconds.
    * - case
      - result
    * - training, typical sample
-     - done, CTLE1 6 and CTLE2 1; 0 PRBS errors over 106,880 bits counted by
+     - done, CTLE1 4 and CTLE2 4; 0 PRBS errors over 104,640 bits counted by
        the logic and 51,193 by our check
    * - channel delay of 1/4, 1/2 and 3/4 UI
-     - done, 0 errors; CTLE1 4, 7 and 4, CTLE2 1
+     - done, 0 errors; CTLE1 4 and CTLE2 4 at each
    * - +200 and −200 ppm
-     - done, 0 errors, drift 0.41 code an update; CTLE1 3 and 6 against 6
-       at 0 ppm, so +200 ppm fails the same-code check and −200 ppm meets it
+     - done, 0 errors, drift 0.41 code an update; CTLE1 4 and CTLE2 4, as at
+       0 ppm
+   * - narrow eyes at the middle codes
+     - done, 0 errors; CTLE2 2 (code 4 scored 0 offsets against 19 at the
+       widest), then CTLE1 5 (code 4 scored 17 against 28)
    * - front-end offset of 200 mV
      - FTRIM fault after 3.5 µs
    * - no bias, no clock
@@ -225,22 +231,19 @@ build, and a training about 2.5 CPU seconds.
    * - 16 divider start states
      - all done and aligned, 0 errors
    * - CDR dither, typical
-     - 2.0 ps peak to peak (1.0 code) about the drift line; 3.9 and 3.4 ps
+     - 3.9 ps peak to peak (2.0 codes) about the drift line; 3.6 and 3.2 ps
        at +200 and −200 ppm
 
 CTLE1's score is flat on the model. The tracked pair only restores
-bandwidth, so the widths of its eight codes (26 to 30 scan steps of 33)
-differ by no more than one code's scatter from run to run, and noise picks
-the code. The code chosen therefore changes from run to run, and the
-same-code check at ±200 ppm fails whenever the draw differs. In an earlier
-run with the logic's reset lengths (32 updates a scan position and a
-re-lock) the widths spread just as little, and the trainings at 0, +200 and
-−200 ppm chose CTLE1 1, 5 and 4.
-CTLE2 code 1 wins on the model because the stages do not compress.
+bandwidth, so the widths of its eight codes lie within two offsets of each
+other and move by as much from run to run. CTLE2's codes 1 and 2 score about
+two offsets above code 4, because the stages do not compress. Neither
+difference exceeds the search margin of four offsets, so the trainings keep
+CTLE1 4 and CTLE2 4 at every delay and frequency offset of the bench.
 
 At the lane's codes (CTLE1 4 and CTLE2 7, given by hand) the eye run gave
 183.7 mV at the best phase, and 157 mV at the phase where the loop holds the
-data sampler, 12 ps later. The whole training on the same sample chose
-CTLE1 7 and CTLE2 1, where the eye run gave 317.7 mV. The sample's CTLE2
-gain was set from the lane's eye, so neither figure is a comparison with the
-transistors.
+data sampler, 12 ps later. The whole training on the same sample chooses
+CTLE1 4 and CTLE2 4, where the eye run gave 243.8 mV at the best phase. The
+sample's CTLE2 gain was set from the lane's eye, so neither figure is a
+comparison with the transistors.

@@ -96,9 +96,9 @@ def without_subcircuits(text, names):
     return text
 
 
-def composition(path, folder, swapped, sense=False):
+def composition(path, folder, swapped):
     """A copy of a composition and of those that it includes, with the swapped
-    ones pointed at their stand-ins, and with sense sources when asked."""
+    ones pointed at their stand-ins."""
     source = ROOT / "spice" / path
     if not source.is_file():
         raise BenchError(f"missing composition {source}")
@@ -112,66 +112,12 @@ def composition(path, folder, swapped, sense=False):
                 if not target.is_file():
                     raise BenchError(f"no stand-in {target}")
             else:
-                target = composition(name, folder, swapped, sense)
+                target = composition(name, folder, swapped)
             line = f".include {target}"
         lines.append(line)
-    text = "\n".join(lines) + "\n"
     copy = Path(folder) / path
-    copy.write_text(add_senses(text) if sense else text)
+    copy.write_text("\n".join(lines) + "\n")
     return copy
-
-
-def add_senses(text):
-    """Put a 0 V source in every instance's VCC and VDD pins, so that the
-    energy run can give each block's share of the slice's supply."""
-    logical = []
-    for line in text.splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:].strip()
-        else:
-            logical.append(line)
-
-    result = []
-    rails = set()
-    for line in logical:
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            rails = {field for field in fields[2:] if field.lower() in ("vcc", "vdd")}
-        elif keyword == ".ends":
-            rails = set()
-        elif keyword.startswith("x") and rails:
-            name = fields[0]
-            for index, field in enumerate(fields[1:-1], start=1):
-                if field in rails and "=" not in field:
-                    fields[index] = f"{field}_{name}"
-                    result.append(f"Vsense_{name}_{field} {field} {field}_{name} 0")
-            result += wrap(fields[0], fields[1:-1], fields[-1]) if len(fields) > 14 else [" ".join(fields)]
-            continue
-        result.append(line)
-    return "\n".join(result) + "\n"
-
-
-def sense_sources(text, instance):
-    """Every sense source below the top instance, as (ngspice name, instance
-    path, cell, rail)."""
-    subcircuits, top = waves.parse_subcircuits(text)
-    found = []
-
-    def walk(path, cell):
-        if cell not in subcircuits:
-            return
-        for name, nodes, child in subcircuits[cell][1]:
-            for rail in ("vcc", "vdd"):
-                if f"{rail}_{name}" in nodes:
-                    found.append((f"v.{path}.vsense_{name}_{rail}", f"{path}.{name}", child, rail))
-            walk(f"{path}.{name}", child)
-
-    roots = [entry for entry in top if entry[0] == instance.lower()]
-    if len(roots) != 1:
-        raise BenchError(f"top instance {instance} not found once")
-    walk(roots[0][0], roots[0][2])
-    return found
 
 
 def ports(text, cell):
@@ -249,7 +195,7 @@ def bench_lines(mode, core_ports, cell, instance, bit_count, codes):
               "Xchannel CHP CHN RXP RXN channel", ""]
 
     # Clocks and neighbour
-    lines += stimulus.quadrature_clocks(high="vcc")
+    lines += stimulus.quadrature_clocks(high="vcc", sine=True)
     lines.append("")
     lines += neighbour_lines(bit_count)
     lines.append("")
@@ -267,15 +213,24 @@ def driver_lines(sent, prefix, positive, negative):
     """A 50 ohm a side PWL driver that idles at zero differential until the
     first bit. The operating point then charges the coupling capacitors to the
     line's mean, where a driver holding its first bit would leave them offset
-    by half the swing for the whole run."""
+    by half the swing for the whole run.
+
+    Each side is a behavioural source of time. A PWL voltage source makes
+    every ramp corner a breakpoint, at which ngspice cuts its time step; this
+    one sets none. Its pwl() extrapolates past the last point, so a last point
+    one UI after the bits holds the final level."""
     points = stimulus.nrz_points(sent, SWING / 4, UI, DATA_START, EDGE)
     points = [(0.0, 0.0), (DATA_START - EDGE / 2, 0.0), (DATA_START + EDGE / 2, points[0][1])] + points[1:]
+    points.append((DATA_START + (len(sent) + 1) * UI, points[-1][1]))
     lines = [f"* {prefix} driver: {len(sent)} bits of PRBS7 from {DATA_START * 1e12:g} ps, "
              f"{SWING * 500:g} mVppd into 100 ohm, {EDGE * 1e12:g} ps edges"]
     for side, node, sign in (("p", positive, 1.0), ("n", negative, -1.0)):
-        pairs = [f"{stimulus.spice_number(time)} {stimulus.spice_number(sign * value + 0.0)}"
+        pairs = [f"{stimulus.spice_number(time)}, {stimulus.spice_number(sign * value + 0.0)}"
                  for time, value in points]
-        lines += wrap(f"V{prefix}_{side} {prefix}_open_{side} 0 pwl(", pairs, ")")
+        lines.append(f"B{prefix}_{side} {prefix}_open_{side} 0 V=pwl(time,")
+        for start in range(0, len(pairs), 6):
+            last = start + 6 >= len(pairs)
+            lines.append("+ " + ", ".join(pairs[start:start + 6]) + (")" if last else ","))
         lines.append(f"R{prefix}_{side} {prefix}_open_{side} {node} 50")
     return lines
 
@@ -315,7 +270,7 @@ def write_deck(mode, settings, swapped, codes):
 
     names = {cell for _kind, cell in (BEHAVIOURAL[group] for group in swapped)}
     top = "rx_core.spice" if mode == "lane" else "rx_slice.spice"
-    core = composition(top, folder, names, sense=(mode == "energy"))
+    core = composition(top, folder, names)
     cell = Path(top).stem
     behavioural = [ROOT / "tests" / "behavioural" / f"{name}.spice" for name in sorted(names)]
     texts = [cells] + [path.read_text() for path in sorted(folder.glob("rx_*.spice"))]
@@ -345,22 +300,20 @@ def write_deck(mode, settings, swapped, codes):
     lines += [f".include {core}", "", LOADS]
     lines += body + [""]
     lines += load_lines(mode, core_ports)
-    senses = sense_sources("\n".join(texts + lines), instance) if mode == "energy" else []
     stressed = waves.device_nodes("\n".join(texts + lines), instance) if mode == "lane" else []
 
-    # KLU for the lane, then KLU with the samplers' starting states, then
-    # Sparse to fall back on. KLU's operating point of the energy deck fails
-    # in the samplers' resistors, so that deck stays under Sparse.
+    # KLU, then for the lane KLU with the samplers' starting states, then
+    # Sparse to fall back on
     if mode == "energy":
         lines += clock_start(instance)
-    control = control_lines(mode, instance, stop, senses, stressed)
+    control = control_lines(mode, instance, stop, stressed)
+    (folder / f"{mode}_sparse.sp").write_text("\n".join(lines + control) + "\n")
     if mode == "lane":
-        (folder / f"{mode}_sparse.sp").write_text("\n".join(lines + control) + "\n")
         nodesets = sampler_nodesets("\n".join(texts + lines), instance)
         (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + [".option klu", ""] + control) + "\n")
-        lines += [".option klu", ""]
+    lines += [".option klu", ""]
     (folder / f"{mode}.sp").write_text("\n".join(lines + control) + "\n")
-    return folder, sent, stop, "\n".join(texts + lines), instance, senses
+    return folder, sent, stop, "\n".join(texts + lines), instance
 
 
 def clock_start(instance):
@@ -417,14 +370,13 @@ def load_lines(mode, core_ports):
     return lines + [""]
 
 
-def control_lines(mode, instance, stop, senses, stressed=()):
+def control_lines(mode, instance, stop, stressed=()):
     prefix = instance.lower()
     if mode == "lane":
         saved = [f"v({prefix}.sp)", f"v({prefix}.sn)", "v(ck2g)"]
         saved += [f"v(d{number})" for number in range(8)]
     else:
         saved = ["v(vcc_slice)", "v(vdd_slice)", "i(v.xsupply.vslice_vcc)", "i(v.xsupply.vslice_vdd)"]
-        saved += [f"i({name})" for name, _path, _cell, _rail in senses]
     lines = [".control", "set filetype=ascii", "save " + " ".join(saved)]
 
     # Collector and emitter of every npn13G2, for V_CE over the whole run
@@ -440,17 +392,18 @@ def control_lines(mode, instance, stop, senses, stressed=()):
 
 
 def simulate(folder, mode):
-    """The lane's deck runs under KLU, which factors its 20,000 equations about
-    twice as fast as Sparse. KLU has failed in rx_bias's PTAT core on some
-    decks, at the operating point or with too small a time step, and a solver
-    switched after the operating point loses it, so such a run is repeated
-    whole, under KLU with the samplers' starting states and then under
-    Sparse."""
+    """Both decks run under KLU, which factors their 20,000 to 30,000
+    equations about twice as fast as Sparse. KLU has failed in rx_bias's PTAT
+    core on some decks, at the operating point or with too small a time step,
+    and a solver switched after the operating point loses it, so such a run is
+    repeated whole: the lane under KLU with the samplers' starting states and
+    then under Sparse, the energy deck under Sparse."""
     variables = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     decks = [mode]
     if mode == "lane":
-        decks += [f"{mode}_nodeset", f"{mode}_sparse"]
+        decks.append(f"{mode}_nodeset")
+    decks.append(f"{mode}_sparse")
     try:
         for number, deck in enumerate(decks):
             try:
@@ -514,7 +467,7 @@ def lane(settings, swapped):
     trained = training.train(settings["SIGNOFF_DIR"])
     report_codes(trained.codes)
 
-    folder, sent, stop, text, instance, _senses = write_deck("lane", settings, swapped, trained.codes)
+    folder, sent, stop, text, instance = write_deck("lane", settings, swapped, trained.codes)
     simulate(folder, "lane")
     vce = report_vce(folder, text, instance, stop)
 
@@ -576,7 +529,7 @@ def lane(settings, swapped):
 
 
 def energy(settings, swapped):
-    folder, _sent, stop, _text, instance, senses = write_deck("energy", settings, swapped, ENERGY_CODES)
+    folder, _sent, stop, _text, instance = write_deck("energy", settings, swapped, ENERGY_CODES)
     simulate(folder, "energy")
     plot = waves.read_raw(folder / "tran.raw", plot="Transient")
     check_finished(plot, stop)
@@ -592,10 +545,6 @@ def energy(settings, swapped):
         print(f"note: slice {rail} branch {1e3 * power:.2f} mW")
         total += power
 
-    # Each block's share, from the sense sources in the compositions
-    for name, path, cell, rail in senses:
-        power = waves.average_power(plot.time, plot[f"{rail}_slice"], plot[f"i({name})"], start, stop)
-        print(f"note: {path} ({cell}) on {rail} {1e3 * power:.3f} mW")
     print(f"pj_per_bit = {1e12 * total * UI:.3f}")
 
 

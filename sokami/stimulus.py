@@ -121,7 +121,7 @@ def neighbour_driver(count, positive="DRVP", negative="DRVN", *, seed=NEIGHBOUR_
 
 def quadrature_clocks(*, ckip="CKIP", ckin="CKIN", ckqp="CKQP", ckqn="CKQN", prefix="clock",
                       frequency=CLOCK_FREQUENCY, delay=0.0, edge=20e-12, high="vcc", swing=0.4,
-                      resistance=50.0):
+                      resistance=50.0, sine=False):
     """SPICE lines of the bench's 8 GHz quadrature clocks.
 
     Each of the four lines is an ideal pulse between high - swing and high
@@ -130,6 +130,11 @@ def quadrature_clocks(*, ckip="CKIP", ckin="CKIN", ckqp="CKQP", ckqn="CKQN", pre
     first rising edge at `delay`, CKIN is its complement, and CKQP and CKQN
     lag CKIP and CKIN by a quarter period (31.25 ps at 8 GHz). `high` is a
     number or a numparam expression. Returns a list of lines.
+
+    With `sine`, each line is a sine between the same levels whose 50 %
+    crossings fall where the pulse's do. A pulse's corners are breakpoints,
+    at which ngspice cuts its time step, four every 31 ps for the four lines;
+    a sine sets none.
     """
     period = 1.0 / frequency
     if not 0 < edge < period / 2:
@@ -144,16 +149,35 @@ def quadrature_clocks(*, ckip="CKIP", ckin="CKIN", ckqp="CKQP", ckqn="CKQN", pre
         bottom = _level(float(high) - swing)
     width = period / 2 - edge
 
-    lines = [f"* {prefix}: {frequency / 1e9:g} GHz quadrature, {edge * 1e12:g} ps linear edges "
-             f"(0 to 100 %), Q lags I by {period / 4 * 1e12:g} ps"]
+    if sine:
+        lines = [f"* {prefix}: {frequency / 1e9:g} GHz quadrature sines, crossings as with "
+                 f"{edge * 1e12:g} ps linear edges, Q lags I by {period / 4 * 1e12:g} ps"]
+    else:
+        lines = [f"* {prefix}: {frequency / 1e9:g} GHz quadrature, {edge * 1e12:g} ps linear edges "
+                 f"(0 to 100 %), Q lags I by {period / 4 * 1e12:g} ps"]
     for name, node, start, inverted in (("ip", ckip, delay, False), ("in", ckin, delay, True),
                                         ("qp", ckqp, delay + period / 4, False),
                                         ("qn", ckqn, delay + period / 4, True)):
-        first, second = (top, bottom) if inverted else (bottom, top)
-        timing = " ".join(spice_number(value) for value in (start, edge, edge, width, period))
-        lines.append(f"V{prefix}_{name} {prefix}_open_{name} 0 pulse({first} {second} {timing})")
+        if sine:
+            # Rising through the middle level at start + edge/2, or falling there when inverted
+            phase = -360.0 * frequency * (start + edge / 2) + (180.0 if inverted else 0.0)
+            phase = (phase + 180.0) % 360.0 - 180.0
+            middle = _middle(high, swing)
+            source = f"sin({middle} {spice_number(swing / 2)} {spice_number(frequency)} 0 0 {spice_number(phase)})"
+        else:
+            first, second = (top, bottom) if inverted else (bottom, top)
+            timing = " ".join(spice_number(value) for value in (start, edge, edge, width, period))
+            source = f"pulse({first} {second} {timing})"
+        lines.append(f"V{prefix}_{name} {prefix}_open_{name} 0 {source}")
         lines.append(f"R{prefix}_{name} {prefix}_open_{name} {node} {spice_number(resistance)}")
     return lines
+
+
+def _middle(high, swing):
+    """The level half a swing below `high`, as a number or a numparam expression."""
+    if isinstance(high, str):
+        return "{" + _level(high).strip("{}") + f"-{spice_number(swing / 2)}" + "}"
+    return _level(float(high) - swing / 2)
 
 
 def write_lines(path, lines):

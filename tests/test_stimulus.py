@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -160,3 +162,53 @@ def test_clock_numeric_levels():
     elements = sources(stimulus.quadrature_clocks(high=2.5))
     first, second, _ = pulse(elements["Vclock_ip"])
     assert (float(first), float(second)) == pytest.approx((2.1, 2.5))
+
+
+def sine(line):
+    body = re.search(r"sin\((.*)\)", line).group(1).split()
+    return body[0], [float(value) for value in body[1:]]
+
+
+def sine_crossings(line, rising, stop=300e-12):
+    """Times at which a sine line crosses its middle level, from its parameters."""
+    _middle, (amplitude, frequency, delay, damping, phase) = sine(line)
+    assert delay == 0 and damping == 0 and amplitude > 0
+    time = np.arange(0.0, stop, 0.01e-12)
+    value = np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    found = (value[:-1] < 0) & (value[1:] >= 0) if rising else (value[:-1] > 0) & (value[1:] <= 0)
+    return time[1:][found]
+
+
+def test_sine_clocks_cross_where_the_pulses_do():
+    elements = sources(stimulus.quadrature_clocks(delay=10e-12, sine=True))
+    for name, rising, first in (("ip", True, 20e-12), ("in", False, 20e-12),
+                                ("qp", True, 51.25e-12), ("qn", False, 51.25e-12)):
+        middle, (amplitude, frequency, *_rest) = sine(elements[f"Vclock_{name}"])
+        assert middle == "{vcc-0.2}"
+        assert amplitude == pytest.approx(0.2)
+        assert frequency == pytest.approx(8e9)
+        crossings = sine_crossings(elements[f"Vclock_{name}"], rising)
+        assert crossings[:2] == pytest.approx([first, first + 125e-12], abs=0.02e-12)
+        assert elements[f"Rclock_{name}"].split()[-1] == "50"
+
+
+def test_sine_clock_numeric_levels():
+    elements = sources(stimulus.quadrature_clocks(high=2.5, sine=True))
+    middle, (amplitude, *_rest) = sine(elements["Vclock_qn"])
+    assert (float(middle), amplitude) == pytest.approx((2.3, 0.2))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_sine_phase_is_read_in_degrees_by_ngspice(tmp_path):
+    """ngspice's sin() takes its sixth value as a phase in degrees."""
+    lines = stimulus.quadrature_clocks(high=2.5, sine=True)
+    deck = ["* sine clocks"] + lines + [
+        ".control", "tran 0.1p 200p", "wrdata clocks.txt v(ckip) v(ckqp)", ".endc", ".end"]
+    (tmp_path / "clocks.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "clocks.sp"], cwd=tmp_path, capture_output=True, check=True)
+    data = np.loadtxt(tmp_path / "clocks.txt")
+    time = data[:, 0]
+    for column, first in ((1, 10e-12), (3, 41.25e-12)):
+        value = data[:, column] - 2.3
+        found = np.where((value[:-1] < 0) & (value[1:] >= 0))[0]
+        assert time[found[0]] == pytest.approx(first, abs=0.2e-12)

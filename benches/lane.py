@@ -38,6 +38,15 @@ STEP = 2e-12
 # step in an rx_bias or rx_input of the lane or its neighbour.
 MAX_STEP = 2e-12
 
+# KLU, with 10 pS from every node to ground. A node behind switches that are
+# off has almost nothing on its diagonal, and KLU's gmin steps then failed on
+# a singular matrix where Sparse's pivoting passed. rshunt is ten times
+# ngspice's gmin. At the typical lane's operating point it moved the bias and
+# signal nodes by at most 25 uV; the 328 of 16,566 nodes that moved by more
+# than 1 mV all sit in CTLE legs, trim and DAC legs and tail units that are
+# switched off (Sparse operating points with and without it).
+KLU = [".option klu rshunt=1e11", ""]
+
 # Energy run: a 64-bit window after the same start-up
 ENERGY_WINDOW = 64
 
@@ -310,8 +319,8 @@ def write_deck(mode, settings, swapped, codes):
     (folder / f"{mode}_sparse.sp").write_text("\n".join(lines + control) + "\n")
     if mode == "lane":
         nodesets = sampler_nodesets("\n".join(texts + lines), instance)
-        (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + [".option klu", ""] + control) + "\n")
-    lines += [".option klu", ""]
+        (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + KLU + control) + "\n")
+    lines += KLU
     (folder / f"{mode}.sp").write_text("\n".join(lines + control) + "\n")
     return folder, sent, stop, "\n".join(texts + lines), instance
 

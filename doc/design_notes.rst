@@ -337,6 +337,65 @@ KLU with the samplers' starting states
    way. The energy bench took 19.9 CPU minutes under Sparse at typical; its
    deck's operating point fails under KLU even with CK2G held.
 
+Breakpoints set the step
+   ngspice's accounting of the typical lane (KLU, 330 bits) showed 15,981
+   time points, 1.29 ps on average against the 2 ps limit, 57,214
+   iterations, and 709 of its 951 transient seconds in loading the devices.
+   A profile of a 1.2 ns piece put 30 % of the time in the PSP MOSFETs and
+   4 % in the rppd resistors. Raising trtol from 7 to 14 changed nothing, so
+   the truncation error was not what held the step: every corner of a pulse
+   or PWL source is a breakpoint, at which ngspice cuts its step, and the
+   four trapezoid clocks and the two drivers set one about every 12 ps. The
+   clocks are now sines between the same levels, crossing where the
+   trapezoids did, and the drivers behavioural sources of time, which set no
+   breakpoints. On the piece (scratch copies of the typical lane deck,
+   CTLE1 0, CTLE2 3, PID 6):
+
+   ===================================  ======  ==========  =====  =================
+   deck                                 points  iterations  CPU s  SP − SN against
+                                                                   the first, mV
+   ===================================  ======  ==========  =====  =================
+   trapezoid clocks, PWL drivers        917     3297        61.7   --
+   the same with trtol=14               916     3295        67.2   0.01
+   the same with a 5 ps step limit      564     2181        40.5   2.6 rms, 5.6 max
+   sine clocks                          672     2625        47.3   --
+   sine clocks, behavioural drivers     612     2456        45.1   0.11 rms against
+                                                                   sine clocks
+   the same with a 3 ps step limit      424     1985        36.4   1.5 rms, 5.8 max
+   the same with a 4 ps step limit      331     1700        30.3   1.6 rms, 5.5 max
+   the same under Sparse                612     2389        56.2   --
+   ===================================  ======  ==========  =====  =================
+
+   The step limit stays at 2 ps, because 3 ps already moved SP − SN by up to
+   6 mV. A behavioural source's pwl() extrapolates past its last point, so
+   each driver ends in a point that holds its last level, and a test runs
+   ngspice past the end of the bits.
+
+KLU's operating point and rshunt
+   With the codes of the new code search (CTLE1 4, CTLE2 4, PID 3) KLU's
+   operating point of the typical lane failed, with or without the samplers'
+   starting states, and with either the old or the new sources, while
+   Sparse's passed in 1,855 iterations. KLU named singular matrices at nodes
+   behind switches that are off, which have next to nothing on their
+   diagonal. With rshunt=1e11 (10 pS from every node to ground, ten times
+   ngspice's gmin) KLU's operating point of the same deck passed in 3,968
+   iterations, and with 1e10 and 1e9 as well. Against Sparse's operating
+   point without it, rshunt moved the bias and signal nodes by at most 25 µV;
+   the 328 of 16,566 nodes that moved by more than 1 mV all sit in CTLE
+   legs, trim and DAC legs and tail units that are switched off. Both
+   KLU decks carry it. Nodesets on every transistor terminal from a Sparse
+   operating point did not help KLU: its direct Newton still failed and its
+   gmin steps took 2,469 iterations.
+
+Energy deck under KLU
+   The energy deck's operating point under KLU failed on singular matrices at
+   the 0 V sources that split each block's supply for its share of the power.
+   Without them the deck's operating point passed under KLU, and the
+   transient took 13.0 CPU minutes with the old sources (scratch copy,
+   typical), against 19.9 under Sparse with them. The bench now gives the
+   slice's energy from its two supply branches alone, and no longer each
+   block's share.
+
 Lane bench
 ----------
 

@@ -33,14 +33,16 @@ Rclock_qn clock_qn CKQN 50
 
 * Code schedule. The data interpolator starts at 63 and steps one code at a
 * time to 32, across the axes 63/0, 15/16 and 31/32, and the edge interpolator
-* steps from 32 to 63 at the same times, so that the two together read all 64
+* steps from 31 to 63 at the same times, so that the two together read all 64
 * codes in 34 holds. A hold lasts for the skew between the two sides of the
-* level-shifter latch, the settling of the cells and two clock periods. The
-* code reached by a sign change holds longer, because the sign switches' gate
-* charge disturbs the pair emitters and the phase creeps for about a
-* nanosecond after the lines have turned.
+* level-shifter latch, the settling of the cells and two and a half clock
+* periods. The code reached by a sign change holds longer, because the sign
+* switches' gate charge disturbs the pair emitters and the phase creeps for
+* about a nanosecond after the lines have turned. The edge interpolator
+* starts one code below 32 so that its sign changes fall on the data
+* interpolator's, and the two share the longer holds after steps 1 and 17.
 .param t1=1.2n
-.param pitch=1.15n hold=1.0n edge=30p
+.param pitch=0.95n hold=1.05n edge=30p
 .param t2={t1+pitch+hold}
 .param t3={t2+pitch}
 .param t4={t3+pitch}
@@ -56,7 +58,7 @@ Rclock_qn clock_qn CKQN 50
 .param t14={t13+pitch}
 .param t15={t14+pitch}
 .param t16={t15+pitch}
-.param t17={t16+pitch+hold}
+.param t17={t16+pitch}
 .param t18={t17+pitch+hold}
 .param t19={t18+pitch}
 .param t20={t19+pitch}
@@ -112,41 +114,41 @@ Rpid16 pid16_source PID16 200
 Vpid17 pid17_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t33} 0 {t33+edge} {vdd})
 Rpid17 pid17_source PID17 200
 
-Vpie0 pie0_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+Vpie0 pie0_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd})
 Rpie0 pie0_source PIE0 200
-Vpie1 pie1_source 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t31} {vdd} {t31+edge} 0)
+Vpie1 pie1_source 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t32} {vdd} {t32+edge} 0)
 Rpie1 pie1_source PIE1 200
-Vpie2 pie2_source 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t30} {vdd} {t30+edge} 0)
+Vpie2 pie2_source 0 pwl(0 0 {t4} 0 {t4+edge} {vdd} {t31} {vdd} {t31+edge} 0)
 Rpie2 pie2_source PIE2 200
-Vpie3 pie3_source 0 pwl(0 0 {t4} 0 {t4+edge} {vdd} {t29} {vdd} {t29+edge} 0)
+Vpie3 pie3_source 0 pwl(0 0 {t5} 0 {t5+edge} {vdd} {t30} {vdd} {t30+edge} 0)
 Rpie3 pie3_source PIE3 200
-Vpie4 pie4_source 0 pwl(0 0 {t5} 0 {t5+edge} {vdd} {t28} {vdd} {t28+edge} 0)
+Vpie4 pie4_source 0 pwl(0 0 {t6} 0 {t6+edge} {vdd} {t29} {vdd} {t29+edge} 0)
 Rpie4 pie4_source PIE4 200
-Vpie5 pie5_source 0 pwl(0 0 {t6} 0 {t6+edge} {vdd} {t27} {vdd} {t27+edge} 0)
+Vpie5 pie5_source 0 pwl(0 0 {t7} 0 {t7+edge} {vdd} {t28} {vdd} {t28+edge} 0)
 Rpie5 pie5_source PIE5 200
-Vpie6 pie6_source 0 pwl(0 0 {t7} 0 {t7+edge} {vdd} {t26} {vdd} {t26+edge} 0)
+Vpie6 pie6_source 0 pwl(0 0 {t8} 0 {t8+edge} {vdd} {t27} {vdd} {t27+edge} 0)
 Rpie6 pie6_source PIE6 200
-Vpie7 pie7_source 0 pwl(0 0 {t8} 0 {t8+edge} {vdd} {t25} {vdd} {t25+edge} 0)
+Vpie7 pie7_source 0 pwl(0 0 {t9} 0 {t9+edge} {vdd} {t26} {vdd} {t26+edge} 0)
 Rpie7 pie7_source PIE7 200
-Vpie8 pie8_source 0 pwl(0 0 {t9} 0 {t9+edge} {vdd} {t24} {vdd} {t24+edge} 0)
+Vpie8 pie8_source 0 pwl(0 0 {t10} 0 {t10+edge} {vdd} {t25} {vdd} {t25+edge} 0)
 Rpie8 pie8_source PIE8 200
-Vpie9 pie9_source 0 pwl(0 0 {t10} 0 {t10+edge} {vdd} {t23} {vdd} {t23+edge} 0)
+Vpie9 pie9_source 0 pwl(0 0 {t11} 0 {t11+edge} {vdd} {t24} {vdd} {t24+edge} 0)
 Rpie9 pie9_source PIE9 200
-Vpie10 pie10_source 0 pwl(0 0 {t11} 0 {t11+edge} {vdd} {t22} {vdd} {t22+edge} 0)
+Vpie10 pie10_source 0 pwl(0 0 {t12} 0 {t12+edge} {vdd} {t23} {vdd} {t23+edge} 0)
 Rpie10 pie10_source PIE10 200
-Vpie11 pie11_source 0 pwl(0 0 {t12} 0 {t12+edge} {vdd} {t21} {vdd} {t21+edge} 0)
+Vpie11 pie11_source 0 pwl(0 0 {t13} 0 {t13+edge} {vdd} {t22} {vdd} {t22+edge} 0)
 Rpie11 pie11_source PIE11 200
-Vpie12 pie12_source 0 pwl(0 0 {t13} 0 {t13+edge} {vdd} {t20} {vdd} {t20+edge} 0)
+Vpie12 pie12_source 0 pwl(0 0 {t14} 0 {t14+edge} {vdd} {t21} {vdd} {t21+edge} 0)
 Rpie12 pie12_source PIE12 200
-Vpie13 pie13_source 0 pwl(0 0 {t14} 0 {t14+edge} {vdd} {t19} {vdd} {t19+edge} 0)
+Vpie13 pie13_source 0 pwl(0 0 {t15} 0 {t15+edge} {vdd} {t20} {vdd} {t20+edge} 0)
 Rpie13 pie13_source PIE13 200
-Vpie14 pie14_source 0 pwl(0 0 {t15} 0 {t15+edge} {vdd} {t18} {vdd} {t18+edge} 0)
+Vpie14 pie14_source 0 pwl(0 0 {t16} 0 {t16+edge} {vdd} {t19} {vdd} {t19+edge} 0)
 Rpie14 pie14_source PIE14 200
-Vpie15 pie15_source 0 pwl(0 0 {t16} 0 {t16+edge} {vdd} {t17} {vdd} {t17+edge} 0)
+Vpie15 pie15_source 0 pwl(0 0 {t17} 0 {t17+edge} {vdd} {t18} {vdd} {t18+edge} 0)
 Rpie15 pie15_source PIE15 200
-Vpie16 pie16_source 0 pwl(0 {vdd} {t16} {vdd} {t16+edge} 0)
+Vpie16 pie16_source 0 pwl(0 {vdd} {t17} {vdd} {t17+edge} 0)
 Rpie16 pie16_source PIE16 200
-Vpie17 pie17_source 0 pwl(0 {vdd})
+Vpie17 pie17_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
 Rpie17 pie17_source PIE17 200
 
 Xclock CKIP CKIN CKQP CKQN
@@ -204,11 +206,15 @@ Xw_c4qn C4QN 0 cparasitic c=8f
 Xw_c2p C2P 0 cparasitic c=32f
 Xw_c2n C2N 0 cparasitic c=32f
 
-.tran 5p 44n
+* KLU: at cold Sparse's pivoting fills the matrix in four times as much as at
+* slow, and factoring took 60 % of the run
+.option klu
+
+* The last step changes a sign, so the run ends 2.85 ns after it
+.tran 5p 36.55n
 
 .control
 set num_threads=1
-run
 
 * Collector and emitter of every npn13G2, in two lists. The post script checks
 * the count against the netlist, so a device added later fails the bench until
@@ -269,6 +275,19 @@ foreach follower xdc4i0 xdc4i1 xdc4q0 xdc4q1 xdc20 xdc21 xdc22 xdc23 xdc24 xdc25
   set collectors = ( $collectors vcc vcc )
   set emitters = ( $emitters {$follower}.low_p {$follower}.low_n )
 end
+
+* Only what the V_CE list and the post script read
+save $collectors $emitters
+save dckp dckn eckp eckn clock_ip clock_in c4qp c4qn vcc vdd
+save xclock.dsi xclock.dsib xclock.dsq xclock.dsqb xclock.esi xclock.esib xclock.esq xclock.esqb
+save pid16 pid17 pie16 pie17
+let k = 0
+while k < 16
+  save xclock.dl{$&k} xclock.dl{$&k}b xclock.el{$&k} xclock.el{$&k}b pid{$&k} pie{$&k}
+  let k = k + 1
+end
+
+run
 
 let vce_max_v = 0
 let vce_devices = 0

@@ -1,7 +1,7 @@
 """Post script of the pi_step bench: the interpolators' steps, INL and glitches.
 
 The deck steps the data interpolator from code 63 to 32 and the edge
-interpolator from 32 to 63 at the same times, one line per step, and writes
+interpolator from 31 to 63 at the same times, one line per step, and writes
 the clocks and the rx_pi side of every line. Each hold is read in the last two
 clock periods before the next step starts to move the clocks, and the reading
 fails if that window opens before the current step has settled.
@@ -23,7 +23,7 @@ STEP = PERIOD / CODES
 
 # Codes held between the steps, in order
 DATA_CODES = [63] + list(range(0, 33))
-EDGE_CODES = list(range(32, 64)) + [63, 63]
+EDGE_CODES = list(range(31, 64)) + [63]
 
 # Reading windows. A cell switch turns only when its gate is within a threshold
 # of VCC, which its inverter reaches once the falling latch node is pulled
@@ -210,31 +210,32 @@ def sweep(data_phases, edge_phases):
     """Steps and INL over the 64 codes from the two interpolators' readings.
 
     Phases are lags in seconds, one per hold, for DATA_CODES and EDGE_CODES.
-    Steps come straight from one interpolator's consecutive holds. For the INL
-    the edge readings are shifted onto the data readings by the mean of their
-    differences at the two codes that both read (32 and 63).
+    Steps come straight from one interpolator's consecutive holds. Both read
+    the step from 31 to 32, and the data interpolator's reading is the one
+    kept. For the INL the edge readings are shifted onto the data readings by
+    the mean of their differences at codes 32 and 63.
     """
     data = unwrap(list(data_phases))
     edge = unwrap(list(edge_phases))
     if len(data) != len(DATA_CODES) or len(edge) != len(EDGE_CODES):
         raise MeasureError("a phase for every hold of both interpolators is needed")
 
-    # Data reads 63 then 0 to 32, edge 32 to 63
+    # Data reads 63 then 0 to 32, edge 31 to 63
     steps = {}
     for hold in range(1, len(DATA_CODES)):
         steps[DATA_CODES[hold - 1]] = data[hold] - data[hold - 1]
-    for hold in range(1, 32):
+    for hold in range(2, 33):
         steps[EDGE_CODES[hold - 1]] = edge[hold] - edge[hold - 1]
     if sorted(steps) != list(range(CODES)):
         raise MeasureError("the schedule does not cover every step")
 
     # One lag axis: code 63 of the data reading is a period early
-    edge_63 = float(np.mean(edge[31:]))
-    offset_32 = data[33] - edge[0]
+    edge_63 = float(np.mean(edge[32:]))
+    offset_32 = data[33] - edge[1]
     offset_63 = data[0] + PERIOD - edge_63
     offset_63 = offset_32 + _wrap(offset_63 - offset_32)
     offset = (offset_32 + offset_63) / 2
-    lags = np.array(data[1:34] + [phase + offset for phase in edge[1:31]] + [edge_63 + offset])
+    lags = np.array(data[1:34] + [phase + offset for phase in edge[2:32]] + [edge_63 + offset])
 
     codes = np.arange(CODES)
     slope, intercept = np.polyfit(codes, lags, 1)

@@ -79,6 +79,22 @@ def test_offset_between_the_interpolators_cancels():
     assert second["step_max_ps"] == pytest.approx(first["step_max_ps"], abs=1e-6)
 
 
+def test_edge_reading_of_31_is_not_a_step():
+    # The edge interpolator's first hold is read, but its step onto 32 is the
+    # data interpolator's
+    data, edge = readings()
+    edge[0] += 0.9 * STEP
+    figures = sweep(data, edge)
+    assert figures["step_max_ps"] == pytest.approx(1e12 * STEP, abs=1e-6)
+    assert figures["inl_max_steps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sign_changes_of_both_interpolators_share_holds():
+    changes = [scheduled_changes(codes) for codes in (DATA_CODES, EDGE_CODES)]
+    assert changes[0]["sign_sources"] == [1, 17, 33]
+    assert changes[1]["sign_sources"] == [1, 17]
+
+
 def test_missing_readings_fail():
     data, edge = readings()
     with pytest.raises(MeasureError):
@@ -147,7 +163,7 @@ def step_times(pitch, hold, holds=len(DATA_CODES)):
     """Start of every hold, the holds after a sign change lasting `hold` longer."""
     times = [0.0, pitch]
     for step in range(2, holds):
-        times.append(times[-1] + pitch + (hold if step - 1 in (1, 16, 17) else 0.0))
+        times.append(times[-1] + pitch + (hold if step - 1 in (1, 17) else 0.0))
     return times
 
 

@@ -42,7 +42,7 @@ Rclock_qn clock_qn CKQN 50
 * starts one code below 32 so that its sign changes fall on the data
 * interpolator's, and the two share the longer holds after steps 1 and 17.
 .param t1=1.2n
-.param pitch=0.95n hold=1.05n edge=30p
+.param pitch=1.0n hold=1.05n edge=30p
 .param t2={t1+pitch+hold}
 .param t3={t2+pitch}
 .param t4={t3+pitch}
@@ -211,7 +211,7 @@ Xw_c2n C2N 0 cparasitic c=32f
 .option klu
 
 * The last step changes a sign, so the run ends 2.85 ns after it
-.tran 5p 36.55n
+.tran 5p 38.15n
 
 .control
 set num_threads=1

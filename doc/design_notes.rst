@@ -337,6 +337,87 @@ KLU with the samplers' starting states
    way. The energy bench took 19.9 CPU minutes under Sparse at typical; its
    deck's operating point fails under KLU even with CK2G held.
 
+pi_step run time
+   pi_step took 5.9 CPU minutes at slow and 19.0 at cold (``signoff sim ...
+   pi_step --corner slow`` and ``--corner cold``, ngspice's CPU time read
+   while it ran). At cold Sparse's pivoting gave four times the fill-in that
+   it gave at slow (42,120 entries against 10,628), and factoring took 59 %
+   of the transient. We tried one change at a time on 6 ns pieces of the slow
+   deck and counted Newton iterations, because the CPU time of a piece
+   varied from 39 to 63 seconds for the same iterations with the load that
+   other runs put on the machine. Each piece's data clock crossings were
+   compared with the same piece under a 1 ps step limit, the Q-clock trial's
+   with the 5 ps piece:
+
+   ==============================================  ==========  ================  =======
+   trial                                           iterations  mean shift        kept
+   ==============================================  ==========  ================  =======
+   Sparse, 5 ps limit (before)                     8,410       +0.03 ps          --
+   KLU                                             8,410       unchanged         yes
+   7 ps limit                                      7,756       +0.16 ps          no
+   20 ps limit                                     7,321       +0.17 ps          no
+   clocks as behavioural sources, 5 ps limit       5,347       +0.32 ps          no
+   the same, 3 ps limit                            7,643       +0.09 ps          no
+   the same, 2.5 ps limit                          8,418       +0.06 ps          no
+   only the Q clocks behavioural, 5 ps limit       6,758       +0.11 ps          no
+   abstol 1e-10, vntol 1e-5                        8,335       unchanged         no
+   ==============================================  ==========  ================  =======
+
+   KLU took the factor time of the piece from 10.1 to 3.5 s at slow and from
+   97.9 to 5.4 s at cold, and moved no crossing. Every coarser step moved the
+   clocks later, by the mean shift given. The clock sources' corners are
+   breakpoints, and the short steps that ngspice takes after each of them
+   keep the edges accurate; behavioural sources of the same trapezoids set no
+   breakpoints, so they need a 2.5 ps limit for the same accuracy, which costs
+   as many iterations as the breakpoints. With behavioural clocks and a 3 ps
+   limit the whole run at cold moved one code's reading by 0.21 ps. At cold,
+   4 and 3 ps limits took more iterations than 5 ps (10,991 and 12,601
+   against 10,048 on 6 ns), so a shorter step does not save Newton
+   iterations there, and rshunt=1e12 changed nothing. method=gear with
+   maxord=3 ran exactly as before, since ngspice raises the order only from
+   one to two. The bench
+   now runs under KLU, saves only the nodes that the V_CE list and the post
+   script read (about 95 MB against 770 MB), and reads the 64 codes in
+   38.15 ns instead of 44 (Clock path and demultiplexer, PI step schedule).
+   Full runs, each against the reading of every code before:
+
+   ==================================  ======  ======================  =========  ==========
+   deck                                length  CPU minutes             code move  settle
+                                                                                  margin
+   ==================================  ======  ======================  =========  ==========
+   KLU, saved nodes, 1.0 ns holds      39.2    slow 4.4, cold 4.3      0.07 ps    98 ps
+   the same, behavioural clocks, 3 ps  39.2    slow 3.4, cold 4.0      0.21 ps    97 ps
+   edge from 31, 0.95 ns holds         36.55   slow 3.9, cold 4.4,     0.30 ps    85 ps
+                                               typical 4.7, fast 5.6
+   edge from 31, 1.0 ns holds (kept)   38.15   below                   0.15 ps    112 ps
+   ==================================  ======  ======================  =========  ==========
+
+   These ran as ngspice alone on signoff's deck of each corner, timed by the
+   system; the code move is the largest over the 64 codes and the corners
+   run, and the settle margin the smallest over the holds. The kept deck
+   under ``signoff sim ... pi_step --corner C``, schematic:
+
+   ========  ===========  ===========  ==================  ============  =======
+   corner    CPU minutes  CPU minutes  largest step (ps)   INL (steps)   V_CE
+             before       after        before, after       before,       after
+                                                           after         (V)
+   ========  ===========  ===========  ==================  ============  =======
+   typical   7.4          3.5          2.47, 2.44          0.42, 0.42    1.304
+   slow      5.9          3.8          2.25, 2.27          0.36, 0.36    1.144
+   fast      6.5          4.9          2.38, 2.30          0.37, 0.35    1.470
+   cold      19.0         5.0          2.37, 2.44          0.46, 0.45    1.282
+   ========  ===========  ===========  ==================  ============  =======
+
+   The minutes are ngspice's CPU time. Before, typical and fast ran as
+   ngspice alone on signoff's deck, slow and cold under signoff; the
+   machine had 8 cores shared with four to eight other simulations. Every
+   row is met at every corner: monotonic, no runt pulses or divider slips,
+   and no code's reading moved by more than 0.15 ps. The run has 14,910 time
+   points against 17,187. The -20 C corners take a fifth to a quarter more
+   Newton iterations per time point than slow and typical (10,048 at cold and
+   10,572 at fast against 8,432 at slow on 6 ns), so they stay above the 4
+   minutes planned.
+
 Lane bench
 ----------
 
@@ -434,6 +515,21 @@ Sign steps settle slowly
    to 0.6 V, and the code reached by a sign step creeps for about 1.2 ns at
    slow after the lines have turned. That is within one CDR update but not
    within one bench hold, so pi_step holds those codes 1 ns longer.
+
+PI step schedule
+   The holds were 1.15 ns, and the post script's settling check left about
+   285 ps of each one unused at every corner: a reading needs 350 ps after
+   the later latch node crosses, a window of two and a half periods and
+   200 ps before the next step. With 0.95 ns holds the check still passed
+   with 85 ps, but at fast some codes' readings moved by up to 0.30 ps,
+   because the phase there still creeps by about 0.3 ps within one window
+   (window_drift_ps 0.32). With 1.0 ns holds no code moved by more than
+   0.15 ps at any corner, and the check passes with at least 112 ps. The
+   edge interpolator now starts at 31 instead of 32, so that its sign steps
+   (31/32 and 47/48) fall on the data interpolator's (63/0 and 15/16) and
+   the two share the longer holds after steps 1 and 17; the step from 31 to
+   32 is the data interpolator's reading. The sweep takes 38.15 ns instead
+   of 44 (Lane run time, pi_step run time).
 
 Reading window alignment
    A fixed window of two periods held three, four or five clock crossings

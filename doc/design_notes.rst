@@ -396,6 +396,26 @@ Energy deck under KLU
    slice's energy from its two supply branches alone, and no longer each
    block's share.
 
+   ========  =======  ======  =====  ==============================================
+   bench     corner   before  after  run
+   ========  =======  ======  =====  ==============================================
+   lane      typical  16.5    14.0   ngspice's CPU minutes, ``signoff sim ...
+                                     lane``, schematic, 330 bits simulated, 280
+                                     compared; before: trapezoid clocks and PWL
+                                     drivers, codes CTLE1 0, CTLE2 3; after: sine
+                                     clocks, behavioural drivers and rshunt, codes
+                                     CTLE1 4, CTLE2 4; both on a shared machine
+   energy    typical  26      11.8   before: the CI run under Sparse; after:
+                                     ``signoff sim ... energy``, KLU
+   ========  =======  ======  =====  ==============================================
+
+   The lane's transient took 10,325 time points and 40,980 iterations after,
+   against 15,981 and 57,214 before, and 13.0 CPU minutes against 15.9. It
+   gave 0 errors in 280 bits compared, an eye of 197.05 mV and 0.893 UI at
+   the sampler input and rnm_eye_error_pct 14.35; the energy came out at
+   8.661 pJ/bit, as before. The characterisation adds about 3.7 CPU minutes a
+   corner, so a lane corner still costs about twice the 8 minutes planned.
+
 pi_step run time
    pi_step took 5.9 CPU minutes at slow and 19.0 at cold (``signoff sim ...
    pi_step --corner slow`` and ``--corner cold``, ngspice's CPU time read

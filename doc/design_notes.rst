@@ -617,27 +617,85 @@ Stability of the code search
    ==============  =============  ======================
 
 Dither at the middle codes
-   At CTLE1 4 and CTLE2 4 the typical training reads 3.95 ps of dither (2.0
+   At CTLE1 4 and CTLE2 4 the typical training read 3.95 ps of dither (2.0
    codes peak to peak, seed 1), against 2.06 ps at the codes that the old
-   search chose (CTLE1 0, CTLE2 2), and the cdr_dither row fails. The two-code
-   dither follows where the eye's centre falls between two interpolator
-   codes, not the CTLE code. With the codes given by hand (logic bench,
-   model, seeds 101 to 124), the two-code share moved with the channel's
-   delay as the table shows. The channel delay cases of the bench, a quarter
-   UI apart, land on the same fraction and all read 3.9 to 4.1 ps, and 6 of
-   the 24 hand trainings at 0 ppm above read two codes. We leave the loop as
-   it is; its limit cycle stays open.
+   search chose (CTLE1 0, CTLE2 2), and the cdr_dither row failed. The
+   two-code dither followed where the eye's centre falls between two
+   interpolator codes, not the CTLE code: with the codes given by hand
+   (logic bench, model, seeds 101 to 124) 10 of 24 seeds read two codes at
+   4, 4, none with the channel 1 ps later, and 13 of 24 at 4, 7 with the
+   channel 1.5 ps later.
 
-   ============  ===========  =========  ========================
-   CTLE1, CTLE2  extra delay  mean code  seeds with two codes
-   ============  ===========  =========  ========================
-   4, 4          0            59.9       10 of 24
-   4, 4          0.5 ps       60.1       1 of 24
-   4, 4          1.0 ps       60.4       0 of 24
-   4, 2          0            63.5       0 of 24
-   4, 7          0            57.1       1 of 24
-   4, 7          1.5 ps       58.0       13 of 24
-   ============  ===========  =========  ========================
+   Cause. We logged the loop at every update over 8192 updates a run on the
+   model. When the centre falls on a code, the early and late counts of two
+   groups there differ by −0.6 on average with a spread of 2.3, set mostly by
+   which part of PRBS7 the 64 UI hold, while one code either side they
+   differ by about 7 (at 4, 4; about 2 a code at 4, 7). Every update voted,
+   so the phase accumulator walked across the centre code on these pattern
+   votes and left it on both sides, and the integral path, which took every
+   vote at 2/1024, carried the frequency register over ±16/1024 code an
+   update at 0 ppm. Either alone gives three codes: with the integral step
+   cut to a quarter the share of 256-update windows over three codes fell
+   only from 85 to 74 % at the worst delay, and one cycle less of latency
+   (the vote not registered, which puts its adder into the update's
+   selection) only to 82 %. A margin on the two-group vote alone helped where
+   the votes change steeply with the code (4, 4) but froze the loop where
+   they change slowly (4, 7), and the slow steps then read over 3.2 ps about
+   the fitted line.
+
+   Fix. Each update now votes on the last four groups (128 UI, which covers
+   PRBS7's period) and only when early and late differ by more than eight,
+   and the integral step is 8/4096 code a vote while a lock acquires from a
+   cleared register and 1/4096 afterwards (Receiver logic, Clock recovery).
+   The frequency register holds two more bits for the fine step; the phase
+   accumulator and the latency are as before.
+
+   The windows below are from a copy of the logic bench that logs the loop at
+   every update and runs on past its 256 updates, with the codes given by
+   hand (model, sample parameters, seeds 401 to 416, 8192 updates each, one
+   256-update window every 128 updates, 1104 windows a row); the share is of
+   windows over 3.2 ps about the fitted line.
+
+   ============  ===========  ===========  ===============  ==================
+   CTLE1, CTLE2  extra delay  mean code    loop as it was   four groups, gears
+   ============  ===========  ===========  ===============  ==================
+   4, 4          0            59.9         29.2 %           0 %
+   4, 4          0.25 ps      60.0         85.2 %           0 %
+   4, 7          0.5 ps       57.3         0 %              0.3 %
+   4, 7          0.75 ps      57.5         0 %              1.6 %
+   4, 7          1.5 ps       58.0         70.3 %           0 %
+   ============  ===========  ===========  ===============  ==================
+
+   The windows over 3.2 ps at 4, 7 are windows in which the loop stays on one
+   of the two codes either side of the centre and then steps to the other
+   once; they read up to 3.6 ps about the fitted line, and none spans three
+   codes. With one 256-update window after DONE a run, as the bench takes it
+   (the same copy, model, sample parameters, seeds 101 to 112, 0 ppm unless
+   named):
+
+   ====================  ==================  ==================
+   case                  loop as it was      four groups, gears
+   ====================  ==================  ==================
+   4, 4, 0 ps            4 of 12, 4.10 ps    0 of 12, 1.97 ps
+   4, 4, 0.5 ps          1 of 12, 4.08 ps    0 of 12, 1.97 ps
+   4, 4, 1.0 ps          0 of 12, 2.44 ps    0 of 12, 2.40 ps
+   4, 4, 1.5 ps          0 of 12, 2.19 ps    0 of 12, 2.36 ps
+   4, 7, 0 ps            0 of 12, 2.34 ps    0 of 12, 1.97 ps
+   4, 7, 0.5 ps          0 of 12, 2.62 ps    0 of 12, 2.27 ps
+   4, 7, 1.0 ps          0 of 12, 2.56 ps    0 of 12, 2.11 ps
+   4, 7, 1.5 ps          4 of 12, 4.02 ps    0 of 12, 0.00 ps
+   training              3 of 12, 4.06 ps    0 of 12, 1.97 ps
+   training, +200 ppm    4 of 6, 3.54 ps     0 of 6, 2.68 ps
+   training, −200 ppm    5 of 6, 3.65 ps     0 of 6, 2.85 ps
+   ====================  ==================  ==================
+
+   Each cell gives the runs over 3.2 ps and the worst run. Every training
+   chose CTLE1 4 and CTLE2 4 and every run had 0 PRBS errors. The worst of
+   all is 2.85 ps (−200 ppm, seed 104); at 0 ppm it is 2.40 ps (4, 4 with
+   the channel 1 ps later). The margin leaves a dead band: the mean code sat
+   up to 0.3 code from that of the loop as it was (60.91 against 60.62 at
+   4, 4 with 1.5 ps), so the loop rests on the nearest code or its
+   neighbour.
 
 Block characterisation
 ----------------------

@@ -63,44 +63,84 @@ The loop is a second-order bang-bang loop. Each group gives Alexander votes
 for its 32 transitions (the first reaching back into the previous group):
 at a transition d[n-1] ≠ d[n], an edge sample equal to d[n-1] means the
 clock is early, and equal to d[n] means late. A higher interpolator code
-delays the clock, so an early majority raises the code. Every update takes
-the majority of the last two groups' votes.
+delays the clock, so an early majority raises the code. Every update looks
+at the votes of the last four groups (128 UI) and votes only when early and
+late differ there by more than VOTE_MARGIN; otherwise it leaves the phase
+alone and the frequency register is still added.
 
 =================  =======================  ============================================
 path               value                    note
 =================  =======================  ============================================
+vote               last four groups         early and late must differ by more than 8
 phase accumulator  6 code bits, 10 below    the code is the top six bits
-proportional       128/1024 code a vote     1/8 code, so the limit cycle stays small
-integral           2/1024 code a vote       the frequency register, added every update
+proportional       128/1024 code a vote     1/8 code
+integral, acquire  8/4096 code a vote       while a lock runs from a cleared register
+integral, track    1/4096 code a vote       the rest of the time, an eighth of the above
+frequency          13 bits, 1/4096 code     the top 11 bits (1/1024 code) go into the phase
 frequency limit    ±895/1024 code           keeps a step within one code (about 425 ppm)
 edge code          data code + 16 + offset  steps one code an update towards its target
 =================  =======================  ============================================
 
 At 200 ppm the data drifts 0.41 code an update, which the frequency register
-carries (about 419/1024). Neither code moves more than one step an update,
-and PID and PIE come from one register bank through the line map of
-sokami/pi_code.py (a 16-line thermometer whose direction alternates by
-quadrant and the I and Q sign lines).
+carries (about 419/1024). The acquisition step is the step of the earlier
+loop, so a lock from a cleared register still pulls in ±200 ppm within the
+benches' 512 lock updates. The command engine raises the acquisition step
+for the LOCK and FINAL_LOCK steps only; the re-locks of the code search and
+the loop in DONE take the tracking step. Neither code moves more than one
+step an update, and PID and PIE come from one register bank through the line
+map of sokami/pi_code.py (a 16-line thermometer whose direction alternates
+by quadrant and the I and Q sign lines).
+
+The interpolator moves in whole codes, so the votes see the phase only where
+it crosses a code. When the eye's centre falls on a code, the votes there
+balance and follow the pattern rather than the phase; the phase accumulator
+then walks across the whole code on them and leaves it on either side. With
+a vote on every update from two groups, the earlier loop did this within 256
+updates in up to 85 % of the windows on the model, and its integral path,
+which took every pattern vote at 2/1024, wandered over ±16/1024 code an
+update at 0 ppm, enough to drift a code in 64 updates. The code then spanned
+three codes, two codes (3.9 ps) peak to peak. Four groups cover PRBS7's
+127-bit period, so most of the pattern cancels in the sum, and the margin of
+eight (an eighth of the about 64 transitions in 128 UI) keeps the balanced
+votes from moving the phase. The fine tracking step keeps the frequency
+register within about ±2/1024 code an update at 0 ppm.
+
+With these, the code rests on the code nearest the eye's centre, or
+alternates between the two codes either side of it when the centre falls
+between them. After a step the accumulator still runs on by about
+(D + ½)·K_p = (2.65 + ½)/8 ≈ 0.4 code before the votes turn, which stays
+inside the next code, so the expected limit cycle is one step (1.95 ps) peak
+to peak at 0 ppm, against ±(D + ½)·K_p + ½ step (±1.6 ps) in the budget. The
+margin costs a dead band: the loop may rest up to about a third of a code
+from the centre before it votes, so the code is the nearest one or its
+neighbour. At ±200 ppm the code steps about every 2.4 updates and stays
+within 1.5 codes (2.9 ps) of the drift line.
 
 The recovered domain has 2 ns a cycle, about eight gates at the slow
 corner, so the loop is a pipeline. After the capture, one cycle counts the
 votes of each nibble, the next sums them into the group's difference of
-early and late votes, the next adds the two groups and registers the vote,
-and the update itself only selects: the cycle between two updates prepares
-the phase plus frequency (a carry-select sum), the clamped frequency steps,
-and the codes and line sets one step either side of both codes. The steps
-are one-hot up and down signals. The wide counters of the engine, the
-checker and the mean code are accumulators whose carry into the high part
-is registered, and each flags the cycle in which a carry is pending.
+early and late votes, and the next compares the newest group with two bounds
+and registers the vote. The bounds hold the margin less the three older
+groups and are built one group a cycle ahead, so the four-group vote adds no
+cycle and no adder to the two-group vote's stage. The update itself only
+selects: the cycle between two updates prepares the phase plus frequency (a
+carry-select sum), the clamped frequency steps, and the codes and line sets
+one step either side of both codes. The steps are one-hot up and down
+signals. The wide counters of the engine, the checker and the mean code are
+accumulators whose carry into the high part is registered, and each flags
+the cycle in which a carry is pending.
 
 The PID and PIE flops change 9 ns after the CK500 rising edge that launches
-the second group of a pair. With rx_lvlshift (about 1.6 ns at slow) that is
+the newest group of a vote. With rx_lvlshift (about 1.6 ns at slow) that is
 10.6 ns from the launch, or 2.65 updates, more than the two updates of the
-plan. The limit cycle grows to about ±(2.65 + ½)/8 + ½ code, ±0.9 code or
-±1.8 ps against the ±1.6 ps budgeted. The loop bench, with the shifters'
-delay and 1 ns from the last sample to the launch, shows 2 codes of dither
-peak to peak at 0 ppm. The mean data code over each block of 256 updates is
-kept for the transistor lane, with four fractional bits.
+plan; the four-group vote leaves this as it was, and the middle of its
+window lies half an update further back than that of two groups. One cycle
+less of latency, tried on the model, changed the share of windows that
+spanned three codes at the worst delay from 85 to 82 %, so the latency was
+not the cause of the dither. The loop bench, with the shifters' delay and
+1 ns from the last sample to the launch, shows 1 code of dither peak to
+peak at 0 ppm. The mean data code over each block of 256 updates is kept
+for the transistor lane, with four fractional bits.
 
 Training sequence
 -----------------
@@ -214,7 +254,8 @@ address  name              fields                                               
 0x13     PI_CODES          5:0 data code, 13:8 edge code                                     ro
 0x14     PI_MEAN           9:0 mean data code of the last 256 updates,                       ro
                            four fractional bits
-0x15     FREQUENCY         frequency register, 1/1024 code an update, signed                 ro
+0x15     FREQUENCY         frequency register's top 11 bits, 1/1024 code an update,          ro
+                           signed
 0x16     PRBS_ERRORS       bit errors while locked, saturating                               ro
 0x17     PRBS_GROUPS_LOW   32-bit groups checked while locked, low half                      ro
 0x18     PRBS_GROUPS_HIGH  the same, high half                                               ro
@@ -254,8 +295,8 @@ slice close the loop in the logic bench.
 case                                            result (loop bench)
 ==============================================  ==========================================
 nominal                                         DONE, CTLE1 3 and CTLE2 5, 0 PRBS errors
-                                                in about 3500 groups, residual offsets
-                                                0.4 mV, dither 2 codes peak to peak,
+                                                in about 3900 groups, residual offsets
+                                                0.4 mV, dither 1 code peak to peak,
                                                 mean code within 1.5 codes of the code
 reset values of every register                  the same, trained in about 0.45 ms
 +200 and −200 ppm                               same codes, frequency register about
@@ -276,11 +317,12 @@ one sampler 60 mV beyond the others             fault 5 at step 4, CAL_FLAGS 0x0
 
 Unit tests compare the interpolator decode with sokami/pi_code.py for all 64
 codes and the PRBS generator with sokami/prbs.py, and check the accumulator's
-late carry and saturation. The design passes `verilator --lint-only -Wall`
-without a warning and synthesises with
-`yosys -p 'read_slang rtl/*.sv; synth -top rx_logic'` to 11040 generic cells,
-2320 of them flops. Mapped by Yosys and ABC onto the kit's slow library
-(1.08 V, 125 °C), the cells take 0.209 mm², 54 % of it in flops.
+late carry and saturation, and the loop's vote margin, its four-group window
+and both integral steps (tests/logic/cdr_bench.sv). The design passes
+`verilator --lint-only -Wall` without a warning and synthesises with
+`yosys -p 'read_slang rtl/*.sv; synth -top rx_logic'` to 11433 generic cells,
+2362 of them flops. Mapped by Yosys and ABC onto the kit's slow library
+(1.08 V, 125 °C), the cells take 0.214 mm², 54 % of it in flops.
 
 The OpenROAD flow is not built, so there is no sign-off timing. A pre-layout
 estimate (the mapped netlist, the slow library without derate, ideal clocks,
@@ -291,3 +333,12 @@ scan control, the word register, the edge code and the group difference,
 and REFCLK up to 1.3 ns short. The estimate moves by half a nanosecond from
 run to run. The recovered domain needs more pipelining, or its slower parts
 on a divided clock, before the flow can close it.
+
+We have not rerun that estimate since the four-group vote. A plainer
+comparison of the loop before and after it (OpenSTA on the mapped netlist,
+slow library, 2 ns clock, no repair and no wire loads, so every figure is
+pessimistic) puts the vote flops 0.35 to 0.45 ns inside the cycle where they
+were 0.2 to 0.35 ns outside it, the new bounds 0.4 ns outside, and the
+13-bit frequency steps 0.5 ns outside where the 11-bit ones met it. The
+loop's worst paths stay the edge code (3.5 ns outside) and the group
+difference (1.3 ns), as before.

@@ -204,7 +204,7 @@ Results
 All figures below are from the model with the hand-written typical sample,
 not from a characterisation, with rx_logic as merged last. One whole run of
 ``tests/logic/run.sh`` (the reset test, the Verilator build and 33 cases)
-took 55 CPU seconds, and a training about 2.5 CPU seconds.
+took 49 CPU seconds, and a training about 2.5 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ took 55 CPU seconds, and a training about 2.5 CPU seconds.
      - done, 0 errors, drift 0.41 code an update; CTLE1 4 and CTLE2 4, as at
        0 ppm
    * - narrow eyes at the middle codes
-     - done, 0 errors; CTLE2 2 (code 4 scored 0 offsets against 19 at the
-       widest), then CTLE1 5 (code 4 scored 17 against 28)
+     - done, 0 errors; CTLE2 3 (code 4 scored 0 offsets against 19 at the
+       widest), then CTLE1 3 (code 4 scored 12 against 27)
    * - front-end offset of 200 mV
      - FTRIM fault after 3.5 µs
    * - no bias, no clock
@@ -231,8 +231,8 @@ took 55 CPU seconds, and a training about 2.5 CPU seconds.
    * - 16 divider start states
      - all done and aligned, 0 errors
    * - CDR dither, typical
-     - 3.9 ps peak to peak (2.0 codes) about the drift line; 3.6 and 3.2 ps
-       at +200 and −200 ppm
+     - 0.00 ps: the code stayed on 60 over the 256 updates; 2.37 and 2.61 ps
+       at +200 and −200 ppm, and 0.00 to 2.10 ps at the other cases
 
 CTLE1's score is flat on the model. The tracked pair only restores
 bandwidth, so the widths of its eight codes lie within two offsets of each

@@ -1,12 +1,13 @@
 // Second-order bang-bang loop filter and the interpolator codes.
-// Every update (each second CK500 cycle, 64 UI) takes the majority of the
-// early and late votes of the last two groups; it moves a phase accumulator by
-// 1/8 of a code (proportional path) and nudges the frequency register
-// (integral path), which is added to the phase on every update. A higher code
-// delays the sampling clock, so an early clock raises the code. The edge code
-// follows the data code plus 16 and the offset that the eye scan sets, and no
-// code moves by more than one step an update. Both line banks are registered
-// together.
+// Every update (each second CK500 cycle, 64 UI) votes when the early and late
+// votes of the last four groups differ by more than VOTE_MARGIN; a vote moves
+// a phase accumulator by 1/8 of a code (proportional path) and nudges the
+// frequency register (integral path), which is added to the phase on every
+// update. The frequency step is coarse while a lock acquires from a cleared
+// register and fine afterwards. A higher code delays the sampling clock, so an
+// early clock raises the code. The edge code follows the data code plus 16 and
+// the offset that the eye scan sets, and no code moves by more than one step
+// an update. Both line banks are registered together.
 //
 // The cycle between two updates prepares every candidate (phase plus
 // frequency, the codes and lines one step either way, the clamped frequency
@@ -15,7 +16,10 @@
 module rx_cdr #(
   parameter int FRACTION          = 10,  // phase bits below one code
   parameter int PROPORTIONAL_BITS = 3,   // a vote moves 1/8 code
-  parameter int INTEGRAL          = 2    // frequency step a vote, in 1/1024 code an update
+  parameter int FREQUENCY_EXTRA   = 2,   // frequency bits below those added to the phase
+  parameter int ACQUIRE_INTEGRAL  = 8,   // frequency step a vote while acquiring, 1/4096 code an update
+  parameter int TRACK_INTEGRAL    = 1,   // the same while tracking
+  parameter int VOTE_MARGIN       = 8    // about 1/8 of the transitions in 128 UI of PRBS7
 ) (
   input  logic               clock,
   input  logic               reset_n,
@@ -32,6 +36,7 @@ module rx_cdr #(
   input  logic [5:0]         manual_edge_code,
   input  logic signed [5:0]  edge_offset,
   input  logic               clear_frequency,
+  input  logic               acquire,
 
   output logic [5:0]         data_code,
   output logic [5:0]         edge_code,
@@ -46,17 +51,25 @@ module rx_cdr #(
 
   localparam int VOTE_BIT = FRACTION - PROPORTIONAL_BITS;
 
+  localparam int STATE_BITS = FRACTION + FREQUENCY_EXTRA + 1;
+
   // Frequency and vote together stay below one code an update
-  localparam int FREQUENCY_LIMIT = (1 << FRACTION) - (1 << VOTE_BIT) - 1;
+  localparam int FREQUENCY_LIMIT = ((1 << FRACTION) - (1 << VOTE_BIT) - 1) << FREQUENCY_EXTRA;
+  localparam int ACQUIRE_LIMIT   = FREQUENCY_LIMIT - ACQUIRE_INTEGRAL + 1;
+  localparam int TRACK_LIMIT     = FREQUENCY_LIMIT - TRACK_INTEGRAL + 1;
 
   localparam int LOW_BITS = FRACTION / 2;
 
   // Loop state
   logic [FRACTION-1:0]        fraction;
+  logic signed [STATE_BITS-1:0] frequency_state;
 
   // Votes
   logic signed [6:0]          difference_previous;
-  logic signed [7:0]          difference_pair;
+  logic signed [8:0]          up_rest;
+  logic signed [8:0]          down_rest;
+  logic signed [8:0]          up_bound;
+  logic signed [8:0]          down_bound;
   logic [5:0]                 early_previous;
   logic [5:0]                 late_previous;
   logic                       vote_up;
@@ -75,8 +88,8 @@ module rx_cdr #(
   logic                       base_down;
   logic                       field_full;
   logic                       field_empty;
-  logic signed [10:0]         frequency_up;
-  logic signed [10:0]         frequency_down;
+  logic signed [STATE_BITS-1:0] frequency_up;
+  logic signed [STATE_BITS-1:0] frequency_down;
   logic [5:0]                 data_minus;
   logic [5:0]                 data_plus;
   logic [5:0]                 edge_minus;
@@ -130,12 +143,16 @@ module rx_cdr #(
   logic [18:0]                mean_sum;
   logic signed [18:0]         mean_total;
 
-  // Votes of the last 64 UI
-  assign difference_pair = 8'(difference) + 8'(difference_previous);
-
+  // Votes of the last 128 UI
+  // The three older groups go into the bounds over the two cycles before, so
+  // each cycle adds one group and the vote only compares the newest with them.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       difference_previous <= '0;
+      up_rest             <= 9'(VOTE_MARGIN + 1);
+      down_rest           <= -9'(VOTE_MARGIN + 1);
+      up_bound            <= 9'(VOTE_MARGIN + 1);
+      down_bound          <= -9'(VOTE_MARGIN + 1);
       early_previous      <= '0;
       late_previous       <= '0;
       early_sum           <= '0;
@@ -144,12 +161,16 @@ module rx_cdr #(
       vote_down           <= 1'b0;
     end else begin
       difference_previous <= difference;
+      up_rest             <= 9'(VOTE_MARGIN + 1) - 9'(difference) - 9'(difference_previous);
+      down_rest           <= -9'(VOTE_MARGIN + 1) - 9'(difference) - 9'(difference_previous);
+      up_bound            <= up_rest - 9'(difference);
+      down_bound          <= down_rest - 9'(difference);
       early_previous      <= early_count;
       late_previous       <= late_count;
       early_sum           <= 7'(early_count) + 7'(early_previous);
       late_sum            <= 7'(late_count) + 7'(late_previous);
-      vote_up             <= votes_on && difference_pair > 0;
-      vote_down           <= votes_on && difference_pair < 0;
+      vote_up             <= votes_on && 9'(difference) >= up_bound;
+      vote_down           <= votes_on && 9'(difference) <= down_bound;
     end
   end
 
@@ -210,8 +231,17 @@ module rx_cdr #(
       base_down        <= fraction_sum[FRACTION+1];
       field_full       <= &fraction_sum[FRACTION-1 -: PROPORTIONAL_BITS];
       field_empty      <= ~|fraction_sum[FRACTION-1 -: PROPORTIONAL_BITS];
-      frequency_up     <= (frequency < 11'(FREQUENCY_LIMIT - INTEGRAL + 1)) ? frequency + 11'(INTEGRAL) : frequency;
-      frequency_down   <= (frequency > -11'(FREQUENCY_LIMIT - INTEGRAL + 1)) ? frequency - 11'(INTEGRAL) : frequency;
+      if (acquire) begin
+        frequency_up   <= (frequency_state < STATE_BITS'(ACQUIRE_LIMIT))
+                          ? frequency_state + STATE_BITS'(ACQUIRE_INTEGRAL) : frequency_state;
+        frequency_down <= (frequency_state > -STATE_BITS'(ACQUIRE_LIMIT))
+                          ? frequency_state - STATE_BITS'(ACQUIRE_INTEGRAL) : frequency_state;
+      end else begin
+        frequency_up   <= (frequency_state < STATE_BITS'(TRACK_LIMIT))
+                          ? frequency_state + STATE_BITS'(TRACK_INTEGRAL) : frequency_state;
+        frequency_down <= (frequency_state > -STATE_BITS'(TRACK_LIMIT))
+                          ? frequency_state - STATE_BITS'(TRACK_INTEGRAL) : frequency_state;
+      end
       data_minus       <= data_code - 6'd1;
       data_plus        <= data_code + 6'd1;
       edge_minus       <= edge_code - 6'd1;
@@ -257,12 +287,12 @@ module rx_cdr #(
   // Update: selection only
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      fraction      <= '0;
-      frequency     <= '0;
-      data_code     <= '0;
-      edge_code     <= 6'd16;
-      pi_data_lines <= 18'h00000;
-      pi_edge_lines <= 18'h1ffff;
+      fraction        <= '0;
+      frequency_state <= '0;
+      data_code       <= '0;
+      edge_code       <= 6'd16;
+      pi_data_lines   <= 18'h00000;
+      pi_edge_lines   <= 18'h1ffff;
     end else if (update) begin
       if (manual_now)
         fraction <= '0;
@@ -274,11 +304,11 @@ module rx_cdr #(
         fraction <= fraction_zero;
 
       if (manual_now || clear_frequency)
-        frequency <= '0;
+        frequency_state <= '0;
       else if (vote_up)
-        frequency <= frequency_up;
+        frequency_state <= frequency_up;
       else if (vote_down)
-        frequency <= frequency_down;
+        frequency_state <= frequency_down;
 
       if (data_up) begin
         data_code     <= data_plus;
@@ -301,6 +331,9 @@ module rx_cdr #(
       end
     end
   end
+
+  // Frequency register in 1/1024 code an update, the part added to the phase
+  assign frequency = frequency_state[STATE_BITS-1 -: 11];
 
   // Registered, so it lags an update by a cycle; the engine looks only at updates
   assign edge_settled = distance_zero;

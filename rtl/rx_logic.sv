@@ -63,6 +63,7 @@ module rx_logic (
   logic [5:0]        manual_edge_code;
   logic signed [5:0] edge_offset;
   logic              clear_frequency;
+  logic              acquire;
   logic [5:0]        data_code;
   logic [5:0]        edge_code;
   logic              edge_settled;
@@ -185,7 +186,7 @@ module rx_logic (
     .difference(difference), .early_count(early_count), .late_count(late_count),
     .votes_on(votes_on), .drift_on(drift_on), .manual(manual),
     .manual_data_code(manual_data_code), .manual_edge_code(manual_edge_code),
-    .edge_offset(edge_offset), .clear_frequency(clear_frequency),
+    .edge_offset(edge_offset), .clear_frequency(clear_frequency), .acquire(acquire),
     .data_code(data_code), .edge_code(edge_code), .edge_settled(edge_settled),
     .early_sum(early_sum), .late_sum(late_sum), .frequency(frequency), .mean_code(mean_code),
     .pi_data_lines(PID), .pi_edge_lines(PIE)
@@ -201,7 +202,7 @@ module rx_logic (
     .early_sum(early_sum), .late_sum(late_sum), .edge_settled(edge_settled),
     .votes_on(votes_on), .drift_on(drift_on), .manual(manual),
     .manual_data_code(manual_data_code), .manual_edge_code(manual_edge_code),
-    .edge_offset(edge_offset), .clear_frequency(clear_frequency),
+    .edge_offset(edge_offset), .clear_frequency(clear_frequency), .acquire(acquire),
     .ones_d0(ones_d0), .ones_d180(ones_d180), .ones_e90(ones_e90), .ones_e270(ones_e270),
     .early_total(early_total), .late_total(late_total),
     .total_d0(total_d0), .total_d180(total_d180), .total_e90(total_e90), .total_e270(total_e270)

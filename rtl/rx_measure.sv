@@ -31,6 +31,7 @@ module rx_measure (
   output logic [5:0]        manual_edge_code,
   output logic signed [5:0] edge_offset,
   output logic              clear_frequency,
+  output logic              acquire,
 
   // Sampler decisions of the last group
   input  logic [4:0]        ones_d0,
@@ -96,6 +97,7 @@ module rx_measure (
       manual_edge_code   <= 6'd16;
       edge_offset        <= '0;
       clear_frequency    <= 1'b0;
+      acquire            <= 1'b0;
     end else begin
       if (update)
         clear_frequency <= 1'b0;
@@ -114,6 +116,7 @@ module rx_measure (
                 manual          <= 1'b0;
                 edge_offset     <= '0;
                 clear_frequency <= command_clear;
+                acquire         <= command_clear;
                 state           <= LOCK_RUN;
               end
               COMMAND_SCAN: begin
@@ -150,6 +153,7 @@ module rx_measure (
           if (update) begin
             if (remaining == 16'd0) begin
               acknowledge_toggle <= request_seen;
+              acquire            <= 1'b0;
               state              <= IDLE;
             end else begin
               remaining <= remaining - 16'd1;

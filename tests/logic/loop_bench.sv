@@ -354,7 +354,9 @@ module loop_bench;
     end while (status[8] && waited < 20000);
     training_time = $realtime - started;
 
-    // 160 words, more than the PRBS period
+    // 160 words, more than the PRBS period; a code that never moves reads 0
+    lowest_code    = unwrapped_code;
+    highest_code   = unwrapped_code;
     checking_words = 1;
     #1280000;
     checking_words = 0;

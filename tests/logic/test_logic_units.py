@@ -75,3 +75,42 @@ def test_accumulator_saturates(tmp_path):
     assert values[-1] == 0xFFFF
     assert max(values) == 0xFFFF
     assert values[654] < 0xFFFF
+
+
+def cdr_updates(folder, plusargs):
+    updates = []
+    for line in run_bench("cdr_bench", folder, plusargs).splitlines():
+        words = line.split()
+        if words[:1] == ["update"]:
+            updates.append((int(words[3]), int(words[5]), int(words[7])))
+    return updates
+
+
+@pytest.mark.parametrize("pattern, up, down", [
+    ("3,2,2,2", 1, 0),      # 9 over four groups: past the margin of 8
+    ("2,2,2,2", 0, 0),      # 8: within it
+    ("-3,-2,-2,-2", 0, 1),
+    ("-2,-2,-2,-2", 0, 0),
+])
+def test_cdr_votes_past_the_margin_of_four_groups(tmp_path, pattern, up, down):
+    updates = cdr_updates(tmp_path, [f"+pattern={pattern}", "+updates=8"])
+    assert len(updates) == 8
+    # The first updates still hold groups from the reset
+    assert all(vote[:2] == (up, down) for vote in updates[3:])
+
+
+def test_cdr_vote_window_is_four_groups(tmp_path):
+    # One group of 9 among zeros reaches the vote of two updates, 64 UI apart
+    updates = cdr_updates(tmp_path, ["+pulse=9", "+updates=12"])
+    assert sum(up for up, _, _ in updates) == 2
+    assert sum(down for _, down, _ in updates) == 0
+
+
+@pytest.mark.parametrize("acquire, per_vote", [(True, 8), (False, 1)])
+def test_cdr_integral_step_while_acquiring_and_tracking(tmp_path, acquire, per_vote):
+    plusargs = ["+pattern=3,3,3,3", "+updates=64"] + (["+acquire"] if acquire else [])
+    updates = cdr_updates(tmp_path, plusargs)
+    votes = sum(up for up, _, _ in updates)
+    assert votes >= 60
+    # The register reads in 1/1024 code, its steps are in 1/4096
+    assert updates[-1][2] == votes * per_vote // 4

@@ -44,8 +44,8 @@ def test_nominal_training(nominal):
     # Mean of the last 256 updates, against the code at the end
     offset = (nominal["mean_code"] - nominal["data_code"] + 32) % 64 - 32
     assert abs(offset) <= 1.5
-    # Limit cycle of about +-(D + 1/2)/8 + 1/2 code
-    assert nominal["dither_codes_pp"] <= 3
+    # The code rests on the centre's nearest code or alternates with one neighbour
+    assert 0 <= nominal["dither_codes_pp"] <= 2
 
 
 def test_eye_widths_order(nominal):

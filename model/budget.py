@@ -133,7 +133,7 @@ def front_response(values, frequencies, ctle1, ctle2):
         response = response * fit.stage_response(
             frequencies, values[f"{stage}_dc_gain"][code], values[f"{stage}_zero_ghz"][code] * 1e9,
             values[f"{stage}_gamma"][code], values[f"{stage}_out_pole_ghz"][code] * 1e9)
-    return response
+    return response * values["front_large_signal_ratio"]
 
 
 def sampler_pulse(values, ctle1, ctle2):

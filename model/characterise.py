@@ -219,6 +219,17 @@ ZOUT_CODES = (0, 7)
 NOISE_SUMMARY_HZ = 4e9
 FIT_ERROR_LIMIT_PCT = 20
 
+# Steps of the driver's open-circuit differential voltage for the large-signal
+# gain: the lane's 800 mVppd into 100 ohm, and a small step to compare. The
+# step starts at STEP_AT and the output is read just before it and after
+# STEP_READ, when a long run has settled.
+STEP_LARGE_V = 0.8
+STEP_SMALL_V = 0.01
+STEP_AT = 0.5e-9
+STEP_EDGE = 15e-12
+STEP_READ = 1.5e-9
+STEP_STOP = 2.05e-9
+
 
 def front_deck(corner):
     front_ports = composition_ports("rx_front.spice", "rx_front")
@@ -230,8 +241,8 @@ def front_deck(corner):
     lines = header_lines("front end per code", corner, ["rx_front.spice"])
     lines += supply_lines() + [""]
     lines += ["* Bench driver, 100 ohm differential and AC-coupled as on the module",
-              "Vdrvp drvp 0 dc 0 ac 0.5",
-              "Vdrvn drvn 0 dc 0 ac -0.5",
+              f"Vdrvp drvp 0 dc 0 ac 0.5 pwl({step_points(STEP_SMALL_V / 2)})",
+              f"Vdrvn drvn 0 dc 0 ac -0.5 pwl({step_points(-STEP_SMALL_V / 2)})",
               "Rdrvp drvp drvp_r 50",
               "Rdrvn drvn drvn_r 50",
               "Cdrvp drvp_r RXP 100n",
@@ -315,8 +326,52 @@ def front_deck(corner):
             level = (1 if code < 0 else 0) if bit == 4 else (abs(code) >> bit) & 1
             control.append(alter_code(port, level, corner))
         control += ["op", f"wrdata front_trim_{index}.txt v(sp) v(sn)"]
+
+    # Gain for a small step and for a long run at the full swing, trim at zero
+    control += [alter_code(port, 0, corner) for port in trims]
+    for name, step in (("small", STEP_SMALL_V), ("large", STEP_LARGE_V)):
+        if name == "large":
+            control += [f"alter @vdrvp[pwl] = [ {step_points(step / 2)} ]",
+                        f"alter @vdrvn[pwl] = [ {step_points(-step / 2)} ]"]
+        control += [f"tran 2p {STEP_STOP:.4g}",
+                    "let pad = v(rxp)-v(rxn)",
+                    "let out = v(sp)-v(sn)",
+                    f"wrdata front_step_{name}.txt pad out"]
     control += ["rusage all", ".endc", ".end"]
     return write_deck(corner, "front", lines + control), trims
+
+
+def step_points(level):
+    """PWL points of one driver side: 0 V, then a step to `level` at STEP_AT."""
+    points = [(0.0, 0.0), (STEP_AT, 0.0), (STEP_AT + STEP_EDGE, level), (STEP_STOP + 1e-9, level)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def step_gain(path):
+    """Change of SP - SN over the change at the pads, from just before the
+    driver's step to STEP_READ after it."""
+    _, data = read_table(path, 3)
+    time, pad, out = data[:, 0], data[:, 1], data[:, 2]
+    if time[0] > 0 or time[-1] < STEP_AT + STEP_READ:
+        raise BenchError(f"{path} does not span the step and its read")
+    before, after = STEP_AT - 0.05e-9, STEP_AT + STEP_READ
+    pad_step = np.interp(after, time, pad) - np.interp(before, time, pad)
+    if abs(pad_step) < 1e-4:
+        raise BenchError(f"{path}: the pads moved by {1e3 * pad_step:.3f} mV, so there is no step to read")
+    return (np.interp(after, time, out) - np.interp(before, time, out)) / pad_step
+
+
+def large_signal_ratio(small_path, large_path):
+    """The front end's gain for a long run at the full swing over its gain for
+    a small step: how much the stages compress what the linear pulse sums."""
+    small = step_gain(small_path)
+    large = step_gain(large_path)
+    if not (np.isfinite(small) and small > 0):
+        raise BenchError(f"the small step's gain {small:.4g} is not positive")
+    ratio = large / small
+    if not 0 < ratio <= 1.5:
+        raise BenchError(f"the large-signal ratio {ratio:.4g} is outside (0, 1.5]")
+    return ratio
 
 
 def characterise_front(corner):
@@ -392,7 +447,11 @@ def characterise_front(corner):
         outputs.append(1e3 * (data[0, 1] - data[0, 2]))
     trim_step = (outputs[0] - outputs[1]) / (FTRIM_CODES[0] - FTRIM_CODES[1])
     corner.figure("ftrim_step_mv", trim_step)
-    return fits, common_mode, (frequencies, spectrum), trim_step
+
+    # Compression of a long run at the lane's swing
+    ratio = large_signal_ratio(corner.folder / "front_step_small.txt", corner.folder / "front_step_large.txt")
+    corner.figure("front_large_signal_ratio", ratio, 4)
+    return fits, common_mode, (frequencies, spectrum), trim_step, ratio
 
 
 def gain_at_8g_db(frequencies, response):
@@ -975,7 +1034,7 @@ def characterise(folder=None, run_models=True):
     corner.folder.mkdir(parents=True, exist_ok=True)
     lane.spiceinit(corner.folder)
 
-    fits, common_mode, noise, trim_step = characterise_front(corner)
+    fits, common_mode, noise, trim_step, large_signal = characterise_front(corner)
     offsets, steps, decisions = characterise_sampler(corner, common_mode)
     pi_delays, latency = characterise_pi(corner)
     characterise_demux(corner)
@@ -998,6 +1057,7 @@ def characterise(folder=None, run_models=True):
         "input_dc_gain": fits["input"][LANE_CTLE1].dc_gain,
         "input_pole_ghz": fits["input"][LANE_CTLE1].out_pole_ghz,
         "input_switch_pole_ghz": fits["input"][LANE_CTLE1].second_pole_ghz,
+        "front_large_signal_ratio": large_signal,
         "ftrim_step_mv": trim_step,
         "frontend_offset_mv": 0.0,
         "sampler_offset_mv": list(offsets), "dac_step_mv": list(steps),

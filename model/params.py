@@ -12,7 +12,7 @@ PI_CODES = 64
 # Scalar keys, in the order that the writer gives them
 SCALARS = (
     "corner_index", "ui_ps", "pulse_step_ps", "pulse_points",
-    "input_dc_gain", "input_pole_ghz", "input_switch_pole_ghz",
+    "input_dc_gain", "input_pole_ghz", "input_switch_pole_ghz", "front_large_signal_ratio",
     "ftrim_step_mv", "frontend_offset_mv",
     "sampler_aperture_ps", "sampler_hysteresis_mv", "sampler_sensitivity_mv",
     "pi_latency_ns", "lvlshift_rise_ns", "lvlshift_fall_ns",

@@ -66,7 +66,7 @@ def test_bathtub_of_a_clean_pulse_is_open_at_the_centre():
     pulse = np.zeros(256)
     pulse[10:42] = 400.0
     values = {"pulse_mv": list(pulse), "pulse_step_ps": step, "ui_ps": 62.5,
-              "input_dc_gain": 1.0, "input_pole_ghz": 1e4, "input_switch_pole_ghz": 1e4,
+              "input_dc_gain": 1.0, "input_pole_ghz": 1e4, "input_switch_pole_ghz": 1e4, "front_large_signal_ratio": 1.0,
               "noise_mv_rms": 2.0, "random_jitter_ps_rms": 0.5, "ripple_jitter_ps_pp": 1.7,
               "sampler_sensitivity_mv": 0.0}
     for stage in ("ctle1", "ctle2"):
@@ -86,7 +86,7 @@ def clean_values():
     pulse[10:42] = 400.0
     values = {key: 0.0 for key in params.SCALARS if key not in ("corner_index", "pulse_points")}
     values.update({"pulse_mv": list(pulse), "pulse_step_ps": 62.5 / 32, "ui_ps": 62.5,
-                   "input_dc_gain": 1.0, "input_pole_ghz": 100.0, "input_switch_pole_ghz": 100.0,
+                   "input_dc_gain": 1.0, "input_pole_ghz": 100.0, "input_switch_pole_ghz": 100.0, "front_large_signal_ratio": 1.0,
                    "noise_mv_rms": 2.0,
                    "random_jitter_ps_rms": 0.5, "ripple_jitter_ps_pp": 1.7, "sampler_aperture_ps": 10.0,
                    "sampler_offset_mv": [0.0] * 4, "dac_step_mv": [2.0] * 4,

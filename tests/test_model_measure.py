@@ -248,3 +248,39 @@ def test_read_table_refuses_garbled_files(tmp_path):
     path.write_text(" frequency  v(a)  v(a)\n 1.0e6 0.5 0.1\n 2.0e6 0.4 0.2\n")
     with pytest.raises(characterise.BenchError):
         characterise.complex_columns(path, 2)
+
+
+def write_step(path, pad_step, gain, settle=0.2e-9):
+    """A wrdata file of a driver step at the pads and an output that follows
+    it with `gain`, settling with a time constant `settle`."""
+    time = np.arange(0.0, characterise.STEP_STOP, 2e-12)
+    rising = np.clip((time - characterise.STEP_AT) / characterise.STEP_EDGE, 0, 1)
+    pad = 0.01 + pad_step * rising
+    late = np.where(time > characterise.STEP_AT, 1 - np.exp(-(time - characterise.STEP_AT) / settle), 0)
+    out = -0.003 + gain * pad_step * late
+    lines = ["time pad out"] + [f"{t:.6e} {p:.6e} {o:.6e}" for t, p, o in zip(time, pad, out)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_large_signal_ratio_known_answer(tmp_path):
+    small = write_step(tmp_path / "small.txt", 0.005, 0.32)
+    large = write_step(tmp_path / "large.txt", 0.4, 0.28)
+    assert characterise.step_gain(small) == pytest.approx(0.32, rel=1e-3)
+    assert characterise.large_signal_ratio(small, large) == pytest.approx(0.875, rel=1e-3)
+    # Swapped, the ratio reads above 1
+    assert characterise.large_signal_ratio(large, small) == pytest.approx(1 / 0.875, rel=1e-3)
+
+
+def test_large_signal_ratio_refuses_bad_input(tmp_path):
+    small = write_step(tmp_path / "small.txt", 0.005, 0.32)
+    with pytest.raises(characterise.BenchError):
+        characterise.large_signal_ratio(small, tmp_path / "missing.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time pad out\n0 1 x\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.large_signal_ratio(small, garbled)
+    with pytest.raises(characterise.BenchError):
+        characterise.large_signal_ratio(small, write_step(tmp_path / "flat.txt", 0.0, 0.28))
+    with pytest.raises(characterise.BenchError):
+        characterise.large_signal_ratio(write_step(tmp_path / "inverted.txt", 0.005, -0.32), small)

@@ -99,6 +99,11 @@ module rnm_frontend (
     section(0.0, ctle2_out_pole_ghz[ctle2]);
     scale(ctle2_dc_gain[ctle2]);
 
+    // The stages compress a long run at the full swing, which the linear
+    // pulse cannot; the ratio of the chain's gain for such a run to its gain
+    // for a small step scales the whole pulse
+    scale(front_large_signal_ratio);
+
     // Without bias, or with CTLE2 powered down, nothing reaches the samplers
     if (!powered || pd_ctle2) scale(0.0);
 

@@ -19,7 +19,7 @@ package rnm_params;
   real   pulse_mv [PULSE_MAX];
 
   // Front end, one set per code
-  real   input_dc_gain, input_pole_ghz, input_switch_pole_ghz;
+  real   input_dc_gain, input_pole_ghz, input_switch_pole_ghz, front_large_signal_ratio;
   real   ctle1_dc_gain [CODES], ctle1_zero_ghz [CODES], ctle1_gamma [CODES], ctle1_out_pole_ghz [CODES];
   real   ctle2_dc_gain [CODES], ctle2_zero_ghz [CODES], ctle2_gamma [CODES], ctle2_out_pole_ghz [CODES];
 
@@ -59,6 +59,7 @@ package rnm_params;
       "input_dc_gain":          input_dc_gain = value;
       "input_pole_ghz":         input_pole_ghz = value;
       "input_switch_pole_ghz":  input_switch_pole_ghz = value;
+      "front_large_signal_ratio": front_large_signal_ratio = value;
       "ftrim_step_mv":          ftrim_step_mv = value;
       "frontend_offset_mv":     frontend_offset_mv = value;
       "sampler_aperture_ps":    sampler_aperture_ps = value;
@@ -219,12 +220,14 @@ package rnm_params;
     if (noise_mv_rms < 0.0 || random_jitter_ps_rms < 0.0 || ripple_jitter_ps_pp < 0.0 ||
         sampler_aperture_ps < 0.0 || pi_latency_ns < 0.0 || lvlshift_rise_ns < 0.0 || lvlshift_fall_ns < 0.0)
       fail("a noise, jitter, aperture or delay is negative");
+    if (!(front_large_signal_ratio > 0.0 && front_large_signal_ratio <= 1.5))
+      fail($sformatf("front_large_signal_ratio %g is outside (0, 1.5]", front_large_signal_ratio));
     loaded = 1;
   endfunction
 
   string scalar_keys [] = '{
     "corner_index", "ui_ps", "pulse_step_ps", "pulse_points", "input_dc_gain", "input_pole_ghz",
-    "input_switch_pole_ghz", "ftrim_step_mv", "frontend_offset_mv", "sampler_aperture_ps", "sampler_hysteresis_mv",
+    "input_switch_pole_ghz", "front_large_signal_ratio", "ftrim_step_mv", "frontend_offset_mv", "sampler_aperture_ps", "sampler_hysteresis_mv",
     "sampler_sensitivity_mv", "pi_latency_ns", "lvlshift_rise_ns", "lvlshift_fall_ns",
     "noise_mv_rms", "random_jitter_ps_rms", "ripple_jitter_ps_pp"};
 

@@ -57,7 +57,7 @@ def front_end(params, ctle1, ctle2, signal=None):
         gamma = params[f"{stage}_gamma"][code]
         out = section(out, zero, gamma * zero, step)
         out = params[f"{stage}_dc_gain"][code] * section(out, None, params[f"{stage}_out_pole_ghz"][code], step)
-    return out
+    return out * params["front_large_signal_ratio"]
 
 
 def prbs7_pattern(start):

@@ -65,6 +65,13 @@ Xwire_bias_ok BIAS_OK 0 cparasitic c=10f
 .control
 set num_threads=1
 
+* Newton steps of more than 10 V are scaled back. Without this, gmin stepping
+* of some mismatch samples ran into NaN in the HBTs' self-heating at some
+* codes, and source stepping and the transient operating point failed after it.
+* A gmin step that has not converged in 20 iterations is retried with a
+* smaller step, which costs fewer iterations than the default of 50.
+option nodedamping itl2=20
+
 * Every point is one operating point. The search takes the sign change of the
 * offset at the sampler input over the signed code, as the calibration does with
 * the samplers voting: the lowest code whose offset is not negative. CTLE2 code 0
@@ -84,6 +91,7 @@ let pads_high = 0
 let offset = 0
 let trim = 0
 let points = 0
+let failed = 0
 
 let index = 0
 while index lt 4
@@ -139,12 +147,22 @@ while index lt 4
     op
     let result = v(sp) - v(sn)
     let pads = v(rxp) - v(rxn)
-    set result_text = "$&result"
-    set pads_text = "$&pads"
+    unset result_text
+    unset pads_text
+    set result_text = $&result
+    set pads_text = $&pads
     destroy all
     setplot const
-    let offset = $result_text
     let points = points + 1
+
+    * a point with no solution ends the run
+    if $?result_text
+      let offset = $result_text
+    else
+      let failed = 1
+      echo "error: no operating point at CTLE2 code $&code2 and FTRIM $&trim"
+      break
+    end
     if (index eq 0) and (trim eq 0)
       let untrimmed = offset
       let pads_high = $pads_text
@@ -204,6 +222,9 @@ while index lt 4
       end
     end
   end
+  if failed
+    break
+  end
   let residual[index] = tested_high
   let chosen[index] = high
 
@@ -222,43 +243,54 @@ alter vf3 dc = 0
 alter vf4 dc = 0
 alter vdrvp dc = -0.4
 alter vdrvn dc = 0.4
-op
-let result = v(sp) - v(sn)
-let pads = v(rxp) - v(rxn)
-set result_text = "$&result"
-set pads_text = "$&pads"
-destroy all
-setplot const
-let offset_low = $result_text
-let pads_low = $pads_text
+if failed eq 0
+  op
+  let result = v(sp) - v(sn)
+  let pads = v(rxp) - v(rxn)
+  unset result_text
+  unset pads_text
+  set result_text = $&result
+  set pads_text = $&pads
+  destroy all
+  setplot const
+  let points = points + 1
+  if $?result_text
+    let offset_low = $result_text
+    let pads_low = $pads_text
+  else
+    let failed = 1
+    echo "error: no operating point with the line at its other level"
+  end
+end
 
 * results
-let offset_code0_mv = residual[0]*1000
-let offset_code1_mv = residual[1]*1000
-let offset_code4_mv = residual[2]*1000
-let offset_code7_mv = residual[3]*1000
-let trim_code0 = chosen[0]
-let trim_code1 = chosen[1]
-let trim_code4 = chosen[2]
-let trim_code7 = chosen[3]
-let offset_max_mv = vecmax(abs(residual))*1000
-let offset_untrimmed_mv = untrimmed*1000
-let points = points + 1
-let cal_leak_mv = abs(untrimmed - offset_low)*1000
-let line_level_mv = (pads_high - pads_low)*500
-echo "offset_code0_mv = $&offset_code0_mv"
-echo "offset_code1_mv = $&offset_code1_mv"
-echo "offset_code4_mv = $&offset_code4_mv"
-echo "offset_code7_mv = $&offset_code7_mv"
-echo "trim_code0 = $&trim_code0"
-echo "trim_code1 = $&trim_code1"
-echo "trim_code4 = $&trim_code4"
-echo "trim_code7 = $&trim_code7"
-echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
-echo "operating_points = $&points"
-echo "cal_leak_mv = $&cal_leak_mv"
-echo "line_level_mv = $&line_level_mv"
-echo "offset_max_mv = $&offset_max_mv"
+if failed eq 0
+  let offset_code0_mv = residual[0]*1000
+  let offset_code1_mv = residual[1]*1000
+  let offset_code4_mv = residual[2]*1000
+  let offset_code7_mv = residual[3]*1000
+  let trim_code0 = chosen[0]
+  let trim_code1 = chosen[1]
+  let trim_code4 = chosen[2]
+  let trim_code7 = chosen[3]
+  let offset_max_mv = vecmax(abs(residual))*1000
+  let offset_untrimmed_mv = untrimmed*1000
+  let cal_leak_mv = abs(untrimmed - offset_low)*1000
+  let line_level_mv = (pads_high - pads_low)*500
+  echo "offset_code0_mv = $&offset_code0_mv"
+  echo "offset_code1_mv = $&offset_code1_mv"
+  echo "offset_code4_mv = $&offset_code4_mv"
+  echo "offset_code7_mv = $&offset_code7_mv"
+  echo "trim_code0 = $&trim_code0"
+  echo "trim_code1 = $&trim_code1"
+  echo "trim_code4 = $&trim_code4"
+  echo "trim_code7 = $&trim_code7"
+  echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+  echo "operating_points = $&points"
+  echo "cal_leak_mv = $&cal_leak_mv"
+  echo "line_level_mv = $&line_level_mv"
+  echo "offset_max_mv = $&offset_max_mv"
+end
 .endc
 
 .end

@@ -41,11 +41,17 @@ PORTS = ("RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL"
 STEP = 2e-3
 
 
-def front(offsets, step=STEP, leak=0.0, ports=PORTS):
+def front(offsets, step=STEP, leak=0.0, ports=PORTS, broken=None):
     """An ideal rx_front whose offset at SP, SN is the CTLE2 code's own offset
     plus step times the signed FTRIM code. With CAL low it passes the pads; with
-    CAL high it passes leak times the pads."""
+    CAL high it passes leak times the pads. At `broken`, a (CTLE2 code, FTRIM
+    code) pair, the operating point has no solution."""
     first, second, third, fourth = (f"{value:.6g}" for value in offsets)
+    failure = ""
+    if broken:
+        code, trim = broken
+        failure = (f"Bbroken BROKEN VSS V = sqrt(1 - 2*(abs(V(CODE) - {code}) < 0.5)"
+                   f"*(abs(V(TRIM) - {trim}) < 0.5)) - 1")
     return f"""
 .subckt rx_front {ports}
 Vcm CM VSS 2
@@ -62,6 +68,7 @@ Bout OUT VSS V = V(OWN) + {step}*V(TRIM) + V(PASS)*V(RXP, RXN)
 Vcm2 CM2 VSS 2.3
 Esp SP CM2 OUT VSS 0.5
 Esn SN CM2 OUT VSS -0.5
+{failure}
 .ends rx_front
 """
 
@@ -88,6 +95,46 @@ def expected(offsets, step=STEP):
     return chosen, residual
 
 
+def searched_points(offsets, step=STEP):
+    """Operating points of the search: a binary search at CTLE2 code 0 from
+    FTRIM 0, a walk from the code chosen before at each later code, and the
+    line at its other level."""
+    points = 0
+    low, high = -16, 16
+    while True:
+        trim = (low + high) // 2 if high - low > 1 else 15
+        points += 1
+        if high - low <= 1:
+            high = 15
+            break
+        if offsets[0] + step * trim >= 0:
+            high = trim
+        else:
+            low = trim
+        if high - low <= 1 and high < 16:
+            break
+    for own in offsets[1:]:
+        trim, direction = high, 0
+        while True:
+            points += 1
+            positive = own + step * trim >= 0
+            if direction == 0:
+                direction = -1 if positive else 1
+            if positive:
+                high = trim
+                if direction > 0:
+                    break
+            elif direction < 0:
+                break
+            if direction < 0 and trim <= -15:
+                break
+            if direction > 0 and trim >= 15:
+                high = 15
+                break
+            trim += direction
+    return points + 1
+
+
 @pytest.mark.parametrize("offsets", [(-7.3e-3, -2.1e-3, 5.5e-3, -9.9e-3), (4.1e-3, 9.9e-3, -6.5e-3, 0.3e-3)])
 def test_search_finds_the_sign_change_at_every_code(tmp_path, offsets):
     figures, log = run(front(offsets), tmp_path)
@@ -98,6 +145,7 @@ def test_search_finds_the_sign_change_at_every_code(tmp_path, offsets):
         assert figures[f"offset_code{code}_mv"] == pytest.approx(1000 * residual[index], abs=1e-3)
     assert figures["offset_max_mv"] == pytest.approx(1000 * max(abs(value) for value in residual), abs=1e-3)
     assert figures["offset_untrimmed_mv"] == pytest.approx(1000 * offsets[0], abs=1e-3)
+    assert figures["operating_points"] == searched_points(offsets)
 
 
 @pytest.mark.parametrize("offsets", [(-0.1e-3, -1.9e-3, -1.5e-3, -1.7e-3), (-1.7e-3, -1.5e-3, -1.9e-3, -0.1e-3)])
@@ -143,3 +191,21 @@ def test_front_without_the_trim_ports_fails(tmp_path):
 def test_missing_channel_fails(tmp_path):
     figures, log = run(front((0.5e-3, 0.5e-3, 0.5e-3, 0.5e-3)), tmp_path, channel="")
     assert failed(figures, log, "offset_max_mv")
+
+
+# The walk at CTLE2 code 4 starts from code 1's choice, FTRIM 2, so the search
+# reaches the broken point after it has good values at codes 0 and 1
+def test_point_without_a_solution_ends_the_run(tmp_path):
+    offsets = (-7.3e-3, -2.1e-3, 5.5e-3, -9.9e-3)
+    assert expected(offsets)[0][:2] == [4, 2]
+    figures, log = run(front(offsets, broken=(4, 2)), tmp_path)
+    assert failed(figures, log, "offset_max_mv")
+    assert "error: no operating point at CTLE2 code 4 and FTRIM 2" in log
+    assert not any(name.startswith(("offset_", "trim_")) for name in figures)
+
+
+def test_broken_point_off_the_search_path_is_not_visited(tmp_path):
+    offsets = (-7.3e-3, -2.1e-3, 5.5e-3, -9.9e-3)
+    figures, log = run(front(offsets, broken=(4, 12)), tmp_path)
+    assert not failed(figures, log, "offset_max_mv")
+    assert figures["trim_code4"] == expected(offsets)[0][2]

@@ -279,20 +279,26 @@ Bench CPU minutes
    signoff records no CPU time of its own, so a deck bench's minutes there
    are its wall time, from its command file to the end of its log.
 
-   ========  =======  ======  =====  ==============================================
-   bench     corner   before  after  run
-   ========  =======  ======  =====  ==============================================
-   lane      typical  26.4    26.5   ``signoff sim ... lane``, schematic, 330 bits
-                                     simulated, 280 compared, both on a shared
-                                     machine
-   lane      fast     --      30.8   ``signoff sim ... lane --corner fast``,
-                                     schematic, 330 bits simulated, 288 compared;
-                                     not timed before
-   energy    typical  48      31.5   before: the first lane under Sparse, not
-                                     repeated here; after: ``signoff sim ...
-                                     energy``, schematic, Sparse, 114 bits
-                                     simulated, 64 in the window
-   ========  =======  ======  =====  ==============================================
+   ============  =======  ======  =====  ==============================================
+   bench         corner   before  after  run
+   ============  =======  ======  =====  ==============================================
+   lane          typical  26.4    26.5   ``signoff sim ... lane``, schematic, 330 bits
+                                         simulated, 280 compared, both on a shared
+                                         machine
+   lane          fast     --      30.8   ``signoff sim ... lane --corner fast``,
+                                         schematic, 330 bits simulated, 288 compared;
+                                         not timed before
+   energy        typical  48      31.5   before: the first lane under Sparse, not
+                                         repeated here; after: ``signoff sim ...
+                                         energy``, schematic, Sparse, 114 bits
+                                         simulated, 64 in the window
+   front_offset  typical  55      37.2   20 mismatch samples; before: the CI run of
+                                         this change, wall time a sample, 4 samples
+                                         without a value; after: ``signoff sim ...
+                                         front_offset --samples 20``, schematic,
+                                         ngspice CPU, eight samples at once
+                                         (Calibration path and coarse trim)
+   ============  =======  ======  =====  ==============================================
 
    The lane's figures were the same before and after: 0 errors in 280 bits
    compared, an eye of 187.38 mV and 0.7802 UI at the sampler input, and
@@ -730,7 +736,65 @@ Operating points that do not converge
    voids those runs. Nodesets on the bias core, a finite common-mode resistance
    on the floating line driver, rshunt and longer iteration limits were each
    tried on sample 8 and none cured it. The other 17 samples give 0.77 to
-   3.67 mV. This is still open.
+   3.67 mV.
+
+Node damping
+   In the CI run of this change, samples 3, 18 and 20 stopped the same way,
+   and sample 2 met six such points and ran past the bench's 15 minutes. Every
+   node voltage ended as NaN, after the HBTs' self-heating had reported NaN.
+   The deck went on with the offset of the point before, which is where sample
+   20's 11.1 mV at CTLE2 code 4 came from. The points also fail as single
+   operating points started fresh (scratch copies: sample 2 at FTRIM 3 and
+   code 0, sample 3 at FTRIM 0 and 1 at code 1 and at FTRIM 0 and code 4,
+   sample 18 at FTRIM 5 and code 4), so the points before them are not the
+   cause. With the self-heating off in a scratch copy of the model library,
+   the three of these that we tried converged; the bench keeps the
+   self-heating. ngspice's node damping, which scales a Newton step of more
+   than 10 V back in an operating point, made all five converge, within 4 µV
+   of what a DC sweep from the neighbouring CTLE2 code gave where that
+   converged (−1.022 mV for sample 18 at FTRIM 5 and code 4). The deck now
+   damps every operating point and retries a gmin step after 20 iterations
+   instead of 50, and a point without a solution ends the run with an error
+   and no figures. Before is the CI run of this change, after is
+   ``signoff sim signoff/sokami.toml front_offset --samples 20`` on it, both
+   20 mismatch samples at typical from the schematic:
+
+   ==========================  ====================  ==================
+   figure                      before                after
+   ==========================  ====================  ==================
+   samples with a value        16                    20
+   offset_max_mv               0.76 to 3.68          0.76 to 3.68
+   operating points a sample   12 to 17              12 to 18
+   CPU minutes, 20 samples     55 (wall per sample)  37.2 (ngspice CPU)
+   ==========================  ====================  ==================
+
+   The 16 samples that gave a value before choose the same trims, and their
+   offsets agree within 7 µV; sample 2 reads 1.46 mV, 3 reads 3.68 mV, 18
+   reads 2.23 mV and 20 reads 3.34 mV. The eight samples that signoff runs at
+   once shared an 8-core machine with other benches, 56 to 241 CPU s a
+   sample. A sample that converged before takes about a tenth more Newton
+   iterations (sample 1: 21,635 against 19,504, scratch copies), so the
+   saving is the failed points' source stepping and transient operating
+   points and the samples that ran to the limit.
+
+DC sweeps over the codes
+   We tried replacing the operating points by DC sweeps, with B-sources
+   deriving the FTRIM and CTLE2 inputs from one swept source, so that each
+   point would start from the solution of the point before. It does not pay.
+   On sample 1, Newton from the point before failed at each of the five FTRIM
+   steps of a sweep over FTRIM 0 to 5, also with the bits ramped in 0.1 V
+   steps, and still at two to five of them with 1 MΩ to ground at the nodes
+   named below or with rshunt from 10 MΩ to 1 TΩ. It failed at one to three
+   of the three steps of CTLE2 codes 0, 1, 4 and 7 on samples 1 and 3. At
+   each such point ngspice starts gmin stepping from zero again, and without
+   node damping, which ngspice applies to operating points only, so a sweep
+   over all 124 points would need close to a hundred cold starts against the
+   search's 12 to 18. Two things stop Newton: each code bit flips
+   rx_lvlshift's latch, a fold that Newton has to jump, and some nodes float
+   in DC once a switch opens: the unselected side of rx_ctle1's FTRIM DAC (YP
+   or YN) and its cells that are off, and in rx_ctle2 the emitters of the
+   idle tails and of the flat pairs whose tails are off. The circuits are
+   unchanged here.
 
 Bit comparison
 --------------

@@ -44,8 +44,11 @@ MAX_STEP = 2e-12
 # ngspice's gmin. At the typical lane's operating point it moved the bias and
 # signal nodes by at most 25 uV; the 328 of 16,566 nodes that moved by more
 # than 1 mV all sit in CTLE legs, trim and DAC legs and tail units that are
-# switched off (Sparse operating points with and without it).
-KLU = [".option klu rshunt=1e11", ""]
+# switched off (Sparse operating points with and without it). Node damping
+# scales back Newton steps of more than 10 V at a node; with it KLU's
+# operating point of the lane passed at all four corners with the 3.5 kohm
+# helper resistor of rx_bias, where it failed at typical and slow without.
+KLU = [".option klu rshunt=1e11 nodedamping", ""]
 
 # Energy run: a 64-bit window after the same start-up
 ENERGY_WINDOW = 64

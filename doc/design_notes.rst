@@ -391,7 +391,14 @@ KLU's operating point and rshunt
    legs, trim and DAC legs and tail units that are switched off. Both
    KLU decks carry it. Nodesets on every transistor terminal from a Sparse
    operating point did not help KLU: its direct Newton still failed and its
-   gmin steps took 2,469 iterations.
+   gmin steps took 2,469 iterations. With rx_bias's helper resistor at
+   3.5 kΩ, KLU's operating point failed again at typical and slow. Node
+   damping, which scales back Newton steps of more than 10 V at a node (it
+   cured front_offset's mismatch samples, see Calibration path and coarse
+   trim), made it pass at all four corners in 2,485 to 3,246 iterations,
+   and the energy deck's in 2,953 (operating points of scratch copies of
+   each corner's lane deck). itl2=20 with it failed at slow. Both KLU decks
+   carry rshunt and node damping.
 
 Energy deck under KLU
    The energy deck's operating point under KLU failed on singular matrices at

@@ -46,8 +46,8 @@ MAX_STEP = 2e-12
 # than 1 mV all sit in CTLE legs, trim and DAC legs and tail units that are
 # switched off (Sparse operating points with and without it). Node damping
 # scales back Newton steps of more than 10 V at a node; with it KLU's
-# operating point of the lane passed at all four corners with the 3.5 kohm
-# helper resistor of rx_bias, where it failed at typical and slow without.
+# operating point of the lane passed at all four corners of a change where it
+# had failed at typical and slow without.
 KLU = [".option klu rshunt=1e11 nodedamping", ""]
 
 # Energy run: a 64-bit window after the same start-up

@@ -680,6 +680,15 @@ V_CE of rx_bias's helper
    core's operating point is what is fragile. The resistor is back at
    2.5 kΩ and the two V_CE rows are open (signoff/pending).
 
+   A second attempt with 3.5 kΩ, once KLU's decks carried rshunt and node
+   damping, read 1.466 V in the lane and 1.474 V in front_step at fast, and
+   the lanes ran at every corner. But front_step had no operating point at
+   cold (too small a step in a sampler's Q20 in the transient operating
+   point), and two of front_offset's mismatch samples lost theirs in
+   rx_bias's Q1 with node damping (CI run of that change). The resistor is
+   back at 2.5 kΩ again; the cure is in rx_bias's core, whose start-up a
+   scratch run also showed ringing (signoff/pending, bias_core_ringing).
+
 Ripple build-up
    The package resonance builds the die's ripple up over its first period: the
    first crest is 30 mV above the operating point and the later ones 40 mV.
@@ -1513,3 +1522,31 @@ Errors at cold and slow
    update. The slow lane then gave 0 errors in 280 bits compared, a 131 mV,
    0.86 UI eye and a data clock within 0.6 ps peak to peak (lane, slow,
    schematic, 330 bits simulated).
+
+The model's eye was a fifth too tall
+   At the codes of the new search (CTLE1 4, CTLE2 4) the fast lane read
+   rnm_eye_error_pct 20.61 against 20: the model's eye was 270.67 mV and
+   the transistors' 224.41 mV, and at every corner the model's eye stood
+   14 to 21 % above the transistors'. front_step at fast showed the cause:
+   rx_input compresses a long run at the lane's swing by 0.73 dB. The real-
+   number front end is a pulse summed over the bits, which cannot compress.
+   The characterisation now steps the bench driver at the lane's codes, once
+   by 10 mV and once by the lane's 800 mV open-circuit swing, reads SP − SN
+   1.5 ns after each step, and writes the ratio of the two gains as
+   front_large_signal_ratio; the models scale the whole pulse by it. It read
+   0.907, 0.946, 0.856 and 0.816 at typical, slow, fast and cold. The same
+   lanes then gave:
+
+   ========  ==============  ===============  ==============  =================
+   corner    model eye (mV)  transistor (mV)  rnm_eye_error   errors / compared
+   ========  ==============  ===============  ==============  =================
+   typical   204.88          197.36           3.81 %          0 / 280
+   fast      231.56          224.41           3.19 %          0 / 280
+   cold      150.53          155.92           3.45 %          0 / 280
+   ========  ==============  ===============  ==============  =================
+
+   (lane at each corner, schematic, signoff sim on a shared machine, 330
+   bits simulated; the slow lane of that set fell back to Sparse and was
+   stopped for the CI run.) One ratio for the whole pulse treats the smaller
+   swings of a pattern as if they were compressed as much as a long run
+   (signoff/pending, model_compression).

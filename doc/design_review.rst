@@ -176,8 +176,8 @@ stands on signoff/pending with its best figure.
      - CAL opens series hv PMOS switches between the pads and rx_input's
        bases and ties the bases to VICM. FTRIM at rx_ctle1's load covers
        ±40.6 mV there and is searched first.
-     - front_offset, 20 samples at CTLE2 codes 0, 1, 4 and 7: 16 samples at
-       0.76 to 3.68 mV, 4 samples give no value (pending);
+     - front_offset, 20 samples at CTLE2 codes 0, 1, 4 and 7: all 20 at
+       0.76 to 3.68 mV, with node damping at every operating point;
        frontend_ac and return_loss run with the switches in
    * - L3
      - pi_step read its "before" window 0.8 ns after the last line changed,
@@ -200,7 +200,8 @@ stands on signoff/pending with its best figure.
        largest V_CE over the whole transient.
      - rows lane_vce, front_vce, pi_vce; tests/test_waves.py and
        tests/test_vce_scan.py. rx_bias's VBT helper still reads 1.51 V at
-       fast in the lane and front_step (pending)
+       fast in the lane and front_step; 3.5 kΩ over it met the rule but cost
+       front_step's operating point at cold (pending)
    * - L5
      - zero_tracks_pole read CTLE1 code 7 while the lane ran code 4.
      - medium
@@ -232,3 +233,66 @@ stands on signoff/pending with its best figure.
      - The logic aligns its words itself, the lane prints its rotation, and
        the logic bench runs all 16 start states.
      - lane (rotation_ui), logic bench on the model
+
+Later findings
+--------------
+
+Training on the model and running the lane at every corner found these.
+Figures are from the model or the schematic, as each says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L10
+     - The CTLE code search took the widest eye, and 15 of its 16 points
+       lay within 23 to 28 of 33 offsets, so six seeds chose six code pairs
+       and the codes at ±200 ppm differed from those at 0 ppm (logic bench,
+       model).
+     - high
+     - The search keeps the middle code unless another eye is wider by
+       more than SEARCH_MARGIN (4 offsets); among the codes within the
+       margin of the widest, the one nearest the middle wins.
+     - logic bench: 0 failures, and a case whose middle eye is narrow must
+       leave it; 60 trainings by hand all chose CTLE1 4, CTLE2 4
+   * - L11
+     - At the middle codes the CDR dithered over two codes, 3.95 ps against
+       3.2 ps (logic bench, model), from the proportional path walking on
+       the pattern's balanced votes and the integral path taking each vote.
+     - medium
+     - Each update votes on the last four groups and only past a margin of
+       8; the integral step falls from 8/4096 to 1/4096 code a vote after
+       acquisition.
+     - row cdr_dither; tests/logic/cdr_bench.sv
+   * - L12
+     - The model's eye stood 14 to 21 % above the transistors' at every
+       corner, and rnm_eye_error_pct read 20.61 at fast (lane, schematic),
+       because the summed pulse cannot compress a long run as rx_input does.
+     - high
+     - The characterisation measures the front end's gain for a long run at
+       the lane's swing against a small step, and the models scale the pulse
+       by that ratio.
+     - row rnm_agreement at every corner; tests/test_model_measure.py
+   * - L13
+     - KLU's operating point of the lane failed at some codes and corners,
+       so the lane fell back to Sparse and took twice as long, or lost its
+       figures.
+     - medium
+     - rshunt=1e11 and node damping in both KLU decks; the sources set no
+       breakpoints, so the lane takes a third fewer time points.
+     - lane and energy at every corner; tests/test_lane_driver.py and
+       tests/test_stimulus.py
+   * - L14
+     - Four of front_offset's 20 mismatch samples gave no value: their
+       operating points went to NaN in rx_bias's core, and one ran past the
+       bench's time-out.
+     - medium
+     - Node damping at every operating point; a point without a solution
+       now ends the run instead of reusing the previous point's value.
+     - row front_offset, 20 samples; tests/test_front_offset.py
+

@@ -112,7 +112,8 @@ Results
 Every figure is from the schematic unless it says model. The deck figures are
 from the whole CI run of this change on a clean clone; the lane simulates 330
 bits of PRBS7 at the codes that the logic found on the models at each corner
-and compares 280, which proves no error rate. Every lane ran under KLU.
+and compares 280, which proves no error rate. Every lane ran under KLU; at
+cold the deck with the samplers' starting states ran.
 
 .. list-table::
    :header-rows: 1
@@ -132,38 +133,38 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
      - 0 errors, 254 bits
      - lane (330 bits simulated), trained codes
    * - eye height at the sampler input (mV)
-     - 199
-     - 131
+     - 197
+     - 134
      - 225
-     - 151
+     - 156
      - 60 at slow
      - lane
    * - eye width at the sampler input (UI)
-     - 0.85
-     - 0.86
+     - 0.89
+     - 0.87
      - 0.91
-     - 0.81
+     - 0.87
      - 0.45 at slow
      - lane
    * - model eye against the transistors' (%)
-     - 15.0
-     - 15.5
-     - 19.99
-     - 17.9
+     - 3.68
+     - 11.59
+     - 3.10
+     - 3.18
      - 20
      - lane, model and schematic at the same codes
    * - largest V_CE of any npn13G2 over the transient (V)
-     - 1.306
+     - 1.305
      - 1.214
-     - 1.512
-     - 1.309
+     - 1.511
+     - 1.308
      - 1.5 (own row)
      - lane, with ripple
    * - trained codes CTLE1, CTLE2, PID
-     - 0, 3, 6
-     - 6, 3, 9
+     - 4, 4, 3
+     - 4, 4, 8
      - 4, 4, 59
-     - 4, 3, 7
+     - 4, 4, 6
      -
      - lane, logic on the model
    * - energy (pJ/bit), VCC 128.9 mW and VDD 9.7 mW
@@ -229,13 +230,13 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
      -
      - 8
      - sampler, 20 mismatch samples
-   * - front-end offset left after FTRIM, 16 of 20 samples (mV)
+   * - front-end offset left after FTRIM, 20 samples (mV)
      - 0.76 to 3.68
      -
      -
      -
      - 8 (own row)
-     - front_offset; 4 samples give no value
+     - front_offset, node damping
    * - deserialiser errors, bits compared
      - 0, 284
      - 0, 284
@@ -244,10 +245,10 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
      - 0 errors, 256 bits
      - deser
    * - PI largest step (ps), INL (steps), monotonic
-     - 2.47, 0.42, yes
-     - 2.25, 0.36, yes
-     - 2.38, 0.37, yes
-     - 2.37, 0.46, yes
+     - 2.44, 0.42, yes
+     - 2.27, 0.36, yes
+     - 2.30, 0.35, yes
+     - 2.44, 0.45, yes
      - INL 1 (own rows)
      - pi_step, all 64 codes
    * - PI steps 15/16, 31/32, 63/0: runts, divider slips
@@ -259,9 +260,9 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
      - pi_step
    * - largest V_CE over the pi_step sweep (V)
      - 1.304
-     - 1.143
+     - 1.144
      - 1.470
-     - 1.280
+     - 1.282
      - 1.5 (own row)
      - pi_step
    * - rx_lvlshift PI line rise / fall (ns)
@@ -271,8 +272,8 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
      - 0.61 / 0.70
      - 1.6 (own rows)
      - lvlshift
-   * - logic bench cases failed, of 32
-     - 2
+   * - logic bench cases failed, of 27
+     - 0
      -
      -
      -
@@ -286,7 +287,7 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
      - 0
      - logic, Icarus
    * - CDR dither (ps)
-     - 2.06
+     - 0.00
      -
      -
      -
@@ -297,8 +298,8 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
    :width: 600
 
    Differential eye at the sampler input (SP − SN), typical corner, from the
-   schematic, as the lane bench writes it: the trained codes CTLE1 0, CTLE2 3,
-   PID 6, transistors from the pads to the 2 Gb/s converters, through the
+   schematic, as the lane bench writes it: the trained codes CTLE1 4, CTLE2 4,
+   PID 3, transistors from the pads to the 2 Gb/s converters, through the
    14 dB channel model with package supplies, ripple and a switching
    neighbour (lane, typical, 330 bits simulated).
 
@@ -314,8 +315,10 @@ and compares 280, which proves no error rate. Every lane ran under KLU.
    :width: 600
 
    Margin scan at slow from a Python statistical eye on the slow corner's
-   fitted front end, with the noise and jitter that model/budget.py states
-   (make margin). The rates are estimates under those assumptions.
+   fitted front end, at CTLE1 4 and CTLE2 7, with the noise and jitter that
+   model/budget.py states, from the parameter file of the slow lane's
+   characterisation in the CI run of this change (model/budget.py --plot, as
+   make margin does). The rates are estimates under those assumptions.
 
 .. figure:: channel_loss.png
    :width: 600
@@ -327,5 +330,5 @@ Open items
 
 signoff/pending lists every row and part that is not met or not built yet,
 with its reason. The main ones are the CTLE layout and the lane on the
-extracted CTLE, the lane at slow and its errors at cold, the logic's flow and
-timing, the IBIS-AMI model, and the run time of the lane.
+extracted CTLE, V_CE of rx_bias's VBT helper at fast, the logic's flow and
+timing, the IBIS-AMI model, and the run time of the lane and of CI.

@@ -429,6 +429,34 @@ Energy deck under KLU
    8.661 pJ/bit, as before. The characterisation adds about 3.7 CPU minutes a
    corner, so a lane corner still costs about twice the 8 minutes planned.
 
+CI before and after
+   The minutes of every bench, summed over its corners and samples as CI
+   prints them (ngspice's CPU for the lane, energy and blocks benches, wall
+   time for the decks), in the CI run before this change and in the CI run
+   of this change, both on an 8-core machine; the faults' reruns are not in
+   either sum:
+
+   ============  ======  =====  ==============================================
+   bench         before  after  what changed
+   ============  ======  =====  ==============================================
+   lane          86.7    77.9   sine clocks, behavioural drivers, rshunt and
+                                node damping; the characterisation's two
+                                step transients added about 1.4 a corner
+   front_offset  56.9    29.6   node damping, no sample lost
+   pi_step       43.2    20.1   KLU, fewer saved nodes, shorter holds
+   energy        26.4    12.0   KLU without the per-block sense sources
+   deser         14.9    14.7
+   front_step    9.0     9.4
+   blocks        3.6     4.9    the two step transients
+   others        14.7    14.0   frontend_ac, return_loss, sampler, lvlshift,
+                                logic
+   all           255.4   182.6
+   ============  ======  =====  ==============================================
+
+   CI took 44.7 minutes before and 31.6 after. On a 2-core machine the 183
+   minutes come to about an hour and a half, within CI's 120 minutes but
+   not the hour of the plan (signoff/pending, ci_run_time).
+
 pi_step run time
    pi_step took 5.9 CPU minutes at slow and 19.0 at cold (``signoff sim ...
    pi_step --corner slow`` and ``--corner cold``, ngspice's CPU time read

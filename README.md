@@ -37,11 +37,11 @@ corner, and compares 280 of them; a short run proves no error rate.
 | figure | typical | slow | fast | cold | limit | run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, 280 | 0, 280 | 0, 280 | 0, 280 | 0 errors, 254 bits | lane (330 bits simulated), trained codes |
-| eye height at the sampler input (mV) | 199 | 131 | 225 | 151 | 60 at slow | lane |
-| eye width at the sampler input (UI) | 0.85 | 0.86 | 0.91 | 0.81 | 0.45 at slow | lane |
-| model eye against the transistors' (%) | 15.0 | 15.5 | 19.99 | 17.9 | 20 | lane, model and schematic at the same codes |
-| largest V_CE of any npn13G2 over the transient (V) | 1.306 | 1.214 | 1.512 | 1.309 | 1.5 (own row) | lane, with ripple |
-| trained codes CTLE1, CTLE2, PID | 0, 3, 6 | 6, 3, 9 | 4, 4, 59 | 4, 3, 7 | | lane, logic on the model |
+| eye height at the sampler input (mV) | 197 | 134 | 225 | 156 | 60 at slow | lane |
+| eye width at the sampler input (UI) | 0.89 | 0.87 | 0.91 | 0.87 | 0.45 at slow | lane |
+| model eye against the transistors' (%) | 3.68 | 11.59 | 3.10 | 3.18 | 20 | lane, model and schematic at the same codes |
+| largest V_CE of any npn13G2 over the transient (V) | 1.305 | 1.214 | 1.511 | 1.308 | 1.5 (own row) | lane, with ripple |
+| trained codes CTLE1, CTLE2, PID | 4, 4, 3 | 4, 4, 8 | 4, 4, 59 | 4, 4, 6 | | lane, logic on the model |
 | energy (pJ/bit), VCC 128.9 mW and VDD 9.7 mW | 8.66 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
 | peaking at 8 GHz, top code (dB) | 13.47 | 11.86 | 13.97 | 12.92 | 10 at slow | frontend_ac |
 | peaking at 8 GHz, code 0 (dB) | −1.21 | −3.93 | 0.87 | −2.70 | 3 at slow | frontend_ac |
@@ -51,25 +51,26 @@ corner, and compares 280 of them; a short run proves no error rate.
 | lone bit after a run, top / lowest code (mV) | 359 / 267 | 388 / 213 | 313 / 287 | 302 / 205 | 150 (own rows) | front_step, at the decision instant |
 | largest V_CE over the front_step transient (V) | 1.356 | 1.273 | 1.516 | 1.288 | 1.5 (own row) | front_step, with ripple |
 | sampler offset after trim, worst of 20 samples (mV) | 1.93 | | | | 8 | sampler, 20 mismatch samples |
-| front-end offset left after FTRIM, 16 of 20 samples (mV) | 0.76 to 3.68 | | | | 8 (own row) | front_offset; 4 samples give no value |
+| front-end offset left after FTRIM, 20 samples (mV) | 0.76 to 3.68 | | | | 8 (own row) | front_offset, node damping |
 | deserialiser errors, bits compared | 0, 284 | 0, 284 | 0, 284 | 0, 284 | 0 errors, 256 bits | deser |
-| PI largest step (ps), INL (steps), monotonic | 2.47, 0.42, yes | 2.25, 0.36, yes | 2.38, 0.37, yes | 2.37, 0.46, yes | INL 1 (own rows) | pi_step, all 64 codes |
+| PI largest step (ps), INL (steps), monotonic | 2.44, 0.42, yes | 2.27, 0.36, yes | 2.30, 0.35, yes | 2.44, 0.45, yes | INL 1 (own rows) | pi_step, all 64 codes |
 | PI steps 15/16, 31/32, 63/0: runts, divider slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | pi_step |
-| largest V_CE over the pi_step sweep (V) | 1.304 | 1.143 | 1.470 | 1.280 | 1.5 (own row) | pi_step |
+| largest V_CE over the pi_step sweep (V) | 1.304 | 1.144 | 1.470 | 1.282 | 1.5 (own row) | pi_step |
 | rx_lvlshift PI line rise / fall (ns) | 0.47 / 0.53 | 0.82 / 0.91 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |
-| logic bench cases failed, of 32 | 2 | | | | 0 | logic, model with the sample parameters |
+| logic bench cases failed, of 27 | 0 | | | | 0 | logic, model with the sample parameters |
 | unknown outputs after reset | 0 | | | | 0 | logic, Icarus |
-| CDR dither (ps) | 2.06 | | | | 3.2 (own row) | logic, model |
+| CDR dither (ps) | 0.00 | | | | 3.2 (own row) | logic, model |
 
-Every lane ran under KLU. The slow and cold lanes' errors of the previous run
-came from a data clock whose duty cycle was still settling behind rx_clkbuf's
-input coupling; with 2.5 kΩ feeds there the data clock's crossings stay
-within 0.7 ps peak to peak. rx_bias's VBT helper still exceeds 1.5 V of V_CE
-at fast, rx_lvlshift does not flip the CTLE2 bit and CAL within 8 ns, and 4 of
-the front end's 20 mismatch samples give no value.
+Every lane ran under KLU; at cold KLU's first operating point failed and the
+deck with the samplers' starting states ran. The models now scale the pulse
+by the front end's compression of a long run at the lane's swing, which
+brought the model's eye from 14 to 21 % above the transistors' to the row
+above. rx_bias's VBT helper still exceeds 1.5 V of V_CE at fast, and
+rx_lvlshift does not flip the CTLE2 bit and CAL within 8 ns.
 
-CI took 44 minutes on an 8-core machine and 257 CPU minutes in all, which is
-over the plan (signoff/pending, ci_run_time). Open rows and budgets are on
+CI took 32 minutes on an 8-core machine, and its benches 183 CPU minutes in
+all against 255 in the CI run before this change, which is still over the
+plan (signoff/pending, ci_run_time). Open rows and budgets are on
 signoff/pending with their best figures. The plots in doc/ are the channel
 loss, the eye of the typical lane (doc/eye_typical.png, written by the lane
 bench), the training trace on the model (doc/training_typical.png) and the

@@ -7,9 +7,9 @@ CONFIG := signoff/sokami.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists channel lane test pytest signoff crossed clean
+.PHONY: all netlists subcircuits layout channel lane test pytest signoff crossed clean
 
-all: netlists channel
+all: netlists subcircuits layout channel
 
 # Leaf cells
 netlists: $(NETLISTS)
@@ -18,6 +18,27 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+# The same cells as subcircuits, for the benches of a drawn cell, whose
+# configuration lists that cell alone
+subcircuits: $(CELLS:%=build/cells/%.spice)
+
+build/cells/%.spice: build/xschem/%.spice
+	@mkdir -p build/cells
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit line"; exit 1; }
+
+# Drawn cells
+# Each script places the kit's PCells and draws the wires between them.
+LAYOUTS := $(basename $(notdir $(wildcard layout/rx_*.py)))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; exit 1; }
 
 # Channel model
 channel: build/channel/channel.spice

@@ -1,0 +1,66 @@
+* Front end on its AC bench: package supplies, 100 ohm driver, pads, code bits, held
+* sampler clocks and the four samplers as load
+
+.include spice/rx_front.spice
+.include benches/env/samplers.spice
+
+.param ctle1=7 ctle2=7
+
+* Supplies through the package
+Vvcc vcc_board 0 {vcc}
+Rvcc vcc_board vcc_package 0.1
+Lvcc vcc_package VCC 1n
+Xdecap_vcc VCC 0 cap_cmim w=25.8e-6 l=25.8e-6 m=20
+Vvdd vdd_board 0 {vdd}
+Rvdd vdd_board vdd_package 0.1
+Lvdd vdd_package VDD 1n
+Xdecap_vdd VDD 0 cap_cmim w=25.8e-6 l=25.8e-6 m=10
+
+* Bench driver, 100 ohm differential and AC-coupled as on the module
+Vdrvp drvp 0 dc 0 ac 0.5
+Vdrvn drvn 0 dc 0 ac -0.5
+Rdrvp drvp drvp_r 50
+Rdrvn drvn drvn_r 50
+Cdrvp drvp_r RXP 100n
+Cdrvn drvn_r RXN 100n
+
+* Pad and ESD of the channel model
+Cpadp RXP 0 200f
+Cpadn RXN 0 200f
+
+* Code bits at 1.2 V
+Vc10 CTLE1_0 0 {vdd*(ctle1-2*floor(ctle1/2))}
+Vc11 CTLE1_1 0 {vdd*(floor(ctle1/2)-2*floor(ctle1/4))}
+Vc12 CTLE1_2 0 {vdd*floor(ctle1/4)}
+Vc20 CTLE2_0 0 {vdd*(ctle2-2*floor(ctle2/2))}
+Vc21 CTLE2_1 0 {vdd*(floor(ctle2/2)-2*floor(ctle2/4))}
+Vc22 CTLE2_2 0 {vdd*floor(ctle2/4)}
+Vcal CAL 0 0
+
+Xfront RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL
++ 0 0 0 0 0 BIAS_OK VBT VCC VDD 0 rx_front
+
+* Sampler clocks, held
+* D0 and E90 track and D180 and E270 hold, as two of the four do at every
+* instant of the running clocks. The levels are rx_clkbuf's, 500 mVppd about
+* VCC - 0.25 V, through 2 x 50 ohm.
+Vdckp dckp_source VCC dc -0.375
+Vdckn dckn_source VCC dc -0.125
+Rdckp dckp_source DCKP 50
+Rdckn dckn_source DCKN 50
+Veckp eckp_source VCC dc -0.375
+Veckn eckn_source VCC dc -0.125
+Reckp eckp_source ECKP 50
+Reckn eckn_source ECKN 50
+
+* Samplers
+Xsamplers SP SN DCKP DCKN ECKP ECKN VBT VCC 0 bench_samplers
+
+* Test current for rx_ctle2's output impedance, off but in its own runs
+Itestp 0 SP dc 0 ac 0
+Itestn SN 0 dc 0 ac 0
+
+* SP and SN run about 60 um to the samplers, as in rx_core
+Xwire_sp SP 0 cparasitic c=8f
+Xwire_sn SN 0 cparasitic c=8f
+Xwire_bias_ok BIAS_OK 0 cparasitic c=10f

@@ -37,6 +37,9 @@ R2 QN VSS 1k
 
 ENVIRONMENT = ("benches/env/supply.spice", "benches/env/samplers.spice")
 
+# Our own bench parts that a deck includes, inlined before the fixture goes in
+PARTS = ("benches/env/front_ac.spice", "benches/env/ctle1_tracking.control")
+
 PORTS = ("RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL"
          " FTRIM_0 FTRIM_1 FTRIM_2 FTRIM_3 FTRIM_4 BIAS_OK VBT VCC VDD VSS")
 
@@ -100,6 +103,8 @@ def gain(name, value):
 def run(deck, fixture, tmp_path, name=None):
     """Run a deck on a fixture; returns the printed figures and the log."""
     text = (ROOT / "benches" / deck).read_text()
+    for part in PARTS:
+        text = text.replace(f".include {part}", (ROOT / part).read_text())
     assert ".include spice/rx_front.spice" in text
     text = text.replace(".include spice/rx_front.spice", KIT + fixture)
     for environment in ENVIRONMENT:
@@ -226,6 +231,44 @@ def test_frontend_ac_reads_the_output_pole_of_either_code(tmp_path, top, low):
 def test_frontend_ac_output_pole_fails_on_an_ideal_output(tmp_path):
     figures, log = run("frontend_ac.sp", ac_front(output=None), tmp_path)
     assert failed(figures, log, "ctle2_pole_ghz")
+
+
+# ctle1_ac and ctle2_ac
+
+def test_ctle1_ac_reads_the_ratio_farthest_from_one(tmp_path):
+    moved = {7: 1.3 * POLE, 0: 0.85 * POLE}
+    figures, log = run("ctle1_ac.sp", ac_front(zero=POLE, moved=moved), tmp_path)
+    assert not failed(figures, log, "zero_pole_ratio_worst")
+    assert figures["zero_pole_ratio_worst"] == pytest.approx(measured_zero(1.3 * POLE) / POLE, rel=0.01)
+
+
+def test_ctle1_ac_fails_without_the_inner_nodes(tmp_path):
+    figures, log = run("ctle1_ac.sp", ac_front(inner=("T1", "T2")), tmp_path)
+    assert failed(figures, log, "zero_pole_ratio_worst")
+
+
+def ctle2_peaking(top):
+    """8 GHz over DC of the ideal stage 3 alone."""
+    if not top:
+        return 0.0
+    def gain(frequency):
+        return abs(response(frequency, [tau(CTLE2_ZERO), 1], [tau(CTLE2_POLE), 1]))
+    return 20 * math.log10(gain(8e9) / gain(1e6))
+
+
+def test_ctle2_ac_reads_the_stage_alone(tmp_path):
+    # The input pole and the first stage's zero lie in front of the stage, so
+    # a reading over the pads would differ by their 8 GHz loss
+    figures, log = run("ctle2_ac.sp", ac_front(), tmp_path)
+    assert not failed(figures, log, "peaking_top_db")
+    assert figures["peaking_top_db"] == pytest.approx(ctle2_peaking(True), abs=0.05)
+    assert figures["peaking_low_db"] == pytest.approx(ctle2_peaking(False), abs=0.05)
+    assert figures["peaking_top_db"] > 10
+
+
+def test_ctle2_ac_fails_without_the_inner_nodes(tmp_path):
+    figures, log = run("ctle2_ac.sp", ac_front(inner=("T1", "T2")), tmp_path)
+    assert failed(figures, log, "peaking_top_db")
 
 
 # return_loss

@@ -138,3 +138,81 @@ Compositions
 PID and PIE are the interpolator lines at 1.2 V: L0 to L15 are the
 thermometer and L16 and L17 the I and Q signs. rx_front, rx_clock and rx_core
 hold the rx_lvlshift instances of their own code bits.
+
+rx_ctle2
+--------
+
+Layout
+~~~~~~
+
+``layout/rx_ctle2.py`` places the kit's PCells and writes
+``build/gds/rx_ctle2.gds`` (``make layout``). The cell is 67.5 µm wide and
+176.1 µm tall (11 884 µm²), mirrored about a vertical axis with the INP half
+on the left and the INN half on the right. From the top:
+
+- the VCC rail, on Metal1 and Metal2, 2.6 µm wide;
+- R1 and R2, each over its Nx = 4 transistor, with C3 and C2 over the loads;
+- the pair row: Q1 and Q2 sharing the ring on the axis, then the flat pairs
+  Q3 to Q8 outwards, with common collector and base bars in each half;
+- R3 across the axis under the emitters, C1 under R3, and R6, R5 and R4
+  across the axis under C1, each reached from mirrored spines;
+- three rows of ten tail units (collector rppd, npn13G2, emitter rppd and
+  the 40 µm switch in one column), each row with its own VSS bar and
+  substrate ties, and VSS straps down both sides.
+
+The inputs enter on Metal3 at the left edge, 1.3 µm apart, and both run to
+x = +11.3 µm, so they have the same length. The outputs leave on Metal4 at the
+right edge, each from the inner end of its half, 2.2 µm apart. The code bits
+and VBT leave on Metal4 at the bottom edge. The units of one group and side are
+in parallel at every node, so each group lies in one row, in mirrored slots
+with both sides' centroids on the axis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - slot 1 (next to the axis)
+     - slots 2 to 5
+     - gates
+   * - 1
+     - A1 left, A2 right
+     - D1 D2 D2 D1
+     - VCC, K2
+   * - 2
+     - B2 left, B1 right
+     - C1 C2 F1 F2
+     - K0, K1, K1B
+   * - 3
+     - E1 left, E2 right
+     - G1 G2 G2 G1
+     - K0B, K2B
+
+Signoff's wiring capacitance is 746 fF (``rx_ctle2.wiring_fF``), most of it on
+the rails, code buses and tail nodes. The signal nets carry 10.1 fF (INP),
+10.7 fF (INN), 12.4 fF (OUTP), 12.5 fF (OUTN), 39.8 fF (EP1) and 44.1 fF (EP2),
+with 1.5 fF between the inputs and 1.7 fF between the outputs. The row on the
+extracted netlist, from ``signoff run signoff/rx_ctle2.toml``, beside the
+schematic from ``signoff sim signoff/rx_ctle2.toml ctle2_ac --schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ctle2_peaking_top, extracted
+     - schematic
+     - limit
+   * - typical
+     - 15.37 dB
+     - 15.21 dB
+     - at least 12 dB
+   * - slow
+     - 15.61 dB
+     - 15.63 dB
+     - at least 12 dB
+   * - fast
+     - 14.84 dB
+     - 14.51 dB
+     - at least 12 dB
+
+The emitter nodes' wiring adds to C1 and lifts the peaking a little at typical
+and fast; the outputs' wiring takes a little of it back.

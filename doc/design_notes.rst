@@ -1578,3 +1578,39 @@ The model's eye was a fifth too tall
    stopped for the CI run.) One ratio for the whole pulse treats the smaller
    swings of a pattern as if they were compressed as much as a long run
    (signoff/pending, model_compression).
+
+Layout
+------
+
+The notes below come from ``signoff extract`` and ``signoff run
+signoff/rx_ctle2.toml`` on the drawn rx_ctle2.
+
+rx_ctle2 tail units drawn as separate chains
+   Each tail unit was one column (collector rppd, npn13G2, emitter rppd and
+   switch) with its own inner nodes, and LVS counted 38 npn13g2 against 22 in
+   the schematic, parallel ones as one. The schematic's m = 2 and m = 4 units
+   and its bus instances share the collector, emitter and switch-drain nodes.
+   The units of one group and side now lie in one row, joined by a bus at each
+   of the three nodes, and the rows were regrouped (A and D, then B, C and F,
+   then E and G) so that no group spans two rows.
+
+rx_ctle2 switch gates open
+   The nmosHV PCell joins neither its four gate fingers nor its drain and
+   source strips. The script draws a poly bar under each switch with one
+   contact, joins the drains over the top and takes the sources down to the
+   row's VSS bar. The first Metal2 stub missed the Via1 on the gate contact
+   (the extra deck's M2.c1 at all thirty switches); it now covers it.
+
+rx_ctle2 output tap outside the load's Metal1
+   The load resistors were placed from the Nx = 4 device's outer width
+   (7.4 µm) instead of its emitter span (5.55 µm), so R1 and R2 sat 0.9 µm
+   off their transistors and the OUTN tap left a 0.18 µm notch (M1.b). The
+   loads are now centred on Q1 and Q2.
+
+rx_ctle2 coupling between the lines of a pair
+   The first layout put INP and INN 0.6 µm apart and OUTN and OUTP 1.15 µm
+   apart, which gave 3.2 fF between the inputs and 2.0 fF between the outputs.
+   With 1.3 µm and 2.2 µm they are 1.5 and 1.7 fF. The same change doubled
+   the flat pairs' collector bars on Metal2 for their 1.75 mA, and the row fell
+   by 0.05 dB at most (15.41, 15.65 and 14.88 dB before, 15.37, 15.61 and
+   14.84 dB after, typical, slow and fast, extracted).

@@ -30,10 +30,9 @@ XlsF4 FTRIM_4 FT4 FT4B VCC VDD VSS rx_lvlshift
 * RXP and RXN run about 50 um from the pads to rx_term and the rx_input switches
 Xwire_rxp RXP VSS cparasitic c=6f
 Xwire_rxn RXN VSS cparasitic c=6f
-* Each stage abuts the next, so S1 and S2 are about 25 um long
+* rx_ctle1 abuts rx_input, so S1 is about 25 um long. S2 runs inside the
+* drawn rx_ctle2, whose extraction holds it.
 Xwire_s1p S1P VSS cparasitic c=3f
 Xwire_s1n S1N VSS cparasitic c=3f
-Xwire_s2p S2P VSS cparasitic c=3f
-Xwire_s2n S2N VSS cparasitic c=3f
 * The sampler route on SP and SN is in rx_core
 .ends rx_front

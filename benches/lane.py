@@ -72,6 +72,7 @@ BEHAVIOURAL = {
     "demux": ("composition", "rx_demux14"),
     "sampler": ("leaf", "rx_sampler"),
     "lvlshift": ("leaf", "rx_lvlshift"),
+    "lvlshift_strong": ("leaf", "rx_lvlshift_strong"),
     "converter": ("leaf", "rx_cml2cmos"),
 }
 

@@ -19,9 +19,12 @@ Rpi_line flip PI_LINE 200
 Rdac_bit flip DAC_BIT 200
 Rctle_bit flip CTLE2_2 200
 Rcal flip CAL 200
+Rtrim_sign flip FTRIM_4 200
+Rdac_sign flip DAC_SIGN 200
 
 * Front end with its own code shifters: CTLE1 at code 3, CTLE2 at code 3 or 7,
-* CAL flipped. The pads see only the termination and their 200 fF.
+* CAL and the FTRIM sign flipped. The pads see only the termination and their
+* 200 fF.
 Vc10 CTLE1_0 0 {vdd}
 Vc11 CTLE1_1 0 {vdd}
 Vc12 CTLE1_2 0 0
@@ -29,7 +32,7 @@ Vc20 CTLE2_0 0 {vdd}
 Vc21 CTLE2_1 0 {vdd}
 Cpadp RXP 0 200f
 Cpadn RXN 0 200f
-Xfront RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL 0 0 0 0 0 BIAS_OK VBT VCC VDD 0 rx_front
+Xfront RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL 0 0 0 0 FTRIM_4 BIAS_OK VBT VCC VDD 0 rx_front
 Xwire_sp SP 0 cparasitic c=8f
 Xwire_sn SN 0 cparasitic c=8f
 Xwire_bias_ok BIAS_OK 0 cparasitic c=10f
@@ -50,13 +53,13 @@ Vclock_n clock_n 0 {vcc-0.375}
 Rclock_p clock_p CKP 50
 Rclock_n clock_n CKN 50
 
-* Sampler D0 with its DAC at +7 or +15: sign low, magnitude bits 0 to 2 high,
-* bit 3 flipped. The flipped bit drives the largest pair of DAC switches.
-Vdac_sign DAC_SIGN 0 0
+* Sampler D0 with its DAC at 7 on one side or 15 on the other: magnitude bits
+* 0 to 2 high, bit 3 and the sign flipped. Bit 3 drives the largest pair of
+* magnitude switches and the sign the 40 um switches under both sides.
 Vdac_0 DAC_0 0 {vdd}
 Vdac_1 DAC_1 0 {vdd}
 Vdac_2 DAC_2 0 {vdd}
-XlsS DAC_SIGN DS DSB VCC VDD 0 rx_lvlshift
+XlsS DAC_SIGN DS DSB VCC VDD 0 rx_lvlshift_strong
 XlsM0 DAC_0 DM0 DM0B VCC VDD 0 rx_lvlshift
 XlsM1 DAC_1 DM1 DM1B VCC VDD 0 rx_lvlshift
 XlsM2 DAC_2 DM2 DM2B VCC VDD 0 rx_lvlshift
@@ -81,6 +84,8 @@ Xw_pi_line PI_LINE 0 cparasitic c=12f
 Xw_dac_bit DAC_BIT 0 cparasitic c=12f
 Xw_ctle_bit CTLE2_2 0 cparasitic c=12f
 Xw_cal CAL 0 cparasitic c=12f
+Xw_trim_sign FTRIM_4 0 cparasitic c=12f
+Xw_dac_sign DAC_SIGN 0 cparasitic c=12f
 
 .tran 5p 17n
 
@@ -98,14 +103,14 @@ let half_line = line_high / 2
 meas tran input_rise when v(flip)=half_line rise=1 > /dev/null
 meas tran input_fall when v(flip)=half_line fall=1 > /dev/null
 
-set kinds = ( pi dac ctle cal )
-set outputs = ( l0 dm3 xfront.k22 xfront.calh )
-set complements = ( l0b dm3b xfront.k22b xfront.calhb )
+set kinds = ( pi dac sign ctle cal trim )
+set outputs = ( l0 dm3 ds xfront.k22 xfront.calh xfront.ft4 )
+set complements = ( l0b dm3b dsb xfront.k22b xfront.calhb xfront.ft4b )
 let rise_ns = 0
 let fall_ns = 0
 let levels_reached = 1
 let k = 1
-while k <= 4
+while k <= 6
   set kind = $kinds[$&k]
   set y = $outputs[$&k]
   set yb = $complements[$&k]

@@ -25,26 +25,27 @@ Xclock CKIP CKIN CKQP CKQN PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID
 + DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD VSS rx_clock
 
 * Offset DAC code bits
+* The sign bits switch 40 um a side and take the buffered shifter
 XlsD0M0 DACD0_0 D0M0 D0M0B VCC VDD VSS rx_lvlshift
 XlsD0M1 DACD0_1 D0M1 D0M1B VCC VDD VSS rx_lvlshift
 XlsD0M2 DACD0_2 D0M2 D0M2B VCC VDD VSS rx_lvlshift
 XlsD0M3 DACD0_3 D0M3 D0M3B VCC VDD VSS rx_lvlshift
-XlsD0S DACD0_4 D0S D0SB VCC VDD VSS rx_lvlshift
+XlsD0S DACD0_4 D0S D0SB VCC VDD VSS rx_lvlshift_strong
 XlsD180M0 DACD180_0 D180M0 D180M0B VCC VDD VSS rx_lvlshift
 XlsD180M1 DACD180_1 D180M1 D180M1B VCC VDD VSS rx_lvlshift
 XlsD180M2 DACD180_2 D180M2 D180M2B VCC VDD VSS rx_lvlshift
 XlsD180M3 DACD180_3 D180M3 D180M3B VCC VDD VSS rx_lvlshift
-XlsD180S DACD180_4 D180S D180SB VCC VDD VSS rx_lvlshift
+XlsD180S DACD180_4 D180S D180SB VCC VDD VSS rx_lvlshift_strong
 XlsE90M0 DACE90_0 E90M0 E90M0B VCC VDD VSS rx_lvlshift
 XlsE90M1 DACE90_1 E90M1 E90M1B VCC VDD VSS rx_lvlshift
 XlsE90M2 DACE90_2 E90M2 E90M2B VCC VDD VSS rx_lvlshift
 XlsE90M3 DACE90_3 E90M3 E90M3B VCC VDD VSS rx_lvlshift
-XlsE90S DACE90_4 E90S E90SB VCC VDD VSS rx_lvlshift
+XlsE90S DACE90_4 E90S E90SB VCC VDD VSS rx_lvlshift_strong
 XlsE270M0 DACE270_0 E270M0 E270M0B VCC VDD VSS rx_lvlshift
 XlsE270M1 DACE270_1 E270M1 E270M1B VCC VDD VSS rx_lvlshift
 XlsE270M2 DACE270_2 E270M2 E270M2B VCC VDD VSS rx_lvlshift
 XlsE270M3 DACE270_3 E270M3 E270M3B VCC VDD VSS rx_lvlshift
-XlsE270S DACE270_4 E270S E270SB VCC VDD VSS rx_lvlshift
+XlsE270S DACE270_4 E270S E270SB VCC VDD VSS rx_lvlshift_strong
 
 * Samplers: D180 and E270 take their clock swapped, so they decide on its falling edge
 XsD0 SP SN DCKP DCKN D0P D0N D0S D0SB D0M0 D0M0B D0M1 D0M1B D0M2 D0M2B D0M3 D0M3B VBT VCC VSS rx_sampler

@@ -11,9 +11,10 @@ C {iopin.sym} -400 -140 0 0 {name=p4 lab=VCC}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
 T {static 1.2 V to 2.5 V shifter, no
-static current. Codes are static, so the
-cross-coupled nodes drive the switch gates
-directly and settle within tens of ns.} -400 -260 0 0 0.2 0.2 {}
+static current. The cross-coupled nodes
+drive the switch gates directly, so it
+serves light lines only; rx_lvlshift_strong
+buffers the large switches.} -400 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=AB}
 C {lab_pin.sym} -20 -100 0 0 {name=l8 lab=A}

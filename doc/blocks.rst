@@ -51,10 +51,103 @@ Code bits
 ---------
 
 Every digital input of the slice is 1.2 V CMOS. Each bit that drives a gate on
-a 2.5 V node passes through its own rx_lvlshift, whose Y is VCC when A is at
+a 2.5 V node passes through its own level shifter, whose Y is VCC when A is at
 VDD and whose YB is its complement. Code switches on 2.5 V nodes are
 sg13_hv_nmos, except the CAL switches at rx_input's bases, which are
 sg13_hv_pmos because the bases sit at VICM, about 0.2 V below VCC.
+
+rx_lvlshift is an inverter on VDD and a cross-coupled latch on VCC, with no
+static current, and Y and YB are its latch nodes. The latch's pull-ups are
+0.6 µm wide so that the pull-downs win at ss and −20 °C with 1.14 V on their
+gates, and so they charge a large switch gate slowly. rx_lvlshift_strong is
+the same latch with a two-stage hv inverter taper on each side (1 and 2.5 µm,
+then 6 and 14 µm), sized for the 320 µm of rx_ctle2 leg switches on either
+side of its bit 2. Both cells have the same ports.
+
+Lines whose switches the plain latch cannot charge within a hold take the
+buffered cell. The interpolator lines keep the plain one, because they are
+part of the CDR's latency and the lane carries 36 of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code bits
+     - switch gate on Y / on YB
+     - shifter
+   * - PID, PIE (rx_pi lines)
+     - 3 or 4 µm / the same, the line inverters
+     - rx_lvlshift
+   * - sampler DAC magnitude M0 to M3
+     - 2 to 16 µm a side / none
+     - rx_lvlshift
+   * - sampler DAC sign
+     - 40 µm / 40 µm
+     - rx_lvlshift_strong
+   * - CTLE1 bits 0 to 2
+     - none / 16, 32, 64 µm
+     - rx_lvlshift
+   * - FTRIM bits 0 to 3
+     - 4 to 32 µm a side / none
+     - rx_lvlshift
+   * - FTRIM sign (FTRIM_4)
+     - 80 µm / 80 µm
+     - rx_lvlshift_strong
+   * - CTLE2 bits 0 to 2
+     - 80, 160, 320 µm / the same
+     - rx_lvlshift_strong
+   * - CAL
+     - 48 µm hv PMOS / 4 µm hv PMOS
+     - rx_lvlshift_strong
+
+The lvlshift bench flips one bit of each kind both ways into its own stage and
+holds each level for 8 ns, the latency of two CDR updates. From the 1.2 V edge
+to the later latch node past VCC/2 (lvlshift, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit, rise / fall (ns)
+     - typical
+     - slow
+     - fast
+     - cold
+   * - PI line
+     - 0.47 / 0.53
+     - 0.82 / 0.91
+     - 0.31 / 0.35
+     - 0.61 / 0.70
+   * - sampler DAC bit 3
+     - 1.13 / 1.12
+     - 1.59 / 2.02
+     - 0.88 / 0.68
+     - 1.28 / 1.66
+   * - sampler DAC sign
+     - 0.78 / 0.84
+     - 1.23 / 1.32
+     - 0.56 / 0.61
+     - 0.93 / 1.02
+   * - CTLE2 bit 2
+     - 1.15 / 1.20
+     - 1.73 / 1.80
+     - 0.87 / 0.89
+     - 1.35 / 1.40
+   * - CAL
+     - 0.80 / 0.78
+     - 1.26 / 1.23
+     - 0.58 / 0.55
+     - 0.96 / 0.95
+   * - FTRIM sign
+     - 0.83 / 0.89
+     - 1.30 / 1.39
+     - 0.60 / 0.64
+     - 0.99 / 1.07
+
+Every one of them is within 10 % of its rail before the end of its hold at all
+four corners. The slowest plain line is FTRIM bit 3: the sign holds one side
+of the trim DAC at VSS, so the switch on that side is fully on, and at slow
+the line came within 10 % of its rail 5.4 ns after the edge (scratch probe
+flipping every front-end bit, the sampler's sign and its bit 3 at once,
+schematic).
 
 Clock phases
 ------------
@@ -95,6 +188,8 @@ Leaf cells
    * - rx_ctle2
      - INP INN OUTP OUTN K0 K1 K2 K0B K1B K2B VBT VCC VSS
    * - rx_lvlshift
+     - A Y YB VCC VDD VSS
+   * - rx_lvlshift_strong
      - A Y YB VCC VDD VSS
    * - rx_sampler
      - DP DN CKP CKN QP QN S SB M0 M0B M1 M1B M2 M2B M3 M3B VBT VCC VSS
@@ -137,4 +232,4 @@ Compositions
 
 PID and PIE are the interpolator lines at 1.2 V: L0 to L15 are the
 thermometer and L16 and L17 the I and Q signs. rx_front, rx_clock and rx_core
-hold the rx_lvlshift instances of their own code bits.
+hold the level shifters of their own code bits.

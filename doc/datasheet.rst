@@ -56,7 +56,8 @@ Ports
      - 500 MHz word clock; the logic captures on its falling edge
 
 Every digital input is 1.2 V CMOS. Code bits that switch 2.5 V nodes pass
-through one rx_lvlshift each.
+through one level shifter each, rx_lvlshift or, for the large switches,
+rx_lvlshift_strong.
 
 The logic adds these ports. Its registers are in doc/logic.rst.
 

@@ -664,11 +664,90 @@ Divider headroom
    resistor went from 450 to 670 Ω and the loads from 473 to 400 Ω.
 
 Level shifter into large switches
-   rx_lvlshift drives its loads straight from its latch. At slow the
-   interpolator line turns in 0.91 ns and a sampler DAC bit in 1.9 ns, but
-   CTLE2 bit 2, whose 320 µm of switches hang on the latch, does not cross
-   VCC/2 within 8 ns at any corner run, and CAL takes 8.0 ns to rise at slow
-   (lvlshift bench). The interpolator lines meet the CDR's 1.6 ns.
+   rx_lvlshift drives its loads straight from its latch, and the latch's
+   0.6 µm pull-ups must stay weak so that the pull-downs win at ss and
+   −20 °C. At slow the interpolator line turned in 0.91 ns and a sampler DAC
+   bit in 1.9 ns, but CTLE2 bit 2, whose 320 µm of switches hang on the
+   latch, did not cross VCC/2 within 8 ns at any corner run, and CAL took
+   8.0 ns to rise at slow (lvlshift bench); on the circuits just before the
+   repair CAL rose in 2.53 ns at slow (lvlshift, slow, schematic). A scratch
+   probe that flipped every front-end bit, a sampler's sign and its bit 3 at
+   once found two more lines that missed their levels within the hold at
+   slow, CTLE2 bit 0 (80 µm a side) and the FTRIM sign (80 µm a side, 7.8 ns
+   to cross VCC/2), and the sampler DAC sign (40 µm a side) took 7.05 ns to
+   come within 10 % of its rail.
+
+   Buffering every shifter would add two inverter delays to the CDR's
+   latency and eight MOSFETs to each of the 36 interpolator line shifters
+   in the lane, whose output inverters were taken out for that reason (Lane
+   run time, First full lane). The heavy lines now take rx_lvlshift_strong,
+   the same latch with a two-stage hv inverter taper on each side: the
+   three CTLE2 bits, CAL, the FTRIM sign and the four sampler DAC signs. The
+   lvlshift bench now flips the FTRIM sign and the DAC sign as well. The
+   output stage was sized on the scratch probe at slow, by the time CTLE2
+   bit 2 took to come within 10 % of its rail:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - buffer on each side
+        - CTLE2 bit 2 within 10 %, later edge (ns)
+      * - none
+        - not within the 8 ns hold
+      * - one inverter, 4 + 10 µm, behind the plain latch
+        - 4.0
+      * - one inverter, 6 + 14 µm, latch pull-ups 1.2 µm, pull-downs 6 µm
+        - 3.1
+      * - taper, 1 + 2.5 µm then 10 + 24 µm
+        - 2.3
+      * - taper, 1 + 2.5 µm then 6 + 14 µm (kept)
+        - 2.7
+
+   The kept taper leaves the latch as it was. Every kind of bit now reaches
+   its levels at every corner (lvlshift, schematic, rise / fall in ns from
+   the 1.2 V edge to the later node past VCC/2):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bit
+        - typical
+        - slow
+        - fast
+        - cold
+      * - CTLE2 bit 2
+        - 1.15 / 1.20
+        - 1.73 / 1.80
+        - 0.87 / 0.89
+        - 1.35 / 1.40
+      * - CAL
+        - 0.80 / 0.78
+        - 1.26 / 1.23
+        - 0.58 / 0.55
+        - 0.96 / 0.95
+      * - FTRIM sign
+        - 0.83 / 0.89
+        - 1.30 / 1.39
+        - 0.60 / 0.64
+        - 0.99 / 1.07
+      * - sampler DAC sign
+        - 0.78 / 0.84
+        - 1.23 / 1.32
+        - 0.56 / 0.61
+        - 0.93 / 1.02
+      * - PI line
+        - 0.47 / 0.53
+        - 0.82 / 0.91
+        - 0.31 / 0.35
+        - 0.61 / 0.70
+
+   The lane carries 14 of the buffered cells (nine in the slice, five in the
+   neighbour's front end), 112 MOSFETs more: 1,380 instead of 1,268. The
+   cells draw no static current beyond leakage, 0.1 nA each at slow, and
+   flipping a 320 µm line up and back drew 3.6 pC from VCC against 5.1 pC
+   for the plain latch, whose pull-down fights its pull-up while the load
+   charges slowly (scratch deck, typical, switch gates with sources and
+   drains at VSS).
 
 Samplers with a static clock
    A sampler whose clock sits balanced, as behind an AC-coupled buffer at

@@ -242,23 +242,20 @@ label(M2, "INP", pya.DBox(LEFT, INP_Y[0], LEFT + 1.0, INP_Y[1]))
 label(M2, "INN", pya.DBox(LEFT, INN_Y[0], LEFT + 1.0, INN_Y[1]))
 label(M2, "VLFE", pya.DBox(LEFT, VLFE_Y[0], LEFT + 1.0, VLFE_Y[1]))
 
-# Emitters to R13 and R14
-r13 = rppd(8, 2.86, -BUS, -6.34)
-r14 = rppd(8, 2.86, BUS, -6.34)
+# Emitters onto the EP and EN buses
 for emitter in (q1["E"], q2["E"]):
     via(emitter.left, emitter.bottom, emitter.right, emitter.top, M2, M3)
-both(M3, -BUS - 1.0, q1["E"].top, -BUS + 1.0, r13[1].bottom)
-both_via(-BUS - 2.0, r13[1].bottom, -BUS + 2.0, r13[1].top, M1, M3)
 
-# R13 and R14 to the tail collectors, down the outer edges
-TAIL_RISER = (-BUS - 5.6, -BUS - 4.4)
-both_via(-BUS - 3.9, r13[0].bottom, -BUS + 3.9, r13[0].top, M1, M2)
-both(M2, TAIL_RISER[0], r13[0].bottom - 1.1, -BUS + 4.0, r13[0].top)
-both_via(TAIL_RISER[0], r13[0].bottom - 1.1, TAIL_RISER[1], r13[0].top, M2, M3)
-
-# Cascode emitters: BUSN and BUSP run down to the FTRIM array
+# Cascode emitters: BUSN and BUSP turn outwards under the input tracks and run
+# down outside the emitter buses to the FTRIM array
+CASCODE_BUS = BUS + 5.0
+CASCODE_TURN = (-4.6, -4.1)
 for emitter in (q6["E"], q5["E"]):
     via(emitter.left, emitter.bottom, emitter.right, emitter.top, M2, M3)
+both(M3, -CASCODE - 0.3, CASCODE_TURN[0], -CASCODE + 0.3, q6["E"].bottom)
+both_via(-CASCODE - 0.3, CASCODE_TURN[0], -CASCODE + 0.3, CASCODE_TURN[1], M3, M4)
+both(M4, -CASCODE_BUS - 0.3, CASCODE_TURN[0], -CASCODE + 0.3, CASCODE_TURN[1])
+both_via(-CASCODE_BUS - 0.3, CASCODE_TURN[0], -CASCODE_BUS + 0.3, CASCODE_TURN[1], M3, M4)
 
 
 # Degeneration legs
@@ -343,13 +340,19 @@ def leg(y_top, cap, r_width, r_length, width, fingers, gate):
     return min(row - (r_width + 0.4) / 2, device["box"].bottom)
 
 
-NETWORK_TOP = -10.0
+NETWORK_TOP = -5.4
 y = base_leg(NETWORK_TOP)
 y = leg(y - ROW_GAP, 6.36, 1, 5.95, 16, 2, "K0B")
 y = leg(y - ROW_GAP, 8.72, 1, 2.84, 32, 4, "K1B")
 y = leg(y - ROW_GAP, 12.11, 1, 1.29, 64, 8, "K2B")
 NETWORK_BOTTOM = y
-both(M3, -BUS - 0.3, NETWORK_BOTTOM, -BUS + 0.3, r13[1].bottom)
+
+# R13 and R14 under the legs; the buses carry the pair's current down to them
+r13 = rppd(8, 2.86, -BUS, NETWORK_BOTTOM - 0.6 - 0.61 - 1.43)
+r14 = rppd(8, 2.86, BUS, NETWORK_BOTTOM - 0.6 - 0.61 - 1.43)
+both(M3, -BUS - 0.8, r13[1].bottom, -BUS + 0.8, q1["E"].top)
+both_via(-BUS - 2.0, r13[1].bottom, -BUS + 2.0, r13[1].top, M1, M3)
+both_via(-BUS - 3.9, r13[0].bottom, -BUS + 3.9, r13[0].top, M1, M2)
 
 # Code bits that this stage does not use
 for index, name in enumerate(("K0", "K1", "K2")):
@@ -359,9 +362,11 @@ for index, name in enumerate(("K0", "K1", "K2")):
 
 
 # Tail row, common centroid: Q3[1] Q4[1] | Q4[0] Q3[0]
-TAIL_X = (19.5, 6.5)
-TP_Y = (NETWORK_BOTTOM - 2.6, NETWORK_BOTTOM - 1.4)
-TN_Y = (NETWORK_BOTTOM - 4.2, NETWORK_BOTTOM - 3.0)
+# TP runs above VBFE and TN below it, so the two never run side by side.
+TAIL_X = (11.4, 3.8)
+TP_Y = (r13[0].bottom - 1.2, r13[0].bottom - 0.4)
+VBFE_Y = (TP_Y[0] - 1.0, TP_Y[0] - 0.6)
+TN_Y = (VBFE_Y[0] - 1.2, VBFE_Y[0] - 0.4)
 tail_origin = TN_Y[0] - 0.6 - 12.6
 tails = {
     "Q3[1]": npn(6, -TAIL_X[0], tail_origin, R90),
@@ -369,15 +374,13 @@ tails = {
     "Q4[0]": npn(6, TAIL_X[1], tail_origin, R90MX),
     "Q3[0]": npn(6, TAIL_X[0], tail_origin, R90MX),
 }
-VBFE_Y = (tail_origin - 3.35 - 1.0, tail_origin - 3.35 - 0.6)
+tail_x = {"Q3[1]": -TAIL_X[0], "Q4[1]": -TAIL_X[1], "Q4[0]": TAIL_X[1], "Q3[0]": TAIL_X[0]}
 
-# Tail collectors to TP and TN
-rect(M3, TAIL_RISER[0], TP_Y[0], TAIL_RISER[1], r13[0].bottom - 1.1)
-rect(M3, -TAIL_RISER[0], TN_Y[0], -TAIL_RISER[1], r14[0].bottom - 1.1)
-rect(M2, TAIL_RISER[0], TP_Y[0], TAIL_X[0] + 2.2, TP_Y[1])
-rect(M2, -TAIL_X[0] - 2.2, TN_Y[0], -TAIL_RISER[0], TN_Y[1])
-via(TAIL_RISER[0], TP_Y[0], TAIL_RISER[1], TP_Y[1], M2, M3)
-via(-TAIL_RISER[1], TN_Y[0], -TAIL_RISER[0], TN_Y[1], M2, M3)
+# R13 and R14 to the tail collectors
+rect(M2, -BUS - 3.9, TP_Y[0], -BUS + 3.9, r13[0].top)
+rect(M2, -BUS - 3.9, TP_Y[0], TAIL_X[0] + 2.2, TP_Y[1])
+rect(M2, BUS - 1.0, TN_Y[0], BUS + 1.0, r14[0].top)
+rect(M2, -TAIL_X[0] - 2.2, TN_Y[0], BUS + 1.0, TN_Y[1])
 for name, unit in tails.items():
     track = TP_Y if name.startswith("Q3") else TN_Y
     collector = unit["C"]
@@ -387,31 +390,32 @@ for name, unit in tails.items():
 
     # Bases to VBFE
     base = unit["B"]
-    rect(M1, base.left, VBFE_Y[0], base.right, base.bottom + 0.5)
+    rect(M1, base.left, base.top - 0.5, base.right, VBFE_Y[1])
     via(base.left, VBFE_Y[0], base.right, VBFE_Y[1], M1, M2)
-vbfe = rect(M2, LEFT, VBFE_Y[0], TAIL_X[0] + 1.5, VBFE_Y[1])
-label(M2, "VBFE", pya.DBox(LEFT, VBFE_Y[0], LEFT + 1.0, VBFE_Y[1]))
+vbfe = rect(M2, -TAIL_X[0] - 1.5, VBFE_Y[0], TAIL_X[0] + 1.5, VBFE_Y[1])
 
-# Tail emitter resistors, same order as the tails
-resistor_top = VBFE_Y[0] - 0.8
+# Tail emitter resistors: R3 outside, R4 inside, each under its own tails
+RESISTOR_X = {"Q3[1]": -19.5, "Q4[1]": -6.5, "Q4[0]": 6.5, "Q3[0]": 19.5}
+resistor_top = tail_origin - 3.35 - 2.4
 resistor_centre = resistor_top - 0.61 - 11.66 / 2
-tail_x = {"Q3[1]": -TAIL_X[0], "Q4[1]": -TAIL_X[1], "Q4[0]": TAIL_X[1], "Q3[0]": TAIL_X[0]}
-tail_resistors = {name: rppd(12, 11.66, tail_x[name], resistor_centre) for name in tails}
-for name, unit in tails.items():
+tail_resistors = {name: rppd(12, 11.66, RESISTOR_X[name], resistor_centre) for name in tails}
+for index, (name, unit) in enumerate(tails.items()):
     emitter = unit["E"]
     x = tail_x[name]
     high = tail_resistors[name][1]
+    turn = tail_origin - 3.35 - (1.1 if name.startswith("Q3") else 2.3)
     via(emitter.left, emitter.bottom, emitter.right, emitter.top, M2, M3)
-    rect(M3, x - 0.75, high.bottom, x + 0.75, emitter.bottom + 0.5)
-    via(x - 3.0, high.bottom, x + 3.0, high.top, M1, M3)
+    rect(M3, x - 0.75, turn - 0.4, x + 0.75, emitter.bottom + 0.5)
+    rect(M3, min(x, RESISTOR_X[name]) - 0.75, turn - 0.4, max(x, RESISTOR_X[name]) + 0.75, turn + 0.4)
+    rect(M3, RESISTOR_X[name] - 0.75, high.bottom, RESISTOR_X[name] + 0.75, turn + 0.4)
+    via(RESISTOR_X[name] - 3.0, high.bottom, RESISTOR_X[name] + 3.0, high.top, M1, M3)
 
-# SP and SN ties over the tails
-SP_TIE = (tail_origin + 1.0, tail_origin + 1.5)
-SN_TIE = (tail_origin + 2.5, tail_origin + 3.0)
-rect(M4, -TAIL_X[0] - 0.7, SP_TIE[0], TAIL_X[0] + 0.7, SP_TIE[1])
-rect(M4, -TAIL_X[1] - 0.7, SN_TIE[0], TAIL_X[1] + 0.7, SN_TIE[1])
-both_via(-TAIL_X[0] - 0.7, SP_TIE[0], -TAIL_X[0] + 0.7, SP_TIE[1], M3, M4)
-both_via(-TAIL_X[1] - 0.7, SN_TIE[0], -TAIL_X[1] + 0.7, SN_TIE[1], M3, M4)
+# SP and SN ties under the tails, clear of the TP and TN collectors
+for name, resistor_x in (("Q3[0]", 19.5), ("Q4[0]", 6.5)):
+    turn = tail_origin - 3.35 - (1.1 if name.startswith("Q3") else 2.3)
+    rect(M4, -resistor_x - 0.75, turn - 0.4, resistor_x + 0.75, turn + 0.4)
+    middle = (resistor_x + tail_x[name]) / 2
+    both_via(middle - 0.5, turn - 0.4, middle + 0.5, turn + 0.4, M3, M4)
 
 # Core VSS rail with its substrate tie
 low = tail_resistors["Q3[1]"][0]
@@ -434,13 +438,15 @@ BUS_TRIM_Y = (top_of_trim - 1.8, top_of_trim - 1.4)
 rect(M2, LEFT, VBFE_TRIM_Y[0], RIGHT - 1.0, VBFE_TRIM_Y[1])
 rect(M2, LEFT + 1.5, BUS_TRIM_Y[0], -0.6, BUS_TRIM_Y[1])
 rect(M2, 0.6, BUS_TRIM_Y[0], RIGHT - 1.5, BUS_TRIM_Y[1])
-both(M3, -CASCODE - 0.3, BUS_TRIM_Y[0], -CASCODE + 0.3, q6["E"].bottom)
-both_via(-CASCODE - 0.3, BUS_TRIM_Y[0], -CASCODE + 0.3, BUS_TRIM_Y[1], M2, M3)
+both(M3, -CASCODE_BUS - 0.3, BUS_TRIM_Y[0], -CASCODE_BUS + 0.3, CASCODE_TURN[1])
+both_via(-CASCODE_BUS - 0.3, BUS_TRIM_Y[0], -CASCODE_BUS + 0.3, BUS_TRIM_Y[1], M2, M3)
 
-# VBFE down the left edge to the FTRIM array
-rect(M3, LEFT + 0.2, VBFE_TRIM_Y[0], LEFT + 0.8, VBFE_Y[1])
-via(LEFT + 0.2, VBFE_Y[0], LEFT + 0.8, VBFE_Y[1], M2, M3)
-via(LEFT + 0.2, VBFE_TRIM_Y[0], LEFT + 0.8, VBFE_TRIM_Y[1], M2, M3)
+label(M2, "VBFE", pya.DBox(LEFT, VBFE_TRIM_Y[0], LEFT + 1.0, VBFE_TRIM_Y[1]))
+
+# VBFE up the axis to the tail row
+rect(M3, -0.3, VBFE_TRIM_Y[0], 0.3, VBFE_Y[1])
+via(-0.3, VBFE_Y[0], 0.3, VBFE_Y[1], M2, M3)
+via(-0.3, VBFE_TRIM_Y[0], 0.3, VBFE_TRIM_Y[1], M2, M3)
 
 hbt_top = top_of_trim - 2.4
 resistor_top = hbt_top - 19.65 - 0.6

@@ -138,7 +138,10 @@ def switch(width, fingers, x, y, gate_side):
     right = x + active.width() / 2
 
     # Source and drain bars
-    bar_a = (y + finger - 0.9, y + finger - 0.5) if finger >= 3 else (y + finger * 0.6, y + finger * 0.6 + 0.4)
+    if gate_side == "top":
+        bar_a = (y + finger / 2 - 0.2, y + finger / 2 + 0.2)
+    else:
+        bar_a = (y + finger - 0.9, y + finger - 0.5) if finger >= 3 else (y + finger * 0.6, y + finger * 0.6 + 0.4)
     bar_b = (y + 0.5, y + 0.9)
     for index, strip in enumerate(strips):
         bar = bar_a if index % 2 == 0 else bar_b
@@ -273,9 +276,10 @@ def bus_jog(end, level_to, x_bus):
 
 def gate_out(gate_bar, y_top, name):
     """Gate bar up into the gap above the row, then out to the left edge on Metal4."""
-    rect(M1, gate_bar.left, gate_bar.bottom, gate_bar.right, y_top + 0.85)
-    via(gate_bar.left, y_top + 0.45, gate_bar.right, y_top + 0.85, M1, M4)
-    rect(M4, LEFT, y_top + 0.45, gate_bar.right, y_top + 0.85)
+    riser = (gate_bar.left, min(gate_bar.right, gate_bar.left + 1.0))
+    rect(M1, riser[0], gate_bar.bottom, riser[1], y_top + 0.85)
+    via(riser[0], y_top + 0.45, riser[1], y_top + 0.85, M1, M4)
+    rect(M4, LEFT, y_top + 0.45, riser[1], y_top + 0.85)
     label(M4, name, pya.DBox(LEFT, y_top + 0.45, LEFT + 1.0, y_top + 0.85))
 
 
@@ -284,9 +288,9 @@ def base_leg(y_top):
     centre = y_top - plate / 2
     cmim(8.27, 0.0, centre)
     rect(TM1, -BUS - 0.9, centre - 0.82, 0.0, centre + 0.82)
-    via(-BUS - 0.9, centre - 0.82, -BUS + 0.9, centre + 0.82, M3, TM1)
-    rect(M5, 0.0, centre - 0.5, BUS + 0.9, centre + 0.5)
-    via(BUS - 0.9, centre - 0.5, BUS + 0.9, centre + 0.5, M3, M5)
+    via(-BUS - 0.45, centre - 0.45, -BUS + 0.45, centre + 0.45, M3, TM1)
+    rect(M5, 0.0, centre - 0.5, BUS + 0.45, centre + 0.5)
+    via(BUS - 0.45, centre - 0.45, BUS + 0.45, centre + 0.45, M3, M5)
 
     # R5 and R6 with MID0 between them
     row = y_top - plate - 0.4 - 1.2
@@ -315,7 +319,7 @@ def leg(y_top, cap, r_width, r_length, width, fingers, gate):
 
     # EP side: top plate to the bus, bottom plate and rppd to LA
     rect(TM1, -BUS - 0.9, centre - 0.82, -column, centre + 0.82)
-    via(-BUS - 0.9, centre - 0.82, -BUS + 0.9, centre + 0.82, M3, TM1)
+    via(-BUS - 0.45, centre - 0.45, -BUS + 0.45, centre + 0.45, M3, TM1)
     rect(M5, cap_a["bottom"].right, y_top - 1.5, -spine + 0.5, y_top - 0.5)
     via(-spine - 0.5, y_top - 1.5, -spine + 0.5, y_top - 0.5, M2, M5)
     rect(M2, -spine - 0.3, row - 0.2, -spine + 0.3, y_top - 0.5)
@@ -324,10 +328,10 @@ def leg(y_top, cap, r_width, r_length, width, fingers, gate):
     bus_jog(res_a[1], M2, -spine + 0.3)
 
     # EN side: bottom plate to the bus, top plate and rppd to LB
-    rect(M5, cap_b["bottom"].right, centre - 0.5, BUS + 0.9, centre + 0.5)
-    via(BUS - 0.9, centre - 0.5, BUS + 0.9, centre + 0.5, M3, M5)
+    rect(M5, cap_b["bottom"].right, centre - 0.5, BUS + 0.45, centre + 0.5)
+    via(BUS - 0.45, centre - 0.45, BUS + 0.45, centre + 0.45, M3, M5)
     rect(TM1, spine - 0.9, centre - 0.82, column, centre + 0.82)
-    via(spine - 0.9, centre - 0.82, spine + 0.9, centre + 0.82, M2, TM1)
+    via(spine - 0.45, centre - 0.45, spine + 0.45, centre + 0.45, M2, TM1)
     rect(M2, spine - 0.3, row - 0.2, spine + 0.3, centre + 0.82)
     rect(M2, device["B"].right, device["B"].bottom, spine, device["B"].top)
     bus_jog(res_b[1], M3, BUS + 0.3)
@@ -365,9 +369,9 @@ for index, name in enumerate(("K0", "K1", "K2")):
 # TP runs above VBFE and TN below it, so the two never run side by side.
 TAIL_X = (11.4, 3.8)
 TP_Y = (r13[0].bottom - 1.2, r13[0].bottom - 0.4)
-VBFE_Y = (TP_Y[0] - 1.0, TP_Y[0] - 0.6)
-TN_Y = (VBFE_Y[0] - 1.2, VBFE_Y[0] - 0.4)
-tail_origin = TN_Y[0] - 0.6 - 12.6
+VBFE_Y = (TP_Y[0] - 1.6, TP_Y[0] - 1.2)
+TN_Y = (VBFE_Y[0] - 1.4, VBFE_Y[0] - 0.6)
+tail_origin = TN_Y[0] - 1.4 - 12.6
 tails = {
     "Q3[1]": npn(6, -TAIL_X[0], tail_origin, R90),
     "Q4[1]": npn(6, -TAIL_X[1], tail_origin, R90),
@@ -377,10 +381,12 @@ tails = {
 tail_x = {"Q3[1]": -TAIL_X[0], "Q4[1]": -TAIL_X[1], "Q4[0]": TAIL_X[1], "Q3[0]": TAIL_X[0]}
 
 # R13 and R14 to the tail collectors
-rect(M2, -BUS - 3.9, TP_Y[0], -BUS + 3.9, r13[0].top)
-rect(M2, -BUS - 3.9, TP_Y[0], TAIL_X[0] + 2.2, TP_Y[1])
-rect(M2, BUS - 1.0, TN_Y[0], BUS + 1.0, r14[0].top)
-rect(M2, -TAIL_X[0] - 2.2, TN_Y[0], BUS + 1.0, TN_Y[1])
+rect(M2, -BUS - 0.8, TP_Y[0] - 0.8, -BUS + 0.8, r13[0].top)
+rect(M2, -BUS - 0.8, TP_Y[0], TAIL_X[0] + 2.2, TP_Y[1])
+rect(M2, -BUS - 0.8, TP_Y[0] - 0.8, -TAIL_X[0] + 0.6, TP_Y[1])
+rect(M2, BUS - 0.8, TN_Y[0] - 0.8, BUS + 0.8, r14[0].top)
+rect(M2, -TAIL_X[0] - 2.2, TN_Y[0], BUS + 0.8, TN_Y[1])
+rect(M2, TAIL_X[1] - 0.6, TN_Y[0] - 0.8, BUS + 0.8, TN_Y[1])
 for name, unit in tails.items():
     track = TP_Y if name.startswith("Q3") else TN_Y
     collector = unit["C"]

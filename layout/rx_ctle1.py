@@ -231,7 +231,7 @@ label(M2, "OUTP", pya.DBox(RIGHT - 1.0, OUTP_Y[0], RIGHT, OUTP_Y[1]))
 label(M2, "OUTN", pya.DBox(RIGHT - 1.0, OUTN_Y[0], RIGHT, OUTN_Y[1]))
 
 # Inputs and cascode bases
-INP_Y, INN_Y, VLFE_Y = (-2.0, -1.6), (-2.8, -2.4), (-3.6, -3.2)
+INP_Y, INN_Y, VLFE_Y = (-2.0, -1.6), (-2.8, -2.4), (-4.6, -4.2)
 inp = rect(M2, LEFT, INP_Y[0], BUS + 1.0, INP_Y[1])
 inn = rect(M2, LEFT, INN_Y[0], BUS + 1.0, INN_Y[1])
 vlfe = rect(M2, LEFT, VLFE_Y[0], CASCODE + 1.0, VLFE_Y[1])

@@ -40,6 +40,14 @@ build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; exit 1; }
 
+# Pictures of the drawn stages, for the documents
+.PHONY: layout-png
+
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
 # Channel model
 channel: build/channel/channel.spice
 

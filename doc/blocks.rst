@@ -113,6 +113,101 @@ Leaf cells
    * - rx_cmosdiv
      - CK2 CK05 VDD VSS
 
+rx_ctle1
+--------
+
+Layout
+~~~~~~
+
+rx_ctle1 is drawn by ``layout/rx_ctle1.py`` (``make layout``) from the kit's
+PCells, in a cell of 64 × 204.2 µm (13,068 µm²). The stage's axis is
+vertical, with the EP half on the left and the EN half on the right. From the
+top come the VCC rail, the loads R2 and R1, and the pair Q1 and Q2 with the
+FTRIM cascodes Q6 and Q5 inside them. The emitter buses run down the two sides
+of the degeneration legs: the base leg (C1 on the axis, R5 and R6 at the
+buses) and then legs 0, 1 and 2, each one row with its rppd and MIM side by
+side at each bus and its switch on the axis. R13 and R14 end the buses, the
+tail units sit in one common-centroid row (Q3[1], Q4[1], Q4[0], Q3[0]) over
+their emitter resistors, and the core's VSS rail follows. The FTRIM array lies
+below the core, its BUSN half on the left and its BUSP half mirrored on the
+right, with the sign switches above the bottom VSS rail.
+
+.. figure:: rx_ctle1_layout.png
+   :width: 40%
+
+   rx_ctle1 as drawn (``make layout-png``), inputs on the left and outputs on
+   the right.
+
+The extracted cell carries 580.8 fF of wiring capacitance
+(rx_ctle1.wiring_fF). Its row, f_z1 over f_p,in at the code farthest from 1,
+holds at every corner in ``signoff run signoff/rx_ctle1.toml`` on this layout,
+with code 7 the worst at each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+     - limit
+   * - typical
+     - 0.935
+     - 0.866
+     - 0.8 to 1.25
+   * - slow
+     - 1.059
+     - 0.936
+     - 0.8 to 1.25
+   * - fast
+     - 0.845
+     - 0.811
+     - 0.8 to 1.25
+
+The schematic column is from ``signoff sim signoff/rx_ctle1.toml ctle1_ac
+--schematic`` at each corner. Most of the loss is emitter-side wiring. EP and
+EN carry about 23 fF each, TP and TN 11 to 12 fF, and the legs' inner nodes
+6 to 13 fF. At code 7 the leg switches are off, and the charge of those inner
+nodes reaches the emitters through the legs' MIMs.
+
+Ports are labelled on the metal that carries them, in the cell's coordinates
+(x = 0 on the axis, y = 0 at the pair's emitters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - edge
+     - layer
+     - y (µm)
+   * - OUTP, OUTN
+     - right
+     - Metal2
+     - 3.3 to 3.7, 2.1 to 2.5
+   * - INP, INN, VLFE
+     - left
+     - Metal2
+     - −2.0 to −1.6, −2.8 to −2.4, −4.6 to −4.2
+   * - K0, K1, K2 (no device in the schematic)
+     - left
+     - Metal2
+     - −8.0 to −5.6
+   * - K0B, K1B, K2B
+     - left
+     - Metal4
+     - in the gap above each leg
+   * - VBFE
+     - left
+     - Metal2
+     - −102.8 to −102.4
+   * - FT0 to FT3, FTSB, FTS
+     - left
+     - Metal4
+     - −180.3 to −175.9
+   * - VCC, VSS
+     - rails
+     - Metal1
+     - top rail; core and bottom rails
+
 Compositions
 ------------
 

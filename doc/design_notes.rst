@@ -1578,3 +1578,60 @@ The model's eye was a fifth too tall
    stopped for the CI run.) One ratio for the whole pulse treats the smaller
    swings of a pattern as if they were compressed as much as a long run
    (signoff/pending, model_compression).
+
+Layout
+------
+
+rx_ctle1 is drawn by ``layout/rx_ctle1.py`` from the kit's PCells. The figures
+below are from the extracted netlist (signoff extract and the ctle1_ac row of
+``signoff run signoff/rx_ctle1.toml``, or ``signoff sim`` of that bench at
+fast), unless a note says schematic.
+
+Off-grid shapes
+   The first GDS had 5 nm grid errors and Via1 and Via2 squares of 0.191 µm.
+   An npn13G2 turned by 90° and centred on its emitter strip sits 2.5 nm off
+   grid, and every wire placed from it followed. Every coordinate is now
+   snapped to 5 nm.
+
+Via arrays
+   Via arrays larger than 3 × 3 broke V1.b1 at 0.26 µm spacing. They are drawn
+   at 0.30 µm.
+
+Latch-up distance at the leg switches
+   The three leg switches sit in the middle of the stage, more than 20 µm from
+   the VSS rails, and broke LU.b. Small ptap1 islands in the gap above each
+   leg, tied through the substrate, fixed it.
+
+Sign switch gates shorted to YP and YN
+   LVS found FTS on YP and FTSB on YN. The gate's via stack down to its
+   Metal4 track had a Metal2 pad right where the YP and YN risers cross the
+   gate bar. The gate riser now stands at the outer end of the device.
+
+Zero fell away from the input pole at fast
+   With R13 and R14 under the pair, TP and TN ran 60 µm down the edges and
+   then side by side along the tail row, 21.6 fF each. Through 100 Ω they
+   load the emitters almost directly, and f_z1 at code 7 fell from 3.76 GHz
+   (schematic) to 3.01 GHz. The row read 0.773 at fast. R13 and R14 now sit
+   under the legs, where the emitter buses end, and the tail row is compact
+   with VBFE between the TP and TN tracks. TP and TN fell to 12 fF and the row
+   to 0.812.
+
+INN heavier than INP
+   The VLFE track ran 0.4 µm beside INN, so INN carried 13.8 fF and INP
+   10.1 fF. VLFE now runs 1.4 µm lower and the two read 10.1 and 10.5 fF. The
+   row at fast went from 0.815 to 0.811.
+
+   ========  =========  =========  ====================================
+   corner    schematic  extracted  worst code on the extracted netlist
+   ========  =========  =========  ====================================
+   typical   0.935      0.866      7
+   slow      1.059      0.936      7
+   fast      0.845      0.811      7
+   ========  =========  =========  ====================================
+
+   (ctle1_ac, f_z1 over f_p,in at the code farthest from 1; schematic from
+   ``signoff sim --schematic`` at each corner, extracted from the final
+   ``signoff run signoff/rx_ctle1.toml``.) The legs' off-state nodes
+   LA0 to LB2 carry 6 to 13 fF each, and at code 7 that charge passes through
+   the leg MIMs to the emitters. The emitter-side wiring is why code 7, and
+   no longer code 0, is the worst at every corner.

@@ -1,9 +1,8 @@
-# rx_ctle1 floor plan: the stage's axis is x = 0, with the EP half on the left
-# and the EN half on the right. Rows from the top: VCC rail, loads, the pair with
-# the FTRIM cascodes, R13 and R14, the degeneration legs, the tail row, the tail
-# resistors and VSS, then the FTRIM array (BUSN half left, BUSP half right).
+# rx_ctle1, the stage's axis at x = 0: EP half on the left, EN half on the right
 
 import pya
+
+output = globals().get("output", "build/gds/rx_ctle1.gds")
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -62,7 +61,7 @@ def via(x1, y1, x2, y2, bottom, upper):
 
 def label(level, name, box):
     top.shapes(PIN[level]).insert(box)
-    top.shapes(PIN[level]).insert(pya.DText(name, pya.DTrans(box.center().x, box.center().y)))
+    top.shapes(PIN[level]).insert(pya.DText(name, pya.DTrans(pya.DVector(box.center().x, box.center().y))))
 
 
 def shapes(cell, layer_index):
@@ -195,8 +194,6 @@ def both_via(x1, y1, x2, y2, bottom, upper):
     via(-x1, y1, -x2, y2, bottom, upper)
 
 
-output = globals().get("output", "build/gds/rx_ctle1.gds")
-
 # Columns and edges
 BUS = 21.5            # EP bus at -BUS, EN bus at +BUS
 CASCODE = BUS - 8.625  # FTRIM cascodes Q6 (BUSN) left and Q5 (BUSP) right
@@ -219,8 +216,8 @@ label(M1, "VCC", pya.DBox(-2, vcc.bottom, 2, vcc.top))
 # Collectors to loads and outputs
 OUTN_Y, OUTP_Y = (2.1, 2.5), (3.3, 3.7)
 both(M1, -BUS - 1.5, q1["C"].bottom, -BUS + 1.5, r2[0].top)
-outn = rect(M2, -BUS - 1.0, OUTN_Y[0], RIGHT, OUTN_Y[1])
-outp = rect(M2, -BUS - 1.0, OUTP_Y[0], RIGHT, OUTP_Y[1])
+rect(M2, -BUS - 1.0, OUTN_Y[0], RIGHT, OUTN_Y[1])
+rect(M2, -BUS - 1.0, OUTP_Y[0], RIGHT, OUTP_Y[1])
 via(-BUS - 1.0, OUTN_Y[0], -BUS + 1.0, OUTN_Y[1], M1, M2)
 via(BUS - 1.0, OUTP_Y[0], BUS + 1.0, OUTP_Y[1], M1, M2)
 rect(M1, q6["C"].left, q6["C"].bottom, q6["C"].right, OUTN_Y[1])
@@ -232,9 +229,9 @@ label(M2, "OUTN", pya.DBox(RIGHT - 1.0, OUTN_Y[0], RIGHT, OUTN_Y[1]))
 
 # Inputs and cascode bases
 INP_Y, INN_Y, VLFE_Y = (-2.0, -1.6), (-2.8, -2.4), (-4.6, -4.2)
-inp = rect(M2, LEFT, INP_Y[0], BUS + 1.0, INP_Y[1])
-inn = rect(M2, LEFT, INN_Y[0], BUS + 1.0, INN_Y[1])
-vlfe = rect(M2, LEFT, VLFE_Y[0], CASCODE + 1.0, VLFE_Y[1])
+rect(M2, LEFT, INP_Y[0], BUS + 1.0, INP_Y[1])
+rect(M2, LEFT, INN_Y[0], BUS + 1.0, INN_Y[1])
+rect(M2, LEFT, VLFE_Y[0], CASCODE + 1.0, VLFE_Y[1])
 rect(M1, -BUS - 0.9, INP_Y[0], -BUS + 0.9, q1["B"].top)
 via(-BUS - 0.9, INP_Y[0], -BUS + 0.9, INP_Y[1], M1, M2)
 rect(M1, BUS - 0.9, INN_Y[0], BUS + 0.9, q2["B"].top)
@@ -263,8 +260,8 @@ both_via(-CASCODE_BUS - 0.3, CASCODE_TURN[0], -CASCODE_BUS + 0.3, CASCODE_TURN[1
 
 # Degeneration legs
 # Each leg is one row: the EP-side rppd and MIM side by side at the left, the
-# switch on the axis and the EN-side pair mirrored at the right. The MIM
-# netlist puts the top plate on EP and LB and the bottom plate on LA and EN.
+# switch on the axis and the EN-side pair mirrored at the right. The schematic
+# puts the MIM top plates on EP and LB and the bottom plates on LA and EN.
 ROW_GAP = 1.4
 
 
@@ -398,9 +395,9 @@ for name, unit in tails.items():
     base = unit["B"]
     rect(M1, base.left, base.top - 0.5, base.right, VBFE_Y[1])
     via(base.left, VBFE_Y[0], base.right, VBFE_Y[1], M1, M2)
-vbfe = rect(M2, -TAIL_X[0] - 1.5, VBFE_Y[0], TAIL_X[0] + 1.5, VBFE_Y[1])
+rect(M2, -TAIL_X[0] - 1.5, VBFE_Y[0], TAIL_X[0] + 1.5, VBFE_Y[1])
 
-# Tail emitter resistors: R3 outside, R4 inside, each under its own tails
+# Tail emitter resistors below the row: R3 outside, R4 inside
 RESISTOR_X = {"Q3[1]": -19.5, "Q4[1]": -6.5, "Q4[0]": 6.5, "Q3[0]": 19.5}
 resistor_top = tail_origin - 3.35 - 2.4
 resistor_centre = resistor_top - 0.61 - 11.66 / 2

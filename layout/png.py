@@ -42,8 +42,9 @@ outline.fmt_y = ""
 view.insert_annotation(outline)
 
 # Frame with a small margin, the height from the cell's aspect
+# The side margin holds the labels of ports on the cell's edge.
 margin = 0.02 * max(box.width(), box.height())
-frame = box.enlarged(margin, margin)
+frame = box.enlarged(max(margin, 8.0), margin)
 view.zoom_box(frame)
 height = int(round(width * frame.height() / frame.width()))
 view.save_image(png, width, height)

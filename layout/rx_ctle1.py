@@ -280,10 +280,10 @@ def gate_out(gate_bar, y_top, name):
     label(M4, name, pya.DBox(LEFT, y_top + 0.45, LEFT + 1.0, y_top + 0.85))
 
 
-def base_leg(y_top):
-    plate = 8.27 + 1.2
+def base_leg(y_top, cap):
+    plate = cap + 1.2
     centre = y_top - plate / 2
-    cmim(8.27, 0.0, centre)
+    cmim(cap, 0.0, centre)
     rect(TM1, -BUS - 0.9, centre - 0.82, 0.0, centre + 0.82)
     via(-BUS - 0.45, centre - 0.45, -BUS + 0.45, centre + 0.45, M3, TM1)
     rect(M5, 0.0, centre - 0.5, BUS + 0.45, centre + 0.5)
@@ -342,10 +342,10 @@ def leg(y_top, cap, r_width, r_length, width, fingers, gate):
 
 
 NETWORK_TOP = -5.4
-y = base_leg(NETWORK_TOP)
-y = leg(y - ROW_GAP, 6.36, 1, 5.95, 16, 2, "K0B")
-y = leg(y - ROW_GAP, 8.72, 1, 2.84, 32, 4, "K1B")
-y = leg(y - ROW_GAP, 12.11, 1, 1.29, 64, 8, "K2B")
+y = base_leg(NETWORK_TOP, 7.81)
+y = leg(y - ROW_GAP, 6.01, 1, 5.95, 16, 2, "K0B")
+y = leg(y - ROW_GAP, 8.23, 1, 2.84, 32, 4, "K1B")
+y = leg(y - ROW_GAP, 11.43, 1, 1.29, 64, 8, "K2B")
 NETWORK_BOTTOM = y
 
 # R13 and R14 under the legs; the buses carry the pair's current down to them

@@ -32,9 +32,7 @@ XlsF4 FTRIM_4 FT4 FT4B VCC VDD VSS rx_lvlshift_strong
 * RXP and RXN run about 50 um from the pads to rx_term and the rx_input switches
 Xwire_rxp RXP VSS cparasitic c=6f
 Xwire_rxn RXN VSS cparasitic c=6f
-* rx_ctle1 abuts rx_input, so S1 is about 25 um long. S2 runs inside the
-* drawn rx_ctle2, whose extraction holds it.
-Xwire_s1p S1P VSS cparasitic c=3f
-Xwire_s1n S1N VSS cparasitic c=3f
+* S1 and S2 run inside the drawn rx_ctle1 and rx_ctle2, whose extractions
+* hold them; rx_input abuts rx_ctle1
 * The sampler route on SP and SN is in rx_core
 .ends rx_front

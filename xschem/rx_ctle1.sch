@@ -48,10 +48,10 @@ T {base leg 350 ohm: gamma_1 = 12 at code 7} 1020 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1320 460 0 0 {name=R6 w=2e-6 l=1.09e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 430 0 0 {name=l27 lab=MID0}
 C {lab_pin.sym} 1320 490 0 0 {name=l28 lab=EN}
-C {sg13g2_pr/cap_cmim.sym} 1660 460 0 0 {name=C1 model=cap_cmim w=8.27e-6 l=8.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1660 460 0 0 {name=C1 model=cap_cmim w=7.81e-6 l=7.81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1660 430 0 0 {name=l29 lab=EP}
 C {lab_pin.sym} 1660 490 0 0 {name=l30 lab=EN}
-T {104 fF: 53 ps less the emitter and load parasitics} 1700 505 0 0 0.2 0.2 {}
+T {91 fF: 53 ps less the emitter, load and drawn wiring parasitics} 1700 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 460 0 0 {name=R7 w=1e-6 l=5.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 430 0 0 {name=l31 lab=EP}
 C {lab_pin.sym} 2000 490 0 0 {name=l32 lab=LA0}
@@ -59,11 +59,11 @@ T {leg 0: 3200 ohm, 1 steps} 2040 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 720 0 0 {name=R8 w=1e-6 l=5.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 690 0 0 {name=l33 lab=LB0}
 C {lab_pin.sym} 300 750 0 0 {name=l34 lab=EN}
-C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=C2 model=cap_cmim w=6.36e-6 l=6.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=C2 model=cap_cmim w=6.01e-6 l=6.01e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 690 0 0 {name=l35 lab=EP}
 C {lab_pin.sym} 640 750 0 0 {name=l36 lab=LA0}
-T {2 x (53 ps / R + 14.3 fF left by the off switch)} 680 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 720 0 0 {name=C3 model=cap_cmim w=6.36e-6 l=6.36e-6 m=1 spiceprefix=X}
+T {2 x (53 ps / R + 14.3 fF left by the off switch), 11 % less for the drawn wiring} 680 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 980 720 0 0 {name=C3 model=cap_cmim w=6.01e-6 l=6.01e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 690 0 0 {name=l37 lab=LB0}
 C {lab_pin.sym} 980 750 0 0 {name=l38 lab=EN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 720 0 0 {name=M1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -79,11 +79,11 @@ T {leg 1: 1600 ohm, 2 steps} 1700 765 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 720 0 0 {name=R10 w=1e-6 l=2.84e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 690 0 0 {name=l45 lab=LB1}
 C {lab_pin.sym} 2000 750 0 0 {name=l46 lab=EN}
-C {sg13g2_pr/cap_cmim.sym} 300 980 0 0 {name=C4 model=cap_cmim w=8.72e-6 l=8.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 980 0 0 {name=C4 model=cap_cmim w=8.23e-6 l=8.23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 950 0 0 {name=l47 lab=EP}
 C {lab_pin.sym} 300 1010 0 0 {name=l48 lab=LA1}
-T {2 x (53 ps / R + 24.6 fF left by the off switch)} 340 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 980 0 0 {name=C5 model=cap_cmim w=8.72e-6 l=8.72e-6 m=1 spiceprefix=X}
+T {2 x (53 ps / R + 24.6 fF left by the off switch), 11 % less for the drawn wiring} 340 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 980 0 0 {name=C5 model=cap_cmim w=8.23e-6 l=8.23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 950 0 0 {name=l49 lab=LB1}
 C {lab_pin.sym} 640 1010 0 0 {name=l50 lab=EN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 980 0 0 {name=M2 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -99,11 +99,11 @@ T {leg 2: 800 ohm, 4 steps} 1360 1025 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1660 980 0 0 {name=R12 w=1e-6 l=1.29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 950 0 0 {name=l57 lab=LB2}
 C {lab_pin.sym} 1660 1010 0 0 {name=l58 lab=EN}
-C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C6 model=cap_cmim w=12.11e-6 l=12.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C6 model=cap_cmim w=11.43e-6 l=11.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 950 0 0 {name=l59 lab=EP}
 C {lab_pin.sym} 2000 1010 0 0 {name=l60 lab=LA2}
-T {2 x (53 ps / R + 44.7 fF left by the off switch)} 2040 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1240 0 0 {name=C7 model=cap_cmim w=12.11e-6 l=12.11e-6 m=1 spiceprefix=X}
+T {2 x (53 ps / R + 44.7 fF left by the off switch), 11 % less for the drawn wiring} 2040 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1240 0 0 {name=C7 model=cap_cmim w=11.43e-6 l=11.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1210 0 0 {name=l61 lab=LB2}
 C {lab_pin.sym} 300 1270 0 0 {name=l62 lab=EN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 1240 0 0 {name=M3 l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from benches import training  # noqa: E402
 from sokami import bits as bitcheck  # noqa: E402
 from sokami import eye as eyecheck  # noqa: E402
+from sokami import source as netlist_source  # noqa: E402
 from sokami import stimulus, waves  # noqa: E402
 from sokami.pi_code import pi_lines  # noqa: E402
 from sokami.prbs import prbs7  # noqa: E402
@@ -509,7 +510,8 @@ def lane(settings, swapped):
     # Eye at the sampler input
     difference = plot[f"{prefix}.sp"] - plot[f"{prefix}.sn"]
     eye = eyecheck.measure(plot.time, difference, sent, UI, start=DATA_START, settle=EYE_SETTLE)
-    source = "behavioural " + "+".join(swapped) if swapped else "schematic"
+    netlist = netlist_source.describe(Path(settings["SIGNOFF_NETLIST"]).read_text())
+    source = "behavioural " + "+".join(swapped) if swapped else netlist
     title = f"{source}, {settings['SIGNOFF_CORNER']}, {eye.bits} bits"
     eyecheck.plot(folder / "eye.png", plot.time, difference, eye, UI, start=DATA_START,
                   settle=EYE_SETTLE, title=title)

@@ -19,6 +19,7 @@ if str(ROOT) not in sys.path:
 
 from model import budget, fit, params  # noqa: E402
 from sokami import channel, channel_check, waves  # noqa: E402
+from sokami import source as netlist_source  # noqa: E402
 from sokami.pi_code import pi_lines  # noqa: E402
 
 
@@ -1075,7 +1076,8 @@ def characterise(folder=None, run_models=True):
         values[f"{stage}_zero_ghz"] = [stage_fit.zero_ghz for stage_fit in fits[stage]]
         values[f"{stage}_gamma"] = [stage_fit.gamma for stage_fit in fits[stage]]
         values[f"{stage}_out_pole_ghz"] = [stage_fit.out_pole_ghz for stage_fit in fits[stage]]
-    notes = ["written by model/characterise.py from schematic simulations at this corner",
+    netlist = netlist_source.describe(Path(corner.netlist).read_text())
+    notes = [f"written by model/characterise.py from simulations at this corner ({netlist})",
              "sampler thresholds: the sampler decides high when SP - SN + sampler_offset_mv > code * dac_step_mv,"
              " code signed (bit 4 set = negative)",
              "pi_phase_ps from AC runs at codes 0, 8 and 16 and the weighted sum of the I and Q responses"]

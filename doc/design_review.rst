@@ -296,3 +296,83 @@ Figures are from the model or the schematic, as each says.
        now ends the run instead of reusing the previous point's value.
      - row front_offset, 20 samples; tests/test_front_offset.py
 
+
+Layout review
+-------------
+
+Drawing rx_ctle1 and rx_ctle2 and putting their extraction into every bench
+found these. Figures name their run: extracted means the drawn stage's
+Magic extraction (capacitance only) with the other blocks on their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - On the extracted rx_ctle1 the first CTLE zero fell 7 % below the
+       input pole at every code and corner: about 23 fF of wiring on each
+       emitter node and 6 to 13 fF on each leg node. The first drawing read
+       0.773 at fast against 0.8; the shorter tail tracks still left 0.811
+       (ctle1_ac, extracted).
+     - high
+     - Every MIM of rx_ctle1 11 % smaller (C1 91 fF), so that the zero
+       sits on the pole with the drawn wiring: 0.863 to 0.919 at fast,
+       0.999 to 1.135 at slow (ctle1_ac, extracted, all eight codes).
+     - row ctle1_zero_tracks_pole in signoff/rx_ctle1.toml; row
+       zero_tracks_pole on the whole front end
+   * - D2
+     - rx_lvlshift drove the 320 µm of rx_ctle2's leg switches, rx_input's
+       CAL switch, the FTRIM sign and the samplers' DAC signs from its latch:
+       the CTLE2 bit never crossed VCC/2 within 8 ns (lvlshift, schematic).
+     - high
+     - rx_lvlshift_strong, the same latch with two tapered hv inverters, on
+       the heavy lines; the interpolator lines keep the plain cell.
+     - row lvlshift_levels at every corner
+   * - D3
+     - Once rx_ctle2 was drawn, the circuit fault on its schematic (the
+       peaking MIM with a dropped digit) no longer reached frontend_ac,
+       which simulates the extraction.
+     - medium
+     - That slip now stands where it is found, in LVS of the drawn stage,
+       beside a slip in the layout script (the MIM's bottom plate left
+       open). The front end's circuit fault now slips rx_input's pole
+       capacitors, still schematic, and must move zero_tracks_pole.
+     - faults of signoff/rx_ctle2.toml and signoff/sokami.toml
+   * - D4
+     - Magic extracts each finger of an hv NMOS switch as a device: the
+       two stages hold 166 PSP instances where the schematic has 27, all
+       of them static switches, and the lane pays for each (about 8 % more
+       CPU in its own deck at typical, together with D2's buffers).
+     - low
+     - Open: a netlist of our own with the fingers merged, under the
+       extracted key, would need its own match against the schematic.
+     - signoff/pending, lane_run_time
+   * - D5
+     - The two stages are drawn apart: rx_ctle1's outputs leave its right
+       edge on Metal2 near its top, and rx_ctle2's inputs enter its left
+       edge at a different height. No top cell joins them.
+     - medium
+     - Open: each extraction holds its own side of S2, and no wire load
+       stands for a joint between them.
+     - signoff/pending, ctle_abutment
+   * - D6
+     - The schematics give each MIM's bottom plate (Metal5) to the
+       sensitive side: EN of rx_ctle1's legs, and OUTP and OUTN of
+       rx_ctle2's feedback capacitors.
+     - low
+     - Open: swapping the terminals in the schematics takes a few fF off
+       those nodes; the rows hold without it.
+     - not covered
+   * - D7
+     - No tool here checks current density in the drawn wires; both
+       scripts size them for at most 1 mA/µm on the thin metals, a figure
+       that we assumed.
+     - medium
+     - Open.
+     - not covered

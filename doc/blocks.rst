@@ -208,14 +208,45 @@ Leaf cells
    * - rx_cmosdiv
      - CK2 CK05 VDD VSS
 
-rx_ctle1
---------
+Compositions
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - subcircuit and ports
+   * - spice/rx_front.spice
+     - rx_front RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2
+       CAL FTRIM_0 FTRIM_1 FTRIM_2 FTRIM_3 FTRIM_4 BIAS_OK VBT VCC VDD VSS
+   * - spice/rx_clock.spice
+     - rx_clock CKIP CKIN CKQP CKQN PID0 … PID17 PIE0 … PIE17 DCKP DCKN ECKP
+       ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD VSS
+   * - spice/rx_demux14.spice
+     - rx_demux14 DP DN C4P C4N C2P C2N Q0 Q1 Q2 Q3 VBT VCC VDD VSS
+   * - spice/rx_core.spice
+     - rx_core, pad to the 2 Gb/s converter outputs (D0 … D7, E0 … E7, CK2G)
+   * - spice/rx_slice.spice
+     - rx_slice, rx_core with the deserialisers (DOUT[31:0], EOUT[31:0],
+       CK500)
+
+PID and PIE are the interpolator lines at 1.2 V: L0 to L15 are the
+thermometer and L16 and L17 the I and Q signs. rx_front, rx_clock and rx_core
+hold the level shifters of their own code bits.
 
 Layout
-~~~~~~
+------
+
+rx_ctle1 and rx_ctle2 are drawn; every other block is still a schematic.
+Each stage has its configuration of kind analog (signoff/rx_ctle1.toml and
+signoff/rx_ctle2.toml) with DRC, LVS, extraction and its one row, and every
+bench of signoff/sokami.toml simulates both extractions.
+
+rx_ctle1
+~~~~~~~~
 
 rx_ctle1 is drawn by ``layout/rx_ctle1.py`` (``make layout``) from the kit's
-PCells, in a cell of 64 × 204.2 µm (13,068 µm²). The stage's axis is
+PCells, in a cell of 64 × 202.2 µm (12,941 µm²). The stage's axis is
 vertical, with the EP half on the left and the EN half on the right. From the
 top come the VCC rail, the loads R2 and R1, and the pair Q1 and Q2 with the
 FTRIM cascodes Q6 and Q5 inside them. The emitter buses run down the two sides
@@ -233,10 +264,10 @@ right, with the sign switches above the bottom VSS rail.
    rx_ctle1 as drawn (``make layout-png``), inputs on the left and outputs on
    the right.
 
-The extracted cell carries 580.8 fF of wiring capacitance
+The extracted cell carries 578.3 fF of wiring capacitance
 (rx_ctle1.wiring_fF). Its row, f_z1 over f_p,in at the code farthest from 1,
-holds at every corner in ``signoff run signoff/rx_ctle1.toml`` on this layout,
-with code 7 the worst at each:
+holds at every corner in ``signoff run signoff/rx_ctle1.toml`` on this layout
+(code 7 the worst at typical and fast, code 0 at slow):
 
 .. list-table::
    :header-rows: 1
@@ -246,23 +277,26 @@ with code 7 the worst at each:
      - extracted
      - limit
    * - typical
-     - 0.935
-     - 0.866
+     - 1.042
+     - 0.922
      - 0.8 to 1.25
    * - slow
-     - 1.059
-     - 0.936
+     - 1.164
+     - 1.135
      - 0.8 to 1.25
    * - fast
-     - 0.845
-     - 0.811
+     - 0.931
+     - 0.863
      - 0.8 to 1.25
 
 The schematic column is from ``signoff sim signoff/rx_ctle1.toml ctle1_ac
---schematic`` at each corner. Most of the loss is emitter-side wiring. EP and
-EN carry about 23 fF each, TP and TN 11 to 12 fF, and the legs' inner nodes
-6 to 13 fF. At code 7 the leg switches are off, and the charge of those inner
-nodes reaches the emitters through the legs' MIMs.
+--schematic`` at each corner. The drawn wiring lowers the zero by about 7 %
+at every code: EP and EN carry about 23 fF each, TP and TN 11 to 12 fF, and
+the legs' inner nodes 6 to 13 fF. At code 7 the leg switches are off, and the
+charge of those inner nodes reaches the emitters through the legs' MIMs. The
+MIMs are therefore drawn 11 % smaller than the schematic's first sizes
+(C1 91 fF), so that the zero sits on the pole on the extracted stage, and the
+schematic alone reads high.
 
 Ports are labelled on the metal that carries them, in the cell's coordinates
 (x = 0 on the axis, y = 0 at the pair's emitters):
@@ -293,47 +327,18 @@ Ports are labelled on the metal that carries them, in the cell's coordinates
    * - VBFE
      - left
      - Metal2
-     - −102.8 to −102.4
+     - about −100.6
    * - FT0 to FT3, FTSB, FTS
      - left
      - Metal4
-     - −180.3 to −175.9
+     - −178.1 to −174.1
    * - VCC, VSS
      - rails
      - Metal1
      - top rail; core and bottom rails
 
-Compositions
-------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - file
-     - subcircuit and ports
-   * - spice/rx_front.spice
-     - rx_front RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2
-       CAL FTRIM_0 FTRIM_1 FTRIM_2 FTRIM_3 FTRIM_4 BIAS_OK VBT VCC VDD VSS
-   * - spice/rx_clock.spice
-     - rx_clock CKIP CKIN CKQP CKQN PID0 … PID17 PIE0 … PIE17 DCKP DCKN ECKP
-       ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD VSS
-   * - spice/rx_demux14.spice
-     - rx_demux14 DP DN C4P C4N C2P C2N Q0 Q1 Q2 Q3 VBT VCC VDD VSS
-   * - spice/rx_core.spice
-     - rx_core, pad to the 2 Gb/s converter outputs (D0 … D7, E0 … E7, CK2G)
-   * - spice/rx_slice.spice
-     - rx_slice, rx_core with the deserialisers (DOUT[31:0], EOUT[31:0],
-       CK500)
-
-PID and PIE are the interpolator lines at 1.2 V: L0 to L15 are the
-thermometer and L16 and L17 the I and Q signs. rx_front, rx_clock and rx_core
-hold the level shifters of their own code bits.
-
 rx_ctle2
---------
-
-Layout
-~~~~~~
+~~~~~~~~
 
 ``layout/rx_ctle2.py`` places the kit's PCells and writes
 ``build/gds/rx_ctle2.gds`` (``make layout``). The cell is 67.5 µm wide and

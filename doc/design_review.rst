@@ -354,9 +354,10 @@ schematics.
        extracted key, would need its own match against the schematic.
      - signoff/pending, lane_run_time
    * - D5
-     - The two stages are drawn apart: rx_ctle1's outputs leave its right
-       edge on Metal2 near its top, and rx_ctle2's inputs enter its left
-       edge at a different height. No top cell joins them.
+     - The two stages are drawn apart. With their tops level, rx_ctle1's
+       outputs leave its right edge on Metal2 at 5.9 and 7.1 µm below the
+       top, and rx_ctle2's inputs enter its left edge on Metal3 at 11.9 and
+       13.6 µm below it. No top cell joins them.
      - medium
      - Open: each extraction holds its own side of S2, and no wire load
        stands for a joint between them.

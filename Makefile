@@ -35,9 +35,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+# The kit's PCell library writes its preprocessed sources under TMPDIR by
+# fixed names, so two KLayout runs at once need a folder each.
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds/$*.tmp
+	TMPDIR=$(CURDIR)/build/gds/$*.tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; exit 1; }
 
 # Pictures of the drawn stages, for the documents
@@ -46,7 +48,8 @@ build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
 layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/png.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+	@mkdir -p build/gds/$*.tmp
+	TMPDIR=$(CURDIR)/build/gds/$*.tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # Channel model
 channel: build/channel/channel.spice

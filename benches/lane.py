@@ -39,17 +39,15 @@ STEP = 2e-12
 # step in an rx_bias or rx_input of the lane or its neighbour.
 MAX_STEP = 2e-12
 
-# KLU, with 10 pS from every node to ground. A node behind switches that are
+# KLU, with 1 nS from every node to ground. A node behind switches that are
 # off has almost nothing on its diagonal, and KLU's gmin steps then failed on
-# a singular matrix where Sparse's pivoting passed. rshunt is ten times
-# ngspice's gmin. At the typical lane's operating point it moved the bias and
-# signal nodes by at most 25 uV; the 328 of 16,566 nodes that moved by more
-# than 1 mV all sit in CTLE legs, trim and DAC legs and tail units that are
-# switched off (Sparse operating points with and without it). Node damping
-# scales back Newton steps of more than 10 V at a node; with it KLU's
-# operating point of the lane passed at all four corners of a change where it
-# had failed at typical and slow without.
-KLU = [".option klu rshunt=1e11 nodedamping", ""]
+# a singular matrix where Sparse's pivoting passed. 10 pS served the schematic
+# CTLE; with the extracted stages KLU's operating point failed at fast and cold
+# and both lanes fell back to Sparse. 1 nS moved SP, VBT and VBFE by 0.4 to
+# 0.5 mV at the typical lane's operating point against 10 pS, and 10 nS moved
+# them by 3 to 4 mV at cold, too much. Node damping scales back Newton steps of
+# more than 10 V at a node.
+KLU = [".option klu rshunt=1e9 nodedamping", ""]
 
 # Energy run: a 64-bit window after the same start-up
 ENERGY_WINDOW = 64

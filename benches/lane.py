@@ -41,9 +41,10 @@ MAX_STEP = 2e-12
 
 # KLU, with 1 nS from every node to ground. A node behind switches that are
 # off has almost nothing on its diagonal, and KLU's gmin steps then failed on
-# a singular matrix where Sparse's pivoting passed. 10 pS served the schematic
-# CTLE; with the extracted stages KLU's operating point failed at fast and cold
-# and both lanes fell back to Sparse. 1 nS moved SP, VBT and VBFE by 0.4 to
+# a singular matrix where Sparse's pivoting passed. 10 pS served the lane on the
+# schematic CTLE, where only cold needed the samplers' starting states; with the
+# extracted stages KLU's operating point failed at fast and cold, and both lanes
+# fell back to Sparse. 1 nS moved SP, VBT and VBFE by 0.4 to
 # 0.5 mV at the typical lane's operating point against 10 pS, and 10 nS moved
 # them by 3 to 4 mV at cold, too much. Node damping scales back Newton steps of
 # more than 10 V at a node.

@@ -44,10 +44,10 @@ MAX_STEP = 2e-12
 # a singular matrix where Sparse's pivoting passed. 10 pS served the lane on the
 # schematic CTLE, where only cold needed the samplers' starting states; with the
 # extracted stages KLU's operating point failed at fast and cold, and both lanes
-# fell back to Sparse. 1 nS moved SP, VBT and VBFE by 0.4 to
-# 0.5 mV at the typical lane's operating point against 10 pS, and 10 nS moved
-# them by 3 to 4 mV at cold, too much. Node damping scales back Newton steps of
-# more than 10 V at a node.
+# fell back to Sparse. 1 nS moved SP, VBT and VBFE by 0.4 to 0.5 mV at the
+# typical lane's operating point against 10 pS; 10 nS put them 3 to 4 mV away
+# from 1 nS at cold, too far. Node damping scales back Newton steps of more
+# than 10 V at a node.
 KLU = [".option klu rshunt=1e9 nodedamping", ""]
 
 # Energy run: a 64-bit window after the same start-up

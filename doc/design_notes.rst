@@ -400,6 +400,17 @@ KLU's operating point and rshunt
    each corner's lane deck). itl2=20 with it failed at slow. Both KLU decks
    carry rshunt and node damping.
 
+   With rx_ctle1 and rx_ctle2 extracted, KLU's operating point failed at fast
+   and at cold, with and without the samplers' starting states, and both
+   lanes fell back to Sparse in a whole CI run. The singular matrices named
+   an inner node of an extracted rppd in rx_ctle2, rx_ctle1's trim bus and
+   the code shifters' switches. rshunt=1e9 (1 nS) made the operating point
+   pass at typical, slow and fast, and at cold with the samplers' starting
+   states; 1e8 passed at cold without them but put SP, VBT and VBFE 3 to
+   4 mV away from 1e9. Against 1e11, 1e9 moved them by 0.4 to 0.5 mV at
+   typical (operating points of copies of that CI run's lane decks). Both
+   KLU decks now carry 1e9.
+
 Energy deck under KLU
    The energy deck's operating point under KLU failed on singular matrices at
    the 0 V sources that split each block's supply for its share of the power.

@@ -326,6 +326,56 @@ cold the deck with the samplers' starting states ran.
 
    Differential insertion loss of our RLGC channel model.
 
+Layout
+------
+
+rx_ctle1 and rx_ctle2 are drawn from the kit's PCells by layout/rx_ctle1.py
+and layout/rx_ctle2.py. Each passes the kit's DRC deck with no error and
+matches its schematic in LVS, and every bench of the slice simulates its
+extraction (capacitance only). The other blocks are schematics. Figures are
+from the CI run of this change (``signoff run`` on signoff/rx_ctle1.toml and
+signoff/rx_ctle2.toml, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - size (µm)
+     - wiring (fF)
+     - row
+     - typical
+     - slow
+     - fast
+     - limit
+   * - rx_ctle1
+     - 64 × 202.2
+     - 578
+     - f_z1 over f_p,in, code farthest from 1
+     - 0.922
+     - 1.135
+     - 0.863
+     - 0.8 to 1.25
+   * - rx_ctle2
+     - 67.5 × 176.1
+     - 746
+     - 8 GHz over DC at the top code (dB)
+     - 15.37
+     - 15.61
+     - 14.84
+     - 12
+
+.. figure:: rx_ctle1_layout.png
+   :width: 300
+
+   rx_ctle1 as drawn: the pair and loads at the top, the degeneration legs
+   between the emitter buses, the tail row, and the coarse trim below.
+
+.. figure:: rx_ctle2_layout.png
+   :width: 300
+
+   rx_ctle2 as drawn: the loads and the pair row at the top, the
+   degeneration on the axis, and three common-centroid rows of tail units.
+
 Open items
 ----------
 

@@ -7,8 +7,9 @@ the pads to the 2 Gb/s converter outputs and through the CMOS deserialiser,
 and rx_logic (SystemVerilog) finishes the word, recovers the clock and trains
 the slice. At each corner the lane characterises every block, trains the logic
 on real-number models built from those figures, and runs the transistor lane
-with the codes that the logic found. The CTLE layout, the logic's flow and the
-IBIS-AMI model come next (signoff/pending lists what is not built or not met).
+with the codes that the logic found. rx_ctle1 and rx_ctle2 are drawn, and
+every bench simulates their extraction. The logic's flow and the IBIS-AMI
+model come next (signoff/pending lists what is not built or not met).
 
 ```
 RXP/RXN ─ pad ─ rx_term ─ rx_input ─ rx_ctle1 ─ rx_ctle2 ─┬─ rx_sampler D0, D180 ─ rx_demux14 ×2 ─┐
@@ -83,13 +84,15 @@ Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and
 `signoff`):
 
     make lane           # the typical lane: characterisation, training, transistors
+    make layout         # build/gds/rx_ctle1.gds and rx_ctle2.gds from layout/
+    make layout-png     # doc/rx_ctle1_layout.png and doc/rx_ctle2_layout.png
     make test           # pytest, then signoff run on every configuration in signoff/
     make crossed        # short benches at the crossed corners, outside CI
     make margin         # the model's margin scan at slow (doc/margin_slow.png)
     make training-plot  # one training on the model (doc/training_typical.png)
     make channel-check  # the channel's pulse against an FFT of its S21
 
-`make` builds the xschem netlists and the channel model. `make plots` redraws
+`make` builds the xschem netlists, the drawn stages and the channel model. `make plots` redraws
 doc/channel_loss.png. .ci/run installs the Python packages, checks the tools,
 runs `make test` and prints the minutes of every bench and corner.
 
@@ -99,7 +102,9 @@ The project needs `signoff`, the machine's sign-off command: CI runs
 `signoff run` whole on each configuration in signoff/, and only a last line of
 SIGNOFF PASS is signed off. Until the specification is built, the run ends in
 SIGNOFF OPEN, with every unmet row on signoff/pending and its reason.
-signoff/sokami.limits.toml is our copy of the locked limits.
+signoff/sokami.toml holds the slice; signoff/rx_ctle1.toml and
+signoff/rx_ctle2.toml hold each drawn stage with its DRC, LVS, extraction and
+one row. The *.limits.toml files are our copies of the locked limits.
 
 ## Layout of the repository
 
@@ -107,6 +112,7 @@ signoff/sokami.limits.toml is our copy of the locked limits.
 |---|---|
 | xschem/ | leaf cells, one block a file |
 | spice/ | compositions above the leaves, with estimated wire loads |
+| layout/ | KLayout scripts of the drawn stages, and the picture script |
 | benches/ | ngspice decks, the lane, energy and training command benches, the bench environment, the crossed corners |
 | rtl/ | rx_logic, one module a file |
 | model/ | characterisation, fits, parameter file and noise and jitter budget; model/rnm/ the real-number models; model/bench/ the logic bench |

@@ -5,8 +5,9 @@ sokami is a 16 GBd NRZ receiver slice on IHP SG13G2 for the host side of an
 optical-module retimer. The analog slice takes the line from the pads and
 gives 32 data and 32 edge bits at 500 Mb/s with their clock. The logic (rx_logic,
 doc/logic.rst) finishes the 128-bit word, recovers the clock and trains the
-slice's codes. This page holds the lane on the schematic, with the codes that
-the logic found on the real-number models (doc/models.rst).
+slice's codes. This page holds the lane on the schematic with the two drawn
+CTLE stages extracted, with the codes that the logic found on the real-number
+models (doc/models.rst).
 
 Ports
 -----
@@ -110,8 +111,9 @@ Supplies
 Results
 -------
 
-Every figure is from the schematic unless it says model. The deck figures are
-from the whole CI run of this change on a clean clone; the lane simulates 330
+Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
+(capacitance only) unless it says model; the other blocks are schematics. The
+deck figures are from the whole CI run of this change on a clean clone; the lane simulates 330
 bits of PRBS7 at the codes that the logic found on the models at each corner
 and compares 280, which proves no error rate. Every lane ran under KLU; at
 cold the deck with the samplers' starting states ran.
@@ -168,8 +170,8 @@ cold the deck with the samplers' starting states ran.
      - 4, 4, 6
      -
      - lane, logic on the model
-   * - energy (pJ/bit), VCC 128.9 mW and VDD 9.7 mW
-     - 8.66
+   * - energy (pJ/bit), VCC 129.1 mW and VDD 9.6 mW
+     - 8.67
      -
      -
      -
@@ -232,12 +234,12 @@ cold the deck with the samplers' starting states ran.
      - 8
      - sampler, 20 mismatch samples
    * - front-end offset left after FTRIM, 20 samples (mV)
-     - 0.76 to 3.68
+     - 1.83 to 3.58 in 7 samples; 13 found no operating point
      -
      -
      -
      - 8 (own row)
-     - front_offset, node damping
+     - front_offset, node damping; on signoff/pending
    * - deserialiser errors, bits compared
      - 0, 284
      - 0, 284
@@ -273,6 +275,13 @@ cold the deck with the samplers' starting states ran.
      - 0.61 / 0.70
      - 1.6 (own rows)
      - lvlshift
+   * - code bits at their levels within an 8 ns hold
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes (own row)
+     - lvlshift, every kind of code bit both ways
    * - logic bench cases failed, of 27
      - 0
      -
@@ -299,10 +308,11 @@ cold the deck with the samplers' starting states ran.
    :width: 600
 
    Differential eye at the sampler input (SP − SN), typical corner, from the
-   schematic, as the lane bench writes it: the trained codes CTLE1 4, CTLE2 4,
-   PID 3, transistors from the pads to the 2 Gb/s converters, through the
-   14 dB channel model with package supplies, ripple and a switching
-   neighbour (lane, typical, 330 bits simulated).
+   schematic with rx_ctle1 and rx_ctle2 extracted, as the lane bench writes
+   it: the trained codes CTLE1 4, CTLE2 4, PID 5, transistors from the pads to
+   the 2 Gb/s converters, through the 14 dB channel model with package
+   supplies, ripple and a switching neighbour (lane, typical, 330 bits
+   simulated, CI run of this change).
 
 .. figure:: training_typical.png
    :width: 600
@@ -316,7 +326,8 @@ cold the deck with the samplers' starting states ran.
    :width: 600
 
    Margin scan at slow from a Python statistical eye on the slow corner's
-   fitted front end, at CTLE1 4 and CTLE2 7, with the noise and jitter that
+   fitted front end (schematic, rx_ctle1 and rx_ctle2 extracted), at CTLE1 4
+   and CTLE2 7, with the noise and jitter that
    model/budget.py states, from the parameter file of the slow lane's
    characterisation in the CI run of this change (model/budget.py --plot, as
    make margin does). The rates are estimates under those assumptions.
@@ -380,6 +391,7 @@ Open items
 ----------
 
 signoff/pending lists every row and part that is not met or not built yet,
-with its reason. The main ones are the CTLE layout and the lane on the
-extracted CTLE, V_CE of rx_bias's VBT helper at fast, the logic's flow and
+with its reason. The main ones are V_CE of rx_bias's VBT helper at fast, the
+front-end offset run, whose mismatch samples lost their operating point on
+the extracted stages, the joint of the two drawn stages, the logic's flow and
 timing, the IBIS-AMI model, and the run time of the lane and of CI.

@@ -28,8 +28,9 @@ and clock phases.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) unless it says
-model. The deck figures are from the whole CI run of this change on a clean
+Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
+(capacitance only) unless it says model; the other blocks are schematics. The
+deck figures are from the whole CI run of this change on a clean
 clone (`.ci/run`, which calls `make test`). The lane runs 330 bits of PRBS7
 through our own 14 dB channel model, with package supplies, ripple and a
 switching neighbour, at the codes that the logic found on the models at that
@@ -38,36 +39,39 @@ corner, and compares 280 of them; a short run proves no error rate.
 | figure | typical | slow | fast | cold | limit | run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, 280 | 0, 280 | 0, 280 | 0, 280 | 0 errors, 254 bits | lane (330 bits simulated), trained codes |
-| eye height at the sampler input (mV) | 197 | 134 | 225 | 156 | 60 at slow | lane |
-| eye width at the sampler input (UI) | 0.89 | 0.87 | 0.91 | 0.87 | 0.45 at slow | lane |
-| model eye against the transistors' (%) | 3.68 | 11.59 | 3.10 | 3.18 | 20 | lane, model and schematic at the same codes |
-| largest V_CE of any npn13G2 over the transient (V) | 1.305 | 1.214 | 1.511 | 1.308 | 1.5 (own row) | lane, with ripple |
-| trained codes CTLE1, CTLE2, PID | 4, 4, 3 | 4, 4, 8 | 4, 4, 59 | 4, 4, 6 | | lane, logic on the model |
-| energy (pJ/bit), VCC 128.9 mW and VDD 9.7 mW | 8.66 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
-| peaking at 8 GHz, top code (dB) | 13.47 | 11.86 | 13.97 | 12.92 | 10 at slow | frontend_ac |
-| peaking at 8 GHz, code 0 (dB) | −1.21 | −3.93 | 0.87 | −2.70 | 3 at slow | frontend_ac |
-| first CTLE zero over input pole, code farthest from 1 | 0.935 | 1.059 | 0.845 | 0.981 | 0.8 to 1.25 | frontend_ac, all eight codes |
-| rx_ctle2 output pole (GHz) | 28.1 | 22.8 | 34.8 | 24.0 | 16 (own row) | frontend_ac |
-| return loss, worst to 8 GHz (dB) | | 10.13 | 10.16 | | 8 at slow and fast | return_loss, CAL switches in |
-| lone bit after a run, top / lowest code (mV) | 359 / 267 | 388 / 213 | 313 / 287 | 302 / 205 | 150 (own rows) | front_step, at the decision instant |
+| eye height at the sampler input (mV) | 190 | 121 | 228 | 145 | 60 at slow | lane |
+| eye width at the sampler input (UI) | 0.87 | 0.84 | 0.90 | 0.84 | 0.45 at slow | lane |
+| model eye against the transistors' (%) | 5.58 | 11.06 | 3.21 | 4.00 | 20 | lane, model and schematic at the same codes |
+| largest V_CE of any npn13G2 over the transient (V) | 1.304 | 1.217 | 1.510 | 1.308 | 1.5 (own row) | lane, with ripple |
+| trained codes CTLE1, CTLE2, PID | 4, 4, 5 | 4, 4, 10 | 4, 4, 61 | 4, 4, 8 | | lane, logic on the model |
+| energy (pJ/bit), VCC 129.1 mW and VDD 9.6 mW | 8.67 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
+| peaking at 8 GHz, top code (dB) | 13.39 | 11.40 | 14.24 | 12.54 | 10 at slow | frontend_ac |
+| peaking at 8 GHz, code 0 (dB) | −1.54 | −4.31 | 0.54 | −3.01 | 3 at slow | frontend_ac |
+| first CTLE zero over input pole, code farthest from 1 | 0.929 | 1.150 | 0.869 | 1.096 | 0.8 to 1.25 | frontend_ac, all eight codes |
+| rx_ctle2 output pole (GHz) | 23.3 | 19.1 | 28.2 | 20.4 | 16 (own row) | frontend_ac |
+| return loss, worst to 8 GHz (dB) |  | 10.13 | 10.16 |  | 8 at slow and fast | return_loss, CAL switches in |
+| lone bit after a run, top / lowest code (mV) | 363 / 275 | 390 / 212 | 320 / 299 | 308 / 208 | 150 (own rows) | front_step, at the decision instant |
 | largest V_CE over the front_step transient (V) | 1.356 | 1.273 | 1.516 | 1.288 | 1.5 (own row) | front_step, with ripple |
 | sampler offset after trim, worst of 20 samples (mV) | 1.93 | | | | 8 | sampler, 20 mismatch samples |
-| front-end offset left after FTRIM, 20 samples (mV) | 0.76 to 3.68 | | | | 8 (own row) | front_offset, node damping |
+| front-end offset left after FTRIM, 20 samples (mV) | 1.83 to 3.58 in 7 samples; 13 found no operating point | | | | 8 (own row) | front_offset, node damping; on signoff/pending |
 | deserialiser errors, bits compared | 0, 284 | 0, 284 | 0, 284 | 0, 284 | 0 errors, 256 bits | deser |
 | PI largest step (ps), INL (steps), monotonic | 2.44, 0.42, yes | 2.27, 0.36, yes | 2.30, 0.35, yes | 2.44, 0.45, yes | INL 1 (own rows) | pi_step, all 64 codes |
 | PI steps 15/16, 31/32, 63/0: runts, divider slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | pi_step |
 | largest V_CE over the pi_step sweep (V) | 1.304 | 1.144 | 1.470 | 1.282 | 1.5 (own row) | pi_step |
 | rx_lvlshift PI line rise / fall (ns) | 0.47 / 0.53 | 0.82 / 0.91 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |
+| code bits at their levels within an 8 ns hold | yes | yes | yes | yes | yes (own row) | lvlshift, every kind of code bit both ways |
 | logic bench cases failed, of 27 | 0 | | | | 0 | logic, model with the sample parameters |
 | unknown outputs after reset | 0 | | | | 0 | logic, Icarus |
 | CDR dither (ps) | 0.00 | | | | 3.2 (own row) | logic, model |
 
 Every lane ran under KLU; at cold KLU's first operating point failed and the
-deck with the samplers' starting states ran. The models now scale the pulse
-by the front end's compression of a long run at the lane's swing, which
-brought the model's eye from 14 to 21 % above the transistors' to the row
-above. rx_bias's VBT helper still exceeds 1.5 V of V_CE at fast, and
-rx_lvlshift does not flip the CTLE2 bit and CAL within 8 ns.
+deck with the samplers' starting states ran. On the extracted stages the slow
+eye fell from 134 to 121 mV against the schematic stages of the CI run before
+this change. rx_bias's VBT helper still exceeds 1.5 V of V_CE at fast. The
+buffered code shifter, rx_lvlshift_strong, now flips the CTLE2 bits, CAL and
+the sign bits within the 8 ns hold at every corner. front_offset is a
+regression of this change: with the extracted stages 13 of its 20 mismatch
+samples found no operating point (signoff/pending).
 
 CI took 32 minutes on an 8-core machine, and its benches 183 CPU minutes in
 all against 255 in the CI run before this change, which is still over the

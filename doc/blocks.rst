@@ -47,6 +47,18 @@ rppd emitter resistor of 800 Ω (w = 1 µm, l = 2.82 µm) to VSS, which carries
 transistor and the resistor. rx_input and rx_ctle1 take their own tail (VBFE)
 and load bias (VLFE) from the shared replica in rx_bias.
 
+The replica carries the tracking of rx_input's pole by rx_ctle1's zero. The
+pole is rx_input's rppd load times its load capacitance, mostly MIM, and the
+zero is rx_ctle1's rppd leg times its MIM, so the passive parts track by
+material. The replica's reference is ΔV_BE over an rppd resistor, so it holds
+g_m·R and the degeneration ratio γ over temperature, and VLFE holds the load
+drop and the collector-base bias of both stages, so the junction part of the
+capacitances stays put. About a third of the zero's capacitance is not MIM:
+the off switches' junctions, the tail collectors seen through R13 and R14, and
+about 22 fF of emitter wiring on the drawn stage. That part does not track the
+MIM, and it spreads the zero over the pole from 0.869 at fast to 1.150 at slow
+(frontend_ac, extracted, code farthest from 1).
+
 Code bits
 ---------
 

@@ -9,6 +9,20 @@ slice's codes. This page holds the lane on the schematic with the two drawn
 CTLE stages extracted, with the codes that the logic found on the real-number
 models (doc/models.rst).
 
+Front end
+---------
+
+rx_input is band-limited on purpose, with its pole near 3 GHz, and
+rx_ctle1's zero sits on that pole, so the pair restores the bandwidth and
+rx_ctle2 carries the peaking. The pole is an rppd load times a mostly MIM
+capacitance and the zero an rppd leg times a MIM, so both move together with
+the material. One replica in rx_bias biases both stages and holds g_m·R, the
+degeneration ratio γ and their collector-base bias, so the junction part of
+each capacitance stays put. About a third of the zero's capacitance is not
+MIM (the off switches' junctions, the tail collectors through R13 and R14 and
+about 22 fF of emitter wiring), which spreads the zero over the pole from
+0.869 at fast to 1.150 at slow (frontend_ac, extracted).
+
 Ports
 -----
 

@@ -21,10 +21,16 @@ rx_logic: word to 128 bits at 125 MHz, CDR, PRBS, calibration, CTLE search, sequ
 ```
 
 The input stage is band-limited on purpose, and the first CTLE zero sits on
-its pole. Both stages take their tail and load bias from one replica in
-rx_bias, so the pole and the zero move together over process and temperature;
-rx_ctle2 carries the peaking. doc/blocks.rst gives every block's ports, levels
-and clock phases.
+its pole. Both the pole (rx_input's rppd load with its MIM) and the zero
+(rx_ctle1's rppd degeneration legs with theirs) are rppd times MIM, so they
+track by material over process and temperature. Both stages take their tail
+and load bias from one replica in rx_bias, which holds g_m·R, the degeneration
+ratio γ and the collector-base bias of both, so the device part of each
+capacitance stays put. About a third of the zero's capacitance is not MIM (the
+off switches' junctions, the tail collectors through R13 and R14, and about
+22 fF of emitter wiring), and that part spreads the zero over the pole from
+0.869 at fast to 1.150 at slow. rx_ctle2 carries the peaking. doc/blocks.rst
+gives every block's ports, levels and clock phases.
 
 ## Results
 

@@ -36,14 +36,14 @@ C {lab_pin.sym} -930 -430 0 0 {name=l23 lab=VSS}
 T {15k pull-downs: about 110 uA each, and no sink device} -1180 -380 0 0 0.2 0.2 {}
 T {whose V_CE would pass 1.5 V at the fast corner} -1180 -355 0 0 0.2 0.2 {}
 T {L1: late path master, open while the clock is low} -660 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -600 -620 0 0 {name=RL1A w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -620 0 0 {name=RL1A w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -650 0 0 {name=l24 lab=VCC}
 C {lab_pin.sym} -600 -590 0 0 {name=l25 lab=LATE1N}
-C {sg13g2_pr/rppd.sym} -240 -620 0 0 {name=RL1B w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -240 -620 0 0 {name=RL1B w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -240 -650 0 0 {name=l26 lab=VCC}
 C {lab_pin.sym} -240 -590 0 0 {name=l27 lab=LATE1P}
-T {1.75k: 0.3 V swing at 170 uA,} -570 -650 0 0 0.2 0.2 {}
-T {common mode VCC - 0.15 V} -570 -625 0 0 0.2 0.2 {}
+T {1.05k: 0.18 V swing at 170 uA. The swing grows to about 0.26 V at slow,} -570 -650 0 0 0.2 0.2 {}
+T {which is the forward V_BC of every pair here; 0.3 V is the limit} -570 -625 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -620 -480 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -600 -510 0 1 {name=l28 lab=LATE1N}
 C {lab_pin.sym} -640 -480 0 0 {name=l29 lab=DP}
@@ -85,10 +85,10 @@ C {lab_pin.sym} -410 -60 0 0 {name=l57 lab=VSS}
 T {the unit transistor over 1.24k in place of 800 ohm:} -370 -145 0 0 0.2 0.2 {}
 T {170 uA, two thirds of a unit, which serves 8 Gb/s at every corner} -370 -120 0 0 0.2 0.2 {}
 T {L2: late path slave, gives Q1} -40 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -620 0 0 {name=RL2A w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -620 0 0 {name=RL2A w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -650 0 0 {name=l58 lab=VCC}
 C {lab_pin.sym} 20 -590 0 0 {name=l59 lab=Q1N}
-C {sg13g2_pr/rppd.sym} 380 -620 0 0 {name=RL2B w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -620 0 0 {name=RL2B w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 -650 0 0 {name=l60 lab=VCC}
 C {lab_pin.sym} 380 -590 0 0 {name=l61 lab=Q1P}
 C {sg13g2_pr/npn13G2.sym} 0 -480 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
@@ -130,10 +130,10 @@ C {sg13g2_pr/rppd.sym} 210 -90 0 0 {name=RT2 w=1e-6 l=4.5e-6 model=rppd body=VSS
 C {lab_pin.sym} 210 -120 0 0 {name=l90 lab=LATE2_DEGEN}
 C {lab_pin.sym} 210 -60 0 0 {name=l91 lab=VSS}
 T {L3: early path master, open while the clock is high} 580 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 640 -620 0 0 {name=RL3A w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 -620 0 0 {name=RL3A w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -650 0 0 {name=l92 lab=VCC}
 C {lab_pin.sym} 640 -590 0 0 {name=l93 lab=EARLY1N}
-C {sg13g2_pr/rppd.sym} 1000 -620 0 0 {name=RL3B w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -620 0 0 {name=RL3B w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -650 0 0 {name=l94 lab=VCC}
 C {lab_pin.sym} 1000 -590 0 0 {name=l95 lab=EARLY1P}
 C {sg13g2_pr/npn13G2.sym} 620 -480 0 0 {name=Q31 model=npn13G2 spiceprefix=X Nx=1}
@@ -175,10 +175,10 @@ C {sg13g2_pr/rppd.sym} 830 -90 0 0 {name=RT3 w=1e-6 l=4.5e-6 model=rppd body=VSS
 C {lab_pin.sym} 830 -120 0 0 {name=l124 lab=EARLY1_DEGEN}
 C {lab_pin.sym} 830 -60 0 0 {name=l125 lab=VSS}
 T {L4: early path slave} 1200 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1260 -620 0 0 {name=RL4A w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -620 0 0 {name=RL4A w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -650 0 0 {name=l126 lab=VCC}
 C {lab_pin.sym} 1260 -590 0 0 {name=l127 lab=EARLY2N}
-C {sg13g2_pr/rppd.sym} 1620 -620 0 0 {name=RL4B w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -620 0 0 {name=RL4B w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -650 0 0 {name=l128 lab=VCC}
 C {lab_pin.sym} 1620 -590 0 0 {name=l129 lab=EARLY2P}
 C {sg13g2_pr/npn13G2.sym} 1240 -480 0 0 {name=Q41 model=npn13G2 spiceprefix=X Nx=1}
@@ -220,10 +220,10 @@ C {sg13g2_pr/rppd.sym} 1450 -90 0 0 {name=RT4 w=1e-6 l=4.5e-6 model=rppd body=VS
 C {lab_pin.sym} 1450 -120 0 0 {name=l158 lab=EARLY2_DEGEN}
 C {lab_pin.sym} 1450 -60 0 0 {name=l159 lab=VSS}
 T {L5: early path retiming latch, gives Q0} 1820 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1880 -620 0 0 {name=RL5A w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 -620 0 0 {name=RL5A w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 -650 0 0 {name=l160 lab=VCC}
 C {lab_pin.sym} 1880 -590 0 0 {name=l161 lab=Q0N}
-C {sg13g2_pr/rppd.sym} 2240 -620 0 0 {name=RL5B w=1e-6 l=6.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 -620 0 0 {name=RL5B w=1e-6 l=3.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 -650 0 0 {name=l162 lab=VCC}
 C {lab_pin.sym} 2240 -590 0 0 {name=l163 lab=Q0P}
 C {sg13g2_pr/npn13G2.sym} 1860 -480 0 0 {name=Q51 model=npn13G2 spiceprefix=X Nx=1}

@@ -156,12 +156,13 @@ T {three tail units, 0.75 mA} 1660 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R13 w=1e-6 l=2.82e-6 model=rppd body=VSS spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 1600 570 0 0 {name=l81 lab=MASTER_SINK}
 C {lab_pin.sym} 1600 630 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2900 -400 0 0 {name=R14 w=1e-6 l=4.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 -400 0 0 {name=R14 w=1e-6 l=2.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 -430 0 0 {name=l83 lab=VCC}
 C {lab_pin.sym} 2900 -370 0 0 {name=l84 lab=QP}
-T {1.3 kohm: 325 mV swing into
-the demultiplexer, CM VCC-0.16 V} 2960 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 -400 0 0 {name=R15 w=1e-6 l=4.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {780 ohm: 195 mV swing into the demultiplexer.
+The swing is PTAT and sets the forward V_BC of
+this slave and the 1:2 cell's data pair at slow} 2960 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 -400 0 0 {name=R15 w=1e-6 l=2.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -430 0 0 {name=l85 lab=VCC}
 C {lab_pin.sym} 3200 -370 0 0 {name=l86 lab=QN}
 C {sg13g2_pr/npn13G2.sym} 2900 -200 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}

@@ -392,7 +392,8 @@ def control_lines(mode, instance, stop, stressed=()):
         saved = ["v(vcc_slice)", "v(vdd_slice)", "i(v.xsupply.vslice_vcc)", "i(v.xsupply.vslice_vdd)"]
     lines = [".control", "set filetype=ascii", "save " + " ".join(saved)]
 
-    # Collector and emitter of every npn13G2, for V_CE over the whole run
+    # Collector, base and emitter of every npn13G2, for V_CE and V_BC over the
+    # whole run
     stressed = [f"v({node})" for node in stressed if f"v({node})" not in saved]
     for start in range(0, len(stressed), 40):
         lines.append("save " + " ".join(stressed[start:start + 40]))
@@ -455,7 +456,8 @@ def check_finished(plot, stop):
 
 def report_vce(folder, text, instance, stop):
     """Largest V_CE at the operating point, the transient's first point, and
-    over the whole transient."""
+    over the whole transient; the largest forward V_BC over the transient is
+    printed as a figure of its own."""
     plot = waves.read_raw(folder / "stress.raw", plot="Transient")
     check_finished(plot, stop)
     start = waves.Plot("Operating Point", None, {name: plot[name][:1] for name in plot.names()})
@@ -464,6 +466,9 @@ def report_vce(folder, text, instance, stop):
     vce, device, time, count = waves.vce_max_transient(text, plot, instance)
     print(f"note: largest V_CE over the transient {vce:.3f} V at {device}, {time * 1e9:.3f} ns,"
           f" of {count} npn13G2")
+    vbc, device, time, _count = waves.vbc_max_transient(text, plot, instance)
+    print(f"note: largest forward V_BC over the transient {vbc:.3f} V at {device}, {time * 1e9:.3f} ns")
+    print(f"vbc_max_v = {vbc:.4f}")
     return vce
 
 

@@ -1,4 +1,4 @@
-"""Largest V_CE of every npn13G2 of a deck over the whole of its transients."""
+"""Largest V_CE and forward V_BC of every npn13G2 of a deck over the whole of its transients."""
 
 import os
 import re
@@ -150,6 +150,7 @@ def main(argv):
     print(f"note: largest V_CE {vce:.3f} V at {device}, {time * 1e9:.3f} ns, of {count} npn13G2")
     print(f"note: largest forward V_BC {vbc:.3f} V at {vbc_device}, {vbc_time * 1e9:.3f} ns")
     print(f"vce_max_v = {vce:.4f}")
+    print(f"vbc_max_v = {vbc:.4f}")
     return 0
 
 

@@ -299,29 +299,43 @@ def vce_max(text, plot, under, model="npn13g2"):
     return worst[0], worst[1], len(devices)
 
 
-def vce_max_transient(text, plot, under, model="npn13g2"):
-    """Largest collector-emitter voltage of any npn13G2 below `under` over a
-    transient, as (V_CE, device, time, device count)."""
+def junction_max_transient(text, plot, under, positive, negative, model="npn13g2"):
+    """Largest voltage from terminal `positive` to terminal `negative` (0 is
+    the collector, 1 the base, 2 the emitter) of any `model` below `under`
+    over a transient, as (voltage, device, time, device count)."""
     devices = find_devices(text, model, under)
     if not devices:
         raise WaveError(f"no {model} below '{under}'")
     time = plot.time
     worst = None
     for name, nodes in devices:
-        collector, emitter = (np.zeros_like(time) if node in ("0", "gnd") else plot[node]
-                              for node in (nodes[0], nodes[2]))
-        vce = collector - emitter
-        index = int(np.argmax(vce))
-        if worst is None or vce[index] > worst[0]:
-            worst = (float(vce[index]), name, float(time[index]))
+        high, low = (np.zeros_like(time) if node in ("0", "gnd") else plot[node]
+                     for node in (nodes[positive], nodes[negative]))
+        voltage = high - low
+        index = int(np.argmax(voltage))
+        if worst is None or voltage[index] > worst[0]:
+            worst = (float(voltage[index]), name, float(time[index]))
     return worst[0], worst[1], worst[2], len(devices)
 
 
+def vce_max_transient(text, plot, under, model="npn13g2"):
+    """Largest collector-emitter voltage of any npn13G2 below `under` over a
+    transient, as (V_CE, device, time, device count)."""
+    return junction_max_transient(text, plot, under, 0, 2, model)
+
+
+def vbc_max_transient(text, plot, under, model="npn13g2"):
+    """Largest forward base-collector voltage of any npn13G2 below `under`
+    over a transient, as (V_BC, device, time, device count)."""
+    return junction_max_transient(text, plot, under, 1, 0, model)
+
+
 def device_nodes(text, under, model="npn13g2"):
-    """Collector and emitter nodes of every `model` below `under`, ground left out."""
+    """Collector, base and emitter nodes of every `model` below `under`, each
+    once, ground left out."""
     nodes = []
     for _name, device in find_devices(text, model, under):
-        for node in (device[0], device[2]):
+        for node in device[:3]:
             if node not in ("0", "gnd") and node not in nodes:
                 nodes.append(node)
     return nodes

@@ -104,6 +104,7 @@ def test_main_prints_the_figure(tmp_path, capsys):
     assert "xtop.xq1" in printed
     # Every junction is reversed; xtop.xq1's least, 0.5 V at its first point
     assert "note: largest forward V_BC -0.500 V at xtop.xq1, 0.000 ns" in printed
+    assert "vbc_max_v = -0.5000" in printed
 
 
 def test_missing_inputs_fail(tmp_path, capsys):
@@ -112,7 +113,9 @@ def test_missing_inputs_fail(tmp_path, capsys):
     (tmp_path / "cells.spice").unlink()
     assert vce_scan.main(["--folder", str(tmp_path), "a.raw"]) == 1
     assert vce_scan.main([]) == 2
-    assert "vce_max_v" not in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "vce_max_v" not in printed
+    assert "vbc_max_v" not in printed
 
 
 def test_a_node_missing_from_the_raw_fails(tmp_path):

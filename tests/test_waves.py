@@ -294,6 +294,61 @@ def test_vce_over_a_transient_needs_every_node(tmp_path):
         waves.read_raw(tmp_path / "absent.raw")
 
 
-def test_device_nodes_list_collectors_and_emitters_once():
+def test_device_nodes_list_collectors_bases_and_emitters_once():
     assert waves.device_nodes(NETLIST, "xcore") == [
-        "xcore.xa.col", "xcore.xa.emi", "vcc", "xcore.mid", "xcore.xb.col", "xcore.xb.emi", "xcore.out"]
+        "xcore.xa.col", "in", "xcore.xa.emi", "vcc", "xcore.mid", "xcore.xb.col", "xcore.xb.emi",
+        "xcore.out"]
+
+
+def base_rows(a_collector, b_collector):
+    """Three points with the bases of xa.xq1 (IN) at 1.0 V and of xb.xq1 (MID)
+    at 1.6 V; each collector takes its given values. The followers' bases sit
+    below VCC, so they stay reversed."""
+    rows = stress_rows(1.0, 1.0)
+    for row, a_value, b_value in zip(rows, a_collector, b_collector):
+        row[3], row[6] = a_value, b_value
+    return rows
+
+
+def test_vbc_over_a_transient_is_a_known_forward_bias(tmp_path):
+    # xa.xq1's collector dips to 0.62 V under its 1.0 V base at the second point
+    path = tmp_path / "stress.raw"
+    path.write_bytes(binary_raw(STRESS_NAMES, base_rows([1.2, 0.62, 1.2], [1.9, 1.9, 1.9])))
+    vbc, device, at, count = waves.vbc_max_transient(NETLIST, waves.read_raw(path), "xcore")
+    assert count == 4
+    assert vbc == pytest.approx(0.38)
+    assert device == "xcore.xa.xq1"
+    assert at == pytest.approx(1e-12)
+
+
+def test_vbc_over_a_transient_is_base_minus_collector(tmp_path):
+    # Every junction is reversed: the least reverse bias, 0.2 V at xa.xq1, is
+    # the answer, while collector minus base would read 1.5 V at the followers
+    path = tmp_path / "stress.raw"
+    path.write_bytes(binary_raw(STRESS_NAMES, base_rows([1.2, 1.2, 1.2], [1.9, 1.9, 1.9])))
+    vbc, device, _at, _count = waves.vbc_max_transient(NETLIST, waves.read_raw(path), "xcore")
+    assert vbc == pytest.approx(-0.2)
+    assert device == "xcore.xa.xq1"
+
+
+def test_vbc_over_a_transient_picks_the_worst_in_either_order(tmp_path):
+    path = tmp_path / "stress.raw"
+    for a_collector, b_collector, name, time in (
+            ([1.2, 0.65, 1.2], [1.9, 1.9, 1.35], "xcore.xa.xq1", 1e-12),
+            ([1.2, 0.75, 1.2], [1.9, 1.9, 1.25], "xcore.xb.xq1", 3e-12)):
+        path.write_bytes(binary_raw(STRESS_NAMES, base_rows(a_collector, b_collector)))
+        vbc, device, at, _count = waves.vbc_max_transient(NETLIST, waves.read_raw(path), "xcore")
+        assert vbc == pytest.approx(0.35)
+        assert device == name
+        assert at == pytest.approx(time)
+
+
+def test_vbc_over_a_transient_needs_every_base(tmp_path):
+    names = [name for name in STRESS_NAMES if name != "v(in)"]
+    rows = [row[:1] + row[2:] for row in base_rows([1.2, 0.62, 1.2], [1.9, 1.9, 1.9])]
+    path = tmp_path / "stress.raw"
+    path.write_bytes(binary_raw(names, rows))
+    with pytest.raises(waves.WaveError, match="not in plot"):
+        waves.vbc_max_transient(NETLIST, waves.read_raw(path), "xcore")
+    with pytest.raises(waves.WaveError, match="no npn13G2V"):
+        waves.vbc_max_transient(NETLIST, waves.read_raw(path), "xcore", model="npn13G2V")

@@ -165,6 +165,98 @@ Trim bench decisions
    held until the slave has decided. A diode-connected bias fixture stalled the
    transient until it got Gear integration and 100 kΩ across its node.
 
+Forward V_BC of the slave and the 1:2 cells
+   The slave drove the 1:2 cells' bases from a 1.3 kΩ load (325 mV at
+   typical) with no level shift. In a CML latch the high output sits at VCC,
+   so the cell's own swing lies across the base-collector junction of its hold
+   pair and of the next latch's data pair. The swing follows the PTAT tail
+   current and grows by about a third at slow, which gave 0.43 to 0.45 V in
+   the slaves and up to 0.43 V in the 1:2 latches against the 0.3 V of the
+   architecture. The lane saved no bases, so nothing judged it. The slave now
+   has 780 Ω (195 mV) and every 1:2 latch 1.05 kΩ (0.18 V), at the same
+   currents, so the energy is unchanged. The master keeps its 270 Ω, because
+   200 Ω had cost regeneration (see Regeneration above).
+
+   The table gives the largest forward V_BC of each group. The short deck is
+   front_step's front end at the top code (extracted CTLE stages), the four
+   samplers and an rx_demux14 behind each, with C4 and C2 from 50 Ω pulse
+   sources that peak at VCC, 5 to 8 ns of transient. The lane column is
+   ``signoff sim signoff/sokami.toml lane --corner slow`` on this change (0
+   errors in 280 bits, eye 121.07 mV and 0.843 UI). V_CE at fast in the short
+   deck stays at 1.42 V or less in the samplers and 1.35 V in the 1:2 cells.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - devices
+        - deck, slow, before
+        - deck, slow
+        - deck, cold
+        - deck, fast
+        - lane, slow
+      * - slave pairs (Q15 to Q20)
+        - 0.449
+        - 0.279
+        - 0.190
+        - 0.197
+        - 0.285
+      * - 1:2 latch pairs
+        - 0.432
+        - 0.262
+        - 0.180
+        - 0.179
+        - 0.265
+      * - master pairs (Q8 to Q11)
+        - 0.367
+        - 0.360
+        - 0.256
+        - 0.256
+        - 0.343
+      * - master clock pair (Q12, Q13)
+        - 0.342
+        - 0.342
+        - 0.230
+        - 0.231
+        - 0.327
+      * - sampler tails (Q14, Q23)
+        - 0.385
+        - 0.388
+        - 0.521
+        - 0.251
+        - 0.409
+      * - 1:2 cell tails (Q17 to Q57)
+        - 0.210
+        - 0.212
+        - 0.437
+        - 0.213
+        - 0.366
+      * - rx_cml2cmos tail (QT)
+        - 0.463
+        - 0.454
+        - 0.638
+        - 0.566
+        - 0.485
+
+   front_step on this change reads 0.386 V at slow and 0.520 V at cold, both
+   at the master's tail Q14. Its slaves reach 0.31 V at slow only at the first
+   clock edge after the balanced operating point and 0.28 V after that.
+   rx_ctle2's signal pairs read 0.307 V at slow and were left alone, because
+   the stage is drawn and its load also sets its output pole and the eye.
+
+   The tails stay open. A BJT tail under a clock pair whose bases follow the
+   clock has its collector one V_BE below the clock pair's base, two below
+   the clock's high level, so its V_BC is about 3·V_BE + 0.2 V minus that
+   level. In the lane, whose C4 and C2 come from rx_div2, the 1:2 tails read
+   0.15 V more than under the deck's clocks (0.37 V at slow), and V_BE at
+   −20 °C adds about 0.23 V.
+   The 1:2 cell's clock pair has 0.27 V or more to spare at slow in the lane,
+   but a follower cannot lift its bases towards the data pair's emitters.
+   Clock inputs through MIMs with the bases biased near VCC − V_BE, which
+   would also drop the followers' 220 µA a cell, or resistor tails would free
+   it. Both move the cell's timing and neither was tried here.
+   rx_cml2cmos's VDD stage saturates its tail on purpose (about 0.2 V of
+   V_CE) and was not changed.
+
 Deserialiser
 ------------
 

@@ -43,7 +43,7 @@ C {sg13g2_pr/rppd.sym} -240 -620 0 0 {name=RL1B w=1e-6 l=3.79e-6 model=rppd body
 C {lab_pin.sym} -240 -650 0 0 {name=l26 lab=VCC}
 C {lab_pin.sym} -240 -590 0 0 {name=l27 lab=LATE1P}
 T {1.05k: 0.18 V swing at 170 uA. The swing grows to about 0.26 V at slow,} -570 -650 0 0 0.2 0.2 {}
-T {which is the forward V_BC of every pair here; 0.3 V is the limit} -570 -625 0 0 0.2 0.2 {}
+T {and lies across the base-collector junction of every data and hold pair} -570 -625 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -620 -480 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -600 -510 0 1 {name=l28 lab=LATE1N}
 C {lab_pin.sym} -640 -480 0 0 {name=l29 lab=DP}

@@ -1,12 +1,23 @@
-"""Minutes per bench and corner, read from the run folders that signoff leaves."""
+"""CPU minutes per bench and corner, read from the run folders that signoff leaves."""
 
 import argparse
 import re
 import sys
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-NOTE = re.compile(r"^note: ngspice took\s+(\S+)\s+CPU minutes\s*$", re.MULTILINE)
+TARGET_MINUTES = 120
+LIMIT_MINUTES = 180
+CORNER_ORDER = ("typical", "slow", "fast", "cold")
+NO_CORNER = "none"
+
+NOTE = re.compile(r"^note: (ngspice|the bench) used (\S+) CPU seconds\s*$", re.MULTILINE)
+NOTE_START = re.compile(r"^note: (ngspice|the bench) used\b", re.MULTILINE)
+SAMPLE = re.compile(r"_sample_\d+$")
+
+DECK_LINE = "shell python3 $ROOT/sokami/cpu_note.py ngspice"
+COMMAND_PREFIX = "python3 -m sokami.cpu_note run"
 
 
 class TimeError(ValueError):
@@ -15,54 +26,129 @@ class TimeError(ValueError):
 
 @dataclass
 class Run:
-    configuration: str
+    group: str
     bench: str
     corner: str
     minutes: float
     source: str
 
 
-def run_minutes(folder):
-    """Minutes of one run folder, and where they come from.
+def notes(text, who, where):
+    """CPU seconds of every note of `who` (ngspice or the bench) in a log."""
+    found = [(kind, value) for kind, value in NOTE.findall(text)]
+    if len(found) != len(NOTE_START.findall(text)):
+        raise TimeError(f"{where}: garbled CPU note")
+    values = []
+    for kind, value in found:
+        if kind != who:
+            continue
+        try:
+            seconds = float(value)
+        except ValueError:
+            raise TimeError(f"{where}: garbled CPU note") from None
+        if not seconds >= 0:
+            raise TimeError(f"{where}: CPU note of {value} seconds")
+        values.append(seconds)
+    return values
 
-    A command bench that prints "note: ngspice took X CPU minutes" gives its
-    own CPU time, summed over the notes. Otherwise the run's wall time is taken
-    from its files: signoff writes the command file (*.cmd) as it starts the
-    run and the log as it ends. One ngspice thread a run keeps the wall time
-    close to the CPU time when the cores are not shared.
+
+def read_log(folder, name):
+    command, log = folder / f"{name}.log.cmd", folder / f"{name}.log"
+    if not command.is_file():
+        return None
+    if not log.is_file():
+        raise TimeError(f"{folder}: no {log.name} beside {command.name}")
+    return log.read_text(errors="replace")
+
+
+def run_seconds(folder):
+    """CPU seconds of one bench run, and what they count.
+
+    A deck's log holds ngspice's own CPU time, which grows through the run,
+    so the last note counts. A command bench's log holds one note for the
+    command and all that it started. A post script's note, if it prints one,
+    adds to the deck's.
     """
     folder = Path(folder)
-    commands = sorted(folder.glob("*.log.cmd"))
-    if not commands:
-        raise TimeError(f"{folder}: no command file")
-    logs = [command.with_suffix("") for command in commands]
-    for command, log in zip(commands, logs):
-        if not log.is_file():
-            raise TimeError(f"{folder}: no {log.name} beside {command.name}")
+    deck = read_log(folder, "run")
+    command = read_log(folder, "command")
+    if deck is None and command is None:
+        raise TimeError(f"{folder}: neither run.log.cmd nor command.log.cmd")
 
-    # A deck with a post script has a second command file and log
-    texts = [log.read_text(errors="replace") for log in logs]
-    notes = [note for text in texts for note in NOTE.findall(text)]
-    if notes:
-        try:
-            values = [float(note) for note in notes]
-        except ValueError:
-            raise TimeError(f"{folder}: unreadable CPU note") from None
-        if any(value < 0 for value in values):
-            raise TimeError(f"{folder}: negative CPU minutes")
-        return sum(values), "ngspice CPU"
-    if any("ngspice took" in text for text in texts):
-        raise TimeError(f"{folder}: garbled CPU note")
+    if deck is not None:
+        seconds = notes(deck, "ngspice", folder / "run.log")
+        if not seconds:
+            raise TimeError(f"{folder / 'run.log'}: no CPU note; the deck's control section must end with "
+                            f"`{DECK_LINE}`")
+        total = seconds[-1]
+        post = read_log(folder, "post")
+        if post is not None:
+            total += sum(notes(post, "the bench", folder / "post.log"))
+        return total, "ngspice"
 
-    seconds = max(log.stat().st_mtime for log in logs) - min(command.stat().st_mtime for command in commands)
+    seconds = notes(command, "the bench", folder / "command.log")
+    if len(seconds) != 1:
+        raise TimeError(f"{folder / 'command.log'}: {len(seconds)} CPU notes of the bench, expected one; "
+                        f"the bench's command must start with `{COMMAND_PREFIX}`")
+    return seconds[0], "command"
+
+
+def wall_seconds(command, log):
+    """Wall time of a tool run: signoff writes the command file as the run
+    starts and the log as it ends."""
+    seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise TimeError(f"{folder}: the log is older than the command file")
-    return seconds / 60, "wall"
+        raise TimeError(f"{log}: the log is older than its command file")
+    return seconds
+
+
+def corner_of(point):
+    return SAMPLE.sub("", point)
+
+
+def scan(output, group, runs):
+    """Bench runs under output/spec, the reruns of every fault, and the
+    other tools' runs of a signoff output folder."""
+    spec = output / "spec"
+    if spec.is_dir():
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            points = sorted(path for path in bench.iterdir() if path.is_dir())
+            if not points:
+                raise TimeError(f"{bench}: no run folders")
+            for point in points:
+                seconds, source = run_seconds(point)
+                runs.append(Run(group, bench.name, corner_of(point.name), seconds / 60, source))
+
+    nested = []
+    faults = output / "faults"
+    if faults.is_dir():
+        for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+            if (fault / "run").is_dir():
+                name = fault.name.removeprefix("clean-")
+                label = f"{group} clean run for {name}" if fault.name.startswith("clean-") else f"{group} fault {name}"
+                nested.append(fault / "run")
+                scan(fault / "run", label, runs)
+
+    # Tools other than the benches (extraction, LVS, a fault's build), by wall time
+    tools = defaultdict(float)
+    for command in sorted(output.rglob("*.log.cmd")):
+        inside = command.relative_to(output)
+        if inside.parts[0] == "spec" or any(command.is_relative_to(path) for path in nested):
+            continue
+        text = command.read_text(errors="replace")
+        if re.search(r"\bsignoff run\b|/signoff\S* run\b", text):
+            continue
+        log = command.with_suffix("")
+        if not log.is_file():
+            raise TimeError(f"{command.parent}: no {log.name} beside {command.name}")
+        tools[inside.parts[0]] += wall_seconds(command, log)
+    for check, seconds in sorted(tools.items()):
+        runs.append(Run(group, f"{check} tools", NO_CORNER, seconds / 60, "wall"))
 
 
 def collect(root):
-    """Every run under ROOT/CONFIGURATION/spec/BENCH/CORNER of whole signoff
-    runs; the folders of `signoff sim` (NAME.sim.BENCH) are left out."""
+    """Every run of the whole signoff runs under root, one folder a
+    configuration; the folders of `signoff sim` (NAME.sim.BENCH) are left out."""
     root = Path(root)
     if not root.is_dir():
         raise TimeError(f"{root}: no such folder")
@@ -70,29 +156,53 @@ def collect(root):
     for configuration in sorted(path for path in root.iterdir() if path.is_dir()):
         if ".sim." in configuration.name:
             continue
-        spec = configuration / "spec"
-        if not spec.is_dir():
-            continue
-        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-            corners = sorted(path for path in bench.iterdir() if path.is_dir())
-            if not corners:
-                raise TimeError(f"{bench}: no run folders")
-            for corner in corners:
-                minutes, source = run_minutes(corner)
-                runs.append(Run(configuration.name, bench.name, corner.name, minutes, source))
-    if not runs:
-        raise TimeError(f"{root}: no run folders of a whole signoff run")
+        scan(configuration, configuration.name, runs)
+    if not any(run.source != "wall" for run in runs):
+        raise TimeError(f"{root}: no bench run folders of a whole signoff run")
     return runs
 
 
+def corners(runs):
+    found = {run.corner for run in runs}
+    listed = [name for name in CORNER_ORDER if name in found]
+    return listed + sorted(found - set(listed) - {NO_CORNER}) + ([NO_CORNER] if NO_CORNER in found else [])
+
+
 def table(runs):
-    lines = ["| configuration | bench | corner | minutes | from |", "|---|---|---|---|---|"]
-    total = 0.0
+    """Markdown lines: CPU minutes of each bench at each corner (several
+    runs at a corner, as mismatch samples, add up), then the sums."""
+    columns = corners(runs)
+    rows = {}
     for run in runs:
-        lines.append(f"| {run.configuration} | {run.bench} | {run.corner} | {run.minutes:.2f} | {run.source} |")
-        total += run.minutes
-    lines.append(f"| all | | {len(runs)} runs | {total:.2f} | |")
-    return lines
+        row = rows.setdefault((run.group, run.bench), {"minutes": defaultdict(float), "runs": 0, "sources": set()})
+        row["minutes"][run.corner] += run.minutes
+        row["runs"] += 1
+        row["sources"].add(run.source)
+
+    lines = ["| configuration | bench | " + " | ".join(columns) + " | runs | CPU minutes | from |",
+             "|---|---|" + "---|" * len(columns) + "---|---|---|"]
+    sums = defaultdict(float)
+    for (group, bench), row in rows.items():
+        cells = [f"{row['minutes'][name]:.2f}" if name in row["minutes"] else "" for name in columns]
+        total = sum(row["minutes"].values())
+        for name, minutes in row["minutes"].items():
+            sums[name] += minutes
+        lines.append(f"| {group} | {bench} | " + " | ".join(cells)
+                     + f" | {row['runs']} | {total:.2f} | {', '.join(sorted(row['sources']))} |")
+    total = sum(sums.values())
+    lines.append("| all | | " + " | ".join(f"{sums[name]:.2f}" for name in columns)
+                 + f" | {len(runs)} | {total:.2f} | |")
+    return lines, total
+
+
+def verdict(total, target=TARGET_MINUTES, limit=LIMIT_MINUTES):
+    """A line on the sum, and whether it stays within the limit. Over the
+    target is printed and fails nothing."""
+    if total > limit:
+        return f"CPU minutes in all: {total:.1f}, over the limit of {limit} (and the target of {target})", False
+    if total > target:
+        return f"CPU minutes in all: {total:.1f}, over the target of {target}, within the limit of {limit}", True
+    return f"CPU minutes in all: {total:.1f}, within the target of {target}", True
 
 
 def main(argv=None):
@@ -104,8 +214,13 @@ def main(argv=None):
     except (TimeError, OSError) as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1
-    print("\n".join(table(runs)))
-    return 0
+    lines, total = table(runs)
+    line, within = verdict(total)
+    print("\n".join(lines))
+    print(line)
+    if any(run.source == "wall" for run in runs):
+        print("note: rows from wall are tools other than benches, timed by their files")
+    return 0 if within else 1
 
 
 if __name__ == "__main__":

@@ -4,91 +4,164 @@ import pytest
 
 from sokami import cputime
 
+START = 1_800_000_000
 
-def run_folder(root, bench, corner, log_text=None, seconds=None, kind="command", configuration="sokami"):
-    folder = root / configuration / "spec" / bench / corner
-    folder.mkdir(parents=True)
-    command = folder / f"{kind}.log.cmd"
-    command.write_text("cd somewhere && ngspice -b run.sp\n")
-    if log_text is not None:
-        log = folder / f"{kind}.log"
-        log.write_text(log_text)
+
+def write_log(folder, name, text, seconds=None):
+    """A log and its command file, as signoff leaves them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = folder / f"{name}.log.cmd"
+    command.write_text("cd somewhere && stdbuf -oL ngspice -b run.sp\n")
+    if text is not None:
+        log = folder / f"{name}.log"
+        log.write_text(text)
         if seconds is not None:
-            start = 1_800_000_000
-            os.utime(command, (start, start))
-            os.utime(log, (start + seconds, start + seconds))
+            os.utime(command, (START, START))
+            os.utime(log, (START + seconds, START + seconds))
     return folder
 
 
-def test_cpu_note_of_a_command_bench(tmp_path):
-    folder = run_folder(tmp_path, "lane", "typical", "note: ngspice took 7.5 CPU minutes\nbit_errors = 0\n", 3600)
-    assert cputime.run_minutes(folder) == (pytest.approx(7.5), "ngspice CPU")
+def deck_run(root, bench, point, text, configuration="sokami"):
+    return write_log(root / configuration / "spec" / bench / point, "run", text, 3600)
 
 
-def test_wall_time_of_a_deck(tmp_path):
-    folder = run_folder(tmp_path, "deser", "slow", "rl = 1\n", 90, kind="run")
-    assert cputime.run_minutes(folder) == (pytest.approx(1.5), "wall")
+def command_run(root, bench, point, text, configuration="sokami"):
+    return write_log(root / configuration / "spec" / bench / point, "command", text, 3600)
 
 
-def test_deck_with_a_post_script_spans_both(tmp_path):
-    folder = run_folder(tmp_path, "deser", "cold", "bit_errors = 0\n", 90, kind="run")
-    post = folder / "post.log.cmd"
-    post.write_text("python3 -m sokami.deser_check\n")
-    (folder / "post.log").write_text("bits_compared = 284\n")
-    os.utime(post, (1_800_000_090, 1_800_000_090))
-    os.utime(folder / "post.log", (1_800_000_120, 1_800_000_120))
-    assert cputime.run_minutes(folder) == (pytest.approx(2.0), "wall")
+def deck_text(seconds):
+    return f"vce_max_v = 1.3\nnote: ngspice used {seconds} CPU seconds\n"
 
 
-def test_post_script_without_its_log_fails(tmp_path):
-    folder = run_folder(tmp_path, "deser", "cold", "bit_errors = 0\n", 90, kind="run")
-    (folder / "post.log.cmd").write_text("python3 -m sokami.deser_check\n")
-    with pytest.raises(cputime.TimeError):
-        cputime.run_minutes(folder)
+def bench_text(seconds):
+    return f"note: ngspice took 0.1 CPU minutes\nbit_errors = 0\nnote: the bench used {seconds} CPU seconds\n"
 
 
-def test_notes_add_up(tmp_path):
-    folder = run_folder(tmp_path, "energy", "typical",
-                        "note: ngspice took 2.0 CPU minutes\nnote: ngspice took 0.5 CPU minutes\n", 60)
-    assert cputime.run_minutes(folder)[0] == pytest.approx(2.5)
+def test_deck_reads_ngspice_cpu_not_the_wall_time(tmp_path):
+    folder = deck_run(tmp_path, "deser", "slow", deck_text(90.0))
+    assert cputime.run_seconds(folder) == (pytest.approx(90.0), "ngspice")
 
 
-def test_table_lists_every_run_in_order_and_the_total(tmp_path):
-    run_folder(tmp_path, "lane", "typical", "note: ngspice took 8.0 CPU minutes\n", 600)
-    run_folder(tmp_path, "lane", "fast", "note: ngspice took 6.5 CPU minutes\n", 600)
-    run_folder(tmp_path, "deser", "typical", "", 30, kind="run")
+def test_deck_takes_the_last_of_its_growing_notes(tmp_path):
+    folder = deck_run(tmp_path, "pi_step", "cold", deck_text(30.0) + deck_text(120.0))
+    assert cputime.run_seconds(folder)[0] == pytest.approx(120.0)
+
+
+def test_post_script_note_adds_to_the_deck(tmp_path):
+    folder = deck_run(tmp_path, "deser", "cold", deck_text(60.0))
+    write_log(folder, "post", "bit_errors = 0\nnote: the bench used 1.5 CPU seconds\n", 2)
+    assert cputime.run_seconds(folder)[0] == pytest.approx(61.5)
+
+
+def test_post_script_without_a_note_adds_nothing(tmp_path):
+    folder = deck_run(tmp_path, "front_step", "fast", deck_text(60.0))
+    write_log(folder, "post", "vce_max_v = 1.4\n", 2)
+    assert cputime.run_seconds(folder)[0] == pytest.approx(60.0)
+
+
+def test_command_bench_reads_its_own_note_only(tmp_path):
+    folder = command_run(tmp_path, "lane", "typical", bench_text(480.0))
+    assert cputime.run_seconds(folder) == (pytest.approx(480.0), "command")
+
+
+def test_table_has_corners_in_order_samples_summed_and_the_total(tmp_path):
+    command_run(tmp_path, "lane", "typical", bench_text(480.0))
+    command_run(tmp_path, "lane", "fast", bench_text(360.0))
+    command_run(tmp_path, "lane", "cold", bench_text(600.0))
+    deck_run(tmp_path, "sampler", "typical_sample_1", deck_text(30.0))
+    deck_run(tmp_path, "sampler", "typical_sample_2", deck_text(90.0))
+    deck_run(tmp_path, "ctle1_ac", "slow", deck_text(6.0), configuration="rx_ctle1")
     # A signoff sim folder is not part of the run
-    run_folder(tmp_path, "lane", "typical", "note: ngspice took 99 CPU minutes\n", 600,
-               configuration="sokami.sim.lane")
+    command_run(tmp_path, "lane", "typical", bench_text(9999.0), configuration="sokami.sim.lane")
+
     runs = cputime.collect(tmp_path)
-    assert [(run.bench, run.corner) for run in runs] == [("deser", "typical"), ("lane", "fast"), ("lane", "typical")]
-    lines = cputime.table(runs)
-    assert lines[-1].startswith("| all | | 3 runs | 15.00 |")
-    assert "| sokami | lane | fast | 6.50 | ngspice CPU |" in lines
+    lines, total = cputime.table(runs)
+    assert lines[0].startswith("| configuration | bench | typical | slow | fast | cold | runs |")
+    assert "| sokami | lane | 8.00 |  | 6.00 | 10.00 | 3 | 24.00 | command |" in lines
+    assert "| sokami | sampler | 2.00 |  |  |  | 2 | 2.00 | ngspice |" in lines
+    assert "| rx_ctle1 | ctle1_ac |  | 0.10 |  |  | 1 | 0.10 | ngspice |" in lines
+    assert lines[-1] == "| all | | 10.00 | 0.10 | 6.00 | 10.00 | 6 | 26.10 | |"
+    assert total == pytest.approx(26.1)
+
+
+def test_fault_reruns_and_their_tools_are_counted_once(tmp_path):
+    command_run(tmp_path, "blocks", "typical", bench_text(240.0))
+    fault = tmp_path / "sokami" / "faults" / "sampler_dac_lsb"
+    write_log(fault, "build", "make: done\n", 30)
+    write_log(fault, "run", "SIGNOFF FAIL\n", 600).joinpath("run.log.cmd").write_text(
+        "cd /var/tmp/signoff-x/sokami && /opt/signoff/bin/signoff run signoff/sokami.toml --only =spec\n")
+    command_run(fault / "run", "blocks", "typical", bench_text(300.0), configuration=".")
+
+    runs = cputime.collect(tmp_path)
+    found = {(run.group, run.bench, run.corner): (run.minutes, run.source) for run in runs}
+    assert found[("sokami", "blocks", "typical")] == (pytest.approx(4.0), "command")
+    assert found[("sokami fault sampler_dac_lsb", "blocks", "typical")] == (pytest.approx(5.0), "command")
+    assert found[("sokami", "faults tools", "none")] == (pytest.approx(0.5), "wall")
+    # The signoff rerun's own 10 minutes of wall time are its benches'
+    assert len(runs) == 3
+    assert cputime.table(runs)[1] == pytest.approx(9.5)
+
+
+def test_verdict_flags_the_target_and_fails_over_the_limit():
+    assert cputime.verdict(119.0) == ("CPU minutes in all: 119.0, within the target of 120", True)
+    line, within = cputime.verdict(150.0)
+    assert within and "over the target of 120, within the limit of 180" in line
+    line, within = cputime.verdict(181.0)
+    assert not within and "over the limit of 180" in line
+
+
+def test_main_prints_the_table_and_fails_over_the_limit(tmp_path, capsys):
+    command_run(tmp_path, "lane", "typical", bench_text(150 * 60.0))
+    assert cputime.main([str(tmp_path)]) == 0
+    assert "over the target of 120" in capsys.readouterr().out
+    command_run(tmp_path, "lane", "slow", bench_text(40 * 60.0))
+    assert cputime.main([str(tmp_path)]) == 1
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
-    with pytest.raises(cputime.TimeError):
+    with pytest.raises(cputime.TimeError, match="no such folder"):
         cputime.collect(tmp_path / "absent")
-    with pytest.raises(cputime.TimeError, match="no run folders"):
+    with pytest.raises(cputime.TimeError, match="no bench run folders"):
         cputime.collect(tmp_path)
 
-    no_log = run_folder(tmp_path / "a", "lane", "typical")
+    # A deck without the CPU line, as ngspice's rusage alone leaves it
+    bare = deck_run(tmp_path / "a", "front_step", "typical", "Total elapsed time (seconds) = 61.2\n")
+    with pytest.raises(cputime.TimeError, match="cpu_note.py ngspice"):
+        cputime.run_seconds(bare)
+
+    lost = write_log(tmp_path / "b" / "sokami" / "spec" / "lane" / "typical", "command", None)
     with pytest.raises(cputime.TimeError, match="no command.log"):
-        cputime.run_minutes(no_log)
+        cputime.run_seconds(lost)
 
-    garbled = run_folder(tmp_path / "b", "lane", "typical", "note: ngspice took many CPU minutes\n", 60)
-    with pytest.raises(cputime.TimeError, match="garbled"):
-        cputime.run_minutes(garbled)
+    for text in ("note: ngspice used many CPU seconds\n", "note: ngspice used 12 CPU minutes\n",
+                 "note: ngspice used nan CPU seconds\n", "note: ngspice used -3 CPU seconds\n"):
+        garbled = deck_run(tmp_path / "c" / str(abs(hash(text))), "deser", "typical", text)
+        with pytest.raises(cputime.TimeError, match="garbled|CPU note of"):
+            cputime.run_seconds(garbled)
 
-    backwards = run_folder(tmp_path / "c", "deser", "typical", "", -30, kind="run")
-    with pytest.raises(cputime.TimeError, match="older"):
-        cputime.run_minutes(backwards)
+    unwrapped = command_run(tmp_path / "d", "logic", "typical", "failures = 0\n")
+    with pytest.raises(cputime.TimeError, match="sokami.cpu_note run"):
+        cputime.run_seconds(unwrapped)
 
-    empty_bench = tmp_path / "d" / "sokami" / "spec" / "lane"
-    empty_bench.mkdir(parents=True)
+    twice = command_run(tmp_path / "e", "lane", "typical", bench_text(10) + bench_text(20))
+    with pytest.raises(cputime.TimeError, match="2 CPU notes"):
+        cputime.run_seconds(twice)
+
+    empty = tmp_path / "f" / "sokami" / "spec" / "lane"
+    empty.mkdir(parents=True)
     with pytest.raises(cputime.TimeError, match="no run folders"):
-        cputime.collect(tmp_path / "d")
+        cputime.collect(tmp_path / "f")
+
+    neither = tmp_path / "g" / "sokami" / "spec" / "lane" / "typical"
+    neither.mkdir(parents=True)
+    with pytest.raises(cputime.TimeError, match="neither"):
+        cputime.collect(tmp_path / "g")
+
+    tool = tmp_path / "h" / "rx_ctle1"
+    deck_run(tmp_path / "h", "ctle1_ac", "typical", deck_text(5), configuration="rx_ctle1")
+    write_log(tool / "lvs", "netgen", "Circuits match\n", -30)
+    with pytest.raises(cputime.TimeError, match="older"):
+        cputime.collect(tmp_path / "h")
 
 
 def test_main_fails_loudly_without_runs(tmp_path, capsys):

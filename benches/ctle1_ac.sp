@@ -6,6 +6,9 @@
 .control
 let zero_pole_ratio_worst = zero_pole_ratio
 print zero_pole_ratio_worst
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -32,6 +32,9 @@ let gain_top_dc_db = $gain_top
 let peaking_low_db = $peaking_low
 let gain_low_dc_db = $gain_low
 print peaking_top_db gain_top_dc_db peaking_low_db gain_low_dc_db
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -1,22 +1,10 @@
 * rx_deser4 with rx_cmosdiv at 2 Gb/s, seeded PRBS7
 
-* Supplies through the package, 50 mVpp ripple at 200 MHz on VCC. VDD ramps
-* up in 1 ns, so the divider starts from power-up with no reset.
-Vvdd vdd_board 0 PWL(0 0 1n {vdd})
-Rvdd vdd_board vdd_package 0.1
-Lvdd vdd_package vdd 1n
-Vvcc vcc_board 0 SIN({vcc} 25m 200Meg 1n)
-Rvcc vcc_board vcc_package 0.1
-Lvcc vcc_package vcc 1n
-
-* On-die decoupling. The package inductance with a plain 100 pF rings near
-* 500 MHz, the CK05 frequency, so a 200 pF branch with 3.3 ohm damps it.
-Xdecap_vdd vdd 0 cap_cmim w=25.8e-6 l=25.8e-6 m=100
-Xdamping_cap_vdd vdd damping_vdd cap_cmim w=25.8e-6 l=25.8e-6 m=200
-Xdamping_res_vdd damping_vdd 0 0 rppd w=10e-6 l=1e-6 m=10 b=0
-Xdecap_vcc vcc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=100
-Xdamping_cap_vcc vcc damping_vcc cap_cmim w=25.8e-6 l=25.8e-6 m=200
-Xdamping_res_vcc damping_vcc 0 0 rppd w=10e-6 l=1e-6 m=10 b=0
+* Supplies through the package, 50 mVpp ripple at 200 MHz on VCC. The
+* divider starts from the operating point and needs no reset: the bit compare
+* finds the word rotation.
+.include benches/env/supply.spice
+Xsupply vcc vdd vcc_neigh vdd_neigh 0 bench_supply ripple_vpp=0.05
 
 * Deserialisers and divider on their own branch
 Vdeser vdd vdd_deser 0
@@ -28,33 +16,46 @@ Xbias_diode VBT VBT bias_emitter 0 npn13G2 Nx=1
 Xbias_emitter bias_emitter 0 0 rppd w=1e-6 l=2.82e-6 m=1 b=0
 
 * 2 GHz clock as the second divider's buffer gives it: upper CML level,
-* each line from VCC - 0.3 V to VCC, 50 ohm and 50 ps edges
-Vclock_p clock_p_source 0 PULSE({vcc-0.3} {vcc} 0 50p 50p 200p 500p)
-Vclock_n clock_n_source 0 PULSE({vcc} {vcc-0.3} 0 50p 50p 200p 500p)
+* each line from VCC - 0.3 V to VCC, 50 ohm and 50 ps edges. Behavioural
+* sources of time repeat the pulse, where a pulse source would set a
+* breakpoint at each corner.
+Bclock_p clock_p_source 0 V=pwl(time - 500p*floor(time/500p), 0, {vcc-0.3}, 50p, {vcc}, 250p, {vcc}, 300p, {vcc-0.3}, 500p, {vcc-0.3})
+Bclock_n clock_n_source 0 V=pwl(time - 500p*floor(time/500p), 0, {vcc}, 50p, {vcc-0.3}, 250p, {vcc-0.3}, 300p, {vcc}, 500p, {vcc})
 Rclock_p clock_p_source clock_p 50
 Rclock_n clock_n_source clock_n 50
 
-* PRBS7 (x^7 + x^6 + 1, start state 0101101 from the output end). Each bit
-* crosses 45 ps after the rising clock edge, as a 1:2 cell launches it.
-Vclock_reference clock_reference 0 PULSE(0 1 0 50p 50p 200p 500p)
-Aclock [clock_reference] [clock_digital] clock_adc
-Aprbs1 feedback clock_digital null null s1 s1_n dff_one
-Aprbs2 s1 clock_digital null null s2 s2_n dff_zero
-Aprbs3 s2 clock_digital null null s3 s3_n dff_one
-Aprbs4 s3 clock_digital null null s4 s4_n dff_one
-Aprbs5 s4 clock_digital null null s5 s5_n dff_zero
-Aprbs6 s5 clock_digital null null s6 s6_n dff_one
-Aprbs7 s6 clock_digital null null s7 s7_n dff_zero
-Afeedback [s6 s7] feedback prbs_xor
-Adata_p [s7] [data_p_source] data_dac
-Adata_n [s7_n] [data_n_source] data_dac
+* Data source: written by benches/deser_data.py
+* PRBS7 (x^7 + x^6 + 1, start state 0101101 from the output end), one period
+* repeated, 50 ps edges. A behavioural source of time sets no breakpoints,
+* and XSPICE gates would cut ngspice's trtol from 7 to 1 for the whole run.
+Bprbs prbs_level 0 V=pwl(time - 6.35e-08*floor(time/6.35e-08),
++ 0, 1, 4.5e-11, 1, 9.5e-11, 0, 5.45e-10, 0, 5.95e-10, 1, 1.045e-09, 1,
++ 1.095e-09, 0, 1.545e-09, 0, 1.595e-09, 1, 2.545e-09, 1, 2.595e-09, 0, 3.045e-09, 0,
++ 3.095e-09, 1, 5.045e-09, 1, 5.095e-09, 0, 5.545e-09, 0, 5.595e-09, 1, 6.545e-09, 1,
++ 6.595e-09, 0, 8.045e-09, 0, 8.095e-09, 1, 9.045e-09, 1, 9.095e-09, 0, 9.545e-09, 0,
++ 9.595e-09, 1, 1.0045e-08, 1, 1.0095e-08, 0, 1.1045e-08, 0, 1.1095e-08, 1, 1.1545e-08, 1,
++ 1.1595e-08, 0, 1.2045e-08, 0, 1.2095e-08, 1, 1.3545e-08, 1, 1.3595e-08, 0, 1.4045e-08, 0,
++ 1.4095e-08, 1, 1.5545e-08, 1, 1.5595e-08, 0, 1.6545e-08, 0, 1.6595e-08, 1, 1.7545e-08, 1,
++ 1.7595e-08, 0, 1.8545e-08, 0, 1.8595e-08, 1, 1.9045e-08, 1, 1.9095e-08, 0, 1.9545e-08, 0,
++ 1.9595e-08, 1, 2.0045e-08, 1, 2.0095e-08, 0, 2.0545e-08, 0, 2.0595e-08, 1, 2.1045e-08, 1,
++ 2.1095e-08, 0, 2.1545e-08, 0, 2.1595e-08, 1, 2.5045e-08, 1, 2.5095e-08, 0, 2.8045e-08, 0,
++ 2.8095e-08, 1, 2.8545e-08, 1, 2.8595e-08, 0, 3.1045e-08, 0, 3.1095e-08, 1, 3.2045e-08, 1,
++ 3.2095e-08, 0, 3.4045e-08, 0, 3.4095e-08, 1, 3.4545e-08, 1, 3.4595e-08, 0, 3.5045e-08, 0,
++ 3.5095e-08, 1, 3.5545e-08, 1, 3.5595e-08, 0, 3.7045e-08, 0, 3.7095e-08, 1, 3.9045e-08, 1,
++ 3.9095e-08, 0, 4.0045e-08, 0, 4.0095e-08, 1, 4.0545e-08, 1, 4.0595e-08, 0, 4.2045e-08, 0,
++ 4.2095e-08, 1, 4.2545e-08, 1, 4.2595e-08, 0, 4.3045e-08, 0, 4.3095e-08, 1, 4.4045e-08, 1,
++ 4.4095e-08, 0, 4.5045e-08, 0, 4.5095e-08, 1, 4.6545e-08, 1, 4.6595e-08, 0, 4.7045e-08, 0,
++ 4.7095e-08, 1, 4.7545e-08, 1, 4.7595e-08, 0, 4.8045e-08, 0, 4.8095e-08, 1, 4.8545e-08, 1,
++ 4.8595e-08, 0, 4.9545e-08, 0, 4.9595e-08, 1, 5.2045e-08, 1, 5.2095e-08, 0, 5.2545e-08, 0,
++ 5.2595e-08, 1, 5.3045e-08, 1, 5.3095e-08, 0, 5.5045e-08, 0, 5.5095e-08, 1, 5.6545e-08, 1,
++ 5.6595e-08, 0, 5.8045e-08, 0, 5.8095e-08, 1, 5.8545e-08, 1, 5.8595e-08, 0, 5.9545e-08, 0,
++ 5.9595e-08, 1, 6.0045e-08, 1, 6.0095e-08, 0, 6.1045e-08, 0, 6.1095e-08, 1, 6.2045e-08, 1,
++ 6.2095e-08, 0, 6.2545e-08, 0, 6.2595e-08, 1, 6.35e-08, 1)
+Bdata_p data_p_source 0 V={vcc-0.3} + 0.3*v(prbs_level)
+Bdata_n data_n_source 0 V={vcc} - 0.3*v(prbs_level)
+* End of the data source
 Rdata_p data_p_source data_p 50
 Rdata_n data_n_source data_n 50
-.model clock_adc adc_bridge(in_low=0.49 in_high=0.51 rise_delay=1p fall_delay=1p)
-.model dff_one d_dff(clk_delay=20p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
-.model dff_zero d_dff(clk_delay=20p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
-.model prbs_xor d_xor(rise_delay=1p fall_delay=1p)
-.model data_dac dac_bridge(out_low={vcc-0.3} out_high={vcc} t_rise=50p t_fall=50p)
 
 * Converters: one for the clock, one for each deserialiser's data
 Xconvert_clock clock_p clock_n CK2G VBT vcc vdd 0 rx_cml2cmos
@@ -83,12 +84,16 @@ Xwire_q3 Q3 0 cparasitic c=320f
 
 .control
 set num_threads=1
-tran 20p 150n
+tran 20p 140n
 let deser_supply = i(vdeser)*1000
-meas tran deser_vdd_ma avg deser_supply from=10n to=150n
+meas tran deser_vdd_ma avg deser_supply from=10n to=140n
 set wr_singlescale
 set wr_vecnames
 wrdata deser.txt v(clock_p) v(clock_n) v(data_p) v(data_n) v(ck05) v(q0) v(q1) v(q2) v(q3)
+
+* Time points and CPU time
+rusage all
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -191,6 +191,9 @@ let c2q_ps = c2q_worst*1e12
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "clock_to_shift0_ps = $&c2q_ps"
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -2,15 +2,11 @@
 
 .include spice/rx_clock.spice
 
-* Supplies through the package
-Vvcc vcc_board 0 {vcc}
-Rvcc vcc_board vcc_package 0.1
-Lvcc vcc_package VCC 1n
-Xdecap_vcc VCC 0 cap_cmim w=25.8e-6 l=25.8e-6 m=20
-Vvdd vdd_board 0 {vdd}
-Rvdd vdd_board vdd_package 0.1
-Lvdd vdd_package VDD 1n
-Xdecap_vdd VDD 0 cap_cmim w=25.8e-6 l=25.8e-6 m=10
+* Supplies through the package, without ripple: the steps and INL are phase
+* differences between holds a nanosecond apart, which a 200 MHz ripple would
+* move.
+.include benches/env/supply.spice
+Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply ripple_vpp=0
 
 * Bias of the slice, whose PTAT tails set the swings and headroom at each corner
 Xbias VICM VBFE VLFE VBT BIAS_OK VCC VDD 0 rx_bias
@@ -21,13 +17,16 @@ Vzero zero 0 0
 * 8 GHz quadrature clocks: 2 x 50 ohm, each line from VCC - 0.4 V to VCC, 20 ps
 * edges, Q 31.25 ps after I. Both lines start at their midpoint, so the
 * operating point leaves every pair balanced and thermally symmetric.
+* Behavioural sources of time repeat the 125 ps trapezoid. A repeating PWL
+* voltage source sets a breakpoint at every corner, eight every period for the
+* two pairs, and each one cuts ngspice's time step.
 Eref_i ref_i 0 VCC 0 1
-Vclock_ip ref_i clock_ip pwl(0 0.2 10p 0 52.5p 0 72.5p 0.4 115p 0.4 135p 0) r=10p
-Vclock_in ref_i clock_in pwl(0 0.2 10p 0.4 52.5p 0.4 72.5p 0 115p 0 135p 0.4) r=10p
+Bclock_ip ref_i clock_ip V=pwl(time < 10p ? time : time - 125p*floor((time - 10p)/125p), 0, 0.2, 10p, 0, 52.5p, 0, 72.5p, 0.4, 115p, 0.4, 135p, 0)
+Bclock_in ref_i clock_in V=pwl(time < 10p ? time : time - 125p*floor((time - 10p)/125p), 0, 0.2, 10p, 0.4, 52.5p, 0.4, 72.5p, 0, 115p, 0, 135p, 0.4)
 Rclock_ip clock_ip CKIP 50
 Rclock_in clock_in CKIN 50
-Vclock_qp ref_i clock_qp pwl(0 0.2 10p 0 52.5p 0 72.5p 0.4 115p 0.4 135p 0) td=31.25p r=10p
-Vclock_qn ref_i clock_qn pwl(0 0.2 10p 0.4 52.5p 0.4 72.5p 0 115p 0 135p 0.4) td=31.25p r=10p
+Bclock_qp ref_i clock_qp V=(time < 31.25p) ? 0.2 : pwl((time - 31.25p) < 10p ? (time - 31.25p) : (time - 31.25p) - 125p*floor(((time - 31.25p) - 10p)/125p), 0, 0.2, 10p, 0, 52.5p, 0, 72.5p, 0.4, 115p, 0.4, 135p, 0)
+Bclock_qn ref_i clock_qn V=(time < 31.25p) ? 0.2 : pwl((time - 31.25p) < 10p ? (time - 31.25p) : (time - 31.25p) - 125p*floor(((time - 31.25p) - 10p)/125p), 0, 0.2, 10p, 0.4, 52.5p, 0.4, 72.5p, 0, 115p, 0, 135p, 0.4)
 Rclock_qp clock_qp CKQP 50
 Rclock_qn clock_qn CKQN 50
 
@@ -210,7 +209,9 @@ Xw_c2n C2N 0 cparasitic c=32f
 * slow, and factoring took 60 % of the run
 .option klu
 
-* The last step changes a sign, so the run ends 2.85 ns after it
+* The last step changes a sign, so the run ends 2.85 ns after it. The 5 ps
+* step limit stays: at 10 ps rx_bias's core stopped with too small a time
+* step, and at 7 ps the steps read up to 0.26 ps away from the 5 ps run.
 .tran 5p 38.15n
 
 .control
@@ -341,6 +342,10 @@ let logic_supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata pi_step.txt dck eck reference c4q data_lines data_complements edge_lines edge_complements data_sign_i data_sign_i_complement data_sign_q data_sign_q_complement edge_sign_i edge_sign_i_complement edge_sign_q edge_sign_q_complement data_sources edge_sources data_sign_sources edge_sign_sources supply logic_supply
+
+* Time points and CPU time
+rusage all
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

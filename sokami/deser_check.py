@@ -11,7 +11,7 @@ from sokami import bits, waves
 FILE = "deser.txt"
 COLUMNS = ("clock_p", "clock_n", "data_p", "data_n", "ck05", "q0", "q1", "q2", "q3")
 
-# Supply ramp, divider start and pipeline fill
+# Divider start from the operating point and pipeline fill
 SETTLE = 8e-9
 
 

@@ -291,6 +291,9 @@ if failed eq 0
   echo "line_level_mv = $&line_level_mv"
   echo "offset_max_mv = $&offset_max_mv"
 end
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -192,6 +192,9 @@ foreach code 7 0
     print isolated_bit_low_mv long_run_low_mv input_compression_low_db ctle1_compression_low_db ctle2_compression_low_db front_delay_low_ps
   end
 end
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -62,6 +62,9 @@ if ctle2_pole_low_ghz < ctle2_pole_ghz
   let ctle2_pole_ghz = ctle2_pole_low_ghz
 end
 print ctle2_pole_ghz ctle2_pole_top_ghz ctle2_pole_low_ghz
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

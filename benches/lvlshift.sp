@@ -181,6 +181,9 @@ while k <= 6
   let k = k + 1
 end
 print rise_ns fall_ns levels_reached
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -87,6 +87,9 @@ if rl_low_db < rl_min_db
   let rl_min_db = rl_low_db
 end
 print rl_min_db rl_top_db rl_low_db
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

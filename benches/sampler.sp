@@ -299,6 +299,9 @@ echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "dac_step_mv = $&dac_step_mv"
 echo "dac_range_pos_mv = $&dac_range_pos_mv"
 echo "dac_range_neg_mv = $&dac_range_neg_mv"
+
+* CPU time
+shell python3 $ROOT/sokami/cpu_note.py ngspice
 .endc
 
 .end

@@ -102,7 +102,8 @@ def gain(name, value):
 
 def run(deck, fixture, tmp_path, name=None):
     """Run a deck on a fixture; returns the printed figures and the log."""
-    text = (ROOT / "benches" / deck).read_text()
+    # As signoff does, for the CPU note at the end of the control section
+    text = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT))
     for part in PARTS:
         text = text.replace(f".include {part}", (ROOT / part).read_text())
     assert ".include spice/rx_front.spice" in text

@@ -74,7 +74,8 @@ Esn SN CM2 OUT VSS -0.5
 
 
 def run(fixture, tmp_path, channel=CHANNEL):
-    text = (ROOT / "benches" / "front_offset.sp").read_text()
+    # As signoff does, for the CPU note at the end of the control section
+    text = (ROOT / "benches" / "front_offset.sp").read_text().replace("$ROOT", str(ROOT))
     assert ".include spice/rx_front.spice" in text
     assert ".include build/channel/channel.spice" in text
     text = text.replace(".include spice/rx_front.spice", KIT + fixture)

@@ -1,14 +1,4 @@
-"""CPU time notes that the CPU table reads from the benches' logs.
-
-A deck's control section ends with `shell python3 $ROOT/sokami/cpu_note.py
-ngspice`, which prints the CPU time of the ngspice process that runs it.
-ngspice's own `rusage` is no help here: this build has OpenMP, so its
-"Total elapsed time" and "Total analysis time" are wall clock, which counts
-the time that other jobs take on a shared machine. A command bench runs as
-`python3 -m sokami.cpu_note run COMMAND...`, which prints the CPU time of the
-command and everything that it started. Only the standard library is used,
-because a deck runs this file by path, outside the package.
-"""
+"""CPU time notes for the CPU table, printed at the end of a deck or a command bench."""
 
 import os
 import resource
@@ -49,7 +39,13 @@ def read_stat(pid):
 
 def ngspice_seconds(start=None, read=read_stat, ticks_per_second=None):
     """CPU seconds of the nearest ngspice among the ancestors of process
-    start (default: this one's parent)."""
+    start (default: this one's parent).
+
+    ngspice's own rusage is no help: this build has OpenMP, so its "Total
+    elapsed time" and "Total analysis time" are wall clock, which counts
+    the time that other jobs take on a shared machine. A deck runs this file
+    by path, outside the package, so it uses the standard library alone.
+    """
     ticks_per_second = ticks_per_second or os.sysconf("SC_CLK_TCK")
     pid = os.getppid() if start is None else start
     # ngspice's shell runs us through sh -c, which may or may not exec us

@@ -35,7 +35,7 @@ class Run:
 
 def notes(text, who, where):
     """CPU seconds of every note of `who` (ngspice or the bench) in a log."""
-    found = [(kind, value) for kind, value in NOTE.findall(text)]
+    found = NOTE.findall(text)
     if len(found) != len(NOTE_START.findall(text)):
         raise TimeError(f"{where}: garbled CPU note")
     values = []

@@ -549,6 +549,95 @@ pi_step run time
    10,572 at fast against 8,432 at slow on 6 ns), so they stay above the 4
    minutes planned.
 
+CI time
+-------
+
+CPU time of a deck
+   The CPU table took a deck's minutes from its files, from the command file
+   that signoff writes as a run starts to the log that it writes at the end,
+   which on a shared machine is wall time. ngspice's ``rusage`` is no better
+   here: this build has OpenMP, so its "Total elapsed time" and "Total
+   analysis time" are wall clock too. Two copies of one deck pinned to one
+   core read 9.7 s in ``rusage`` and 4.9 s of CPU time in ``/usr/bin/time``.
+   Every deck now ends its control section with a shell line that runs
+   ``sokami/cpu_note.py``, which reads the CPU ticks of the ngspice process
+   above it from /proc, and every command bench runs under ``python3 -m
+   sokami.cpu_note run``, which counts the command and all that it started.
+   The table adds up the faults' reruns and the drawn stages'
+   configurations, and times their other tools (extraction, LVS, a fault's
+   build) by their files, marked as wall time.
+
+XSPICE and trtol in the deser bench
+   The deser deck took 44,575 time points for 150 ns at typical, 12,075 of
+   them rejected. ngspice printed "Reducing trtol to 1 for xspice 'A'
+   devices": the XSPICE gates of its PRBS7 generator tightened the
+   truncation error check seven times for the whole run. The data now come
+   from a behavioural source of one PRBS7 period written by
+   ``benches/deser_data.py``, and the same 150 ns took 17,961 time points. Clock
+   sources without breakpoints alone gave nothing (459 CPU seconds against
+   433, within the spread of a loaded machine). On 30 ns pieces at typical a
+   100 ps step limit, smooth edges on the clock and data, and KLU changed the
+   Newton iterations by less than 1 %. A 10 ps limit took 6 % fewer,
+   trtol=10 took 11 % fewer but moved every CK05 and output edge by 3 to 5
+   ps, and trtol=20 took 37 % fewer and moved them by 13 to 18 ps, so trtol
+   stays at its default. The run is now 140 ns, which compares 264 bits after
+   the 8 ns settling time.
+
+pi_step's clocks and step limit
+   The deck's clocks were repeating PWL sources, whose corners are eight
+   breakpoints every 125 ps. Behavioural sources of the same trapezoids
+   (checked to 1e-14 V on a small deck) set none, and at cold the run fell
+   from 14,910 to 7,836 time points and from 63,766 to 41,633 Newton
+   iterations; the 5 ps step limit now sets the time points. A
+   10 ps limit stopped with too small a time step in rx_bias Q1 at 2.69 ns,
+   and with node damping in Q7 at 0.56 ns. A 7 ps limit ran in 5,661 points
+   but moved the step 15/16 from 1.94 to 2.21 ps and the window drift from
+   0.15 to 0.42 ps; reading the crossings with a cubic through four points
+   gave the same, so the solution moved and not its reading. The limit
+   stays at 5 ps.
+
+   With the bench supply network in both, the behavioural clocks delay
+   every reading at cold by 0.40 ps against the PWL clocks, which cancels in
+   the steps and the INL, and move single codes by at most 0.12 ps about that
+   mean. The supply network alone moved them by at most 0.08 ps. The earlier
+   runs above kept a deck that moved a code by 0.15 ps, so the behavioural
+   clocks stay.
+
+Results
+   ``signoff sim signoff/sokami.toml BENCH --corner C``, schematic, one
+   corner at a time on the 8-core machine shared with other simulations.
+   The CPU seconds are ngspice's own, read from /proc, except the typical
+   pi_step run before, which is ``/usr/bin/time`` over the whole ``signoff
+   sim`` (post script included). The same deck varied by up to 10 % from
+   run to run with the machine's load (533 and 589 s for equal iterations),
+   so the iterations are the better measure.
+
+   =======  =======  ======  ======  ==========  ===========  =================
+   bench    corner   before  after   iterations  figures      figures after
+                     (s)     (s)     before,     before
+                                     after
+   =======  =======  ======  ======  ==========  ===========  =================
+   pi_step  typical  405     264     --, 33,607  step 2.435,  step 2.334,
+                                                 INL 0.418,   INL 0.362,
+                                                 V_CE 1.304   V_CE 1.301
+   pi_step  cold     533     386     63,766,     step 2.436,  step 2.332,
+                                     41,633      INL 0.453,   INL 0.397,
+                                                 V_CE 1.282   V_CE 1.281
+   deser    typical  433     241     149,641,    0 errors in  0 errors in
+                                     67,612      284 bits     264 bits
+   deser    cold     437     185     127,590,    0 errors in  0 errors in
+                                     54,660      284 bits     264 bits
+   =======  =======  ======  ======  ==========  ===========  =================
+
+   The step is the largest of the 64 in ps and the INL in steps. Every run
+   was monotonic with no runt pulse or divider slip, and the deser runs
+   found no undecided bit. Neither bench reaches its share of the plan,
+   which would take 2.5 CPU minutes a corner for pi_step and 1.25 for deser
+   (signoff/pending, pi_step_run_time and deser_run_time). The devices'
+   evaluation sets the price of both, mostly the PSP MOSFETs': the matrix
+   load is 80 to 90 % of each run. The deser's time points are now set by
+   the truncation error and pi_step's by its 5 ps limit.
+
 Lane bench
 ----------
 

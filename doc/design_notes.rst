@@ -277,7 +277,8 @@ Bench CPU minutes
    of minutes for every bench and corner after ``make test``, read by
    ``python3 -m sokami.cputime`` from the run folders that signoff leaves.
    signoff records no CPU time of its own, so a deck bench's minutes there
-   are its wall time, from its command file to the end of its log.
+   were its wall time, from its command file to the end of its log, until
+   every bench printed its CPU time (CI time, CPU time of a deck).
 
    ============  =======  ======  =====  ==============================================
    bench         corner   before  after  run
@@ -571,7 +572,9 @@ XSPICE and trtol in the deser bench
    The deser deck took 44,575 time points for 150 ns at typical, 12,075 of
    them rejected. ngspice printed "Reducing trtol to 1 for xspice 'A'
    devices": the XSPICE gates of its PRBS7 generator tightened the
-   truncation error check seven times for the whole run. The data now come
+   truncation error check seven times for the whole run, as it must have done
+   in the lane's trial of XSPICE file sources (Time step limit, above). The
+   data now come
    from a behavioural source of one PRBS7 period written by
    ``benches/deser_data.py``, and the same 150 ns took 17,961 time points. Clock
    sources without breakpoints alone gave nothing (459 CPU seconds against

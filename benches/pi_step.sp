@@ -206,8 +206,10 @@ Xw_c2p C2P 0 cparasitic c=32f
 Xw_c2n C2N 0 cparasitic c=32f
 
 * KLU: at cold Sparse's pivoting fills the matrix in four times as much as at
-* slow, and factoring took 60 % of the run
-.option klu
+* slow, and factoring took 60 % of the run. On the bench supply network KLU's
+* operating point failed at slow (gmin and source stepping and the transient
+* operating point) until rshunt put 1 nS from every node to ground.
+.option klu rshunt=1e9
 
 * The last step changes a sign, so the run ends 2.85 ns after it. The 5 ps
 * step limit stays: at 10 ps rx_bias's core stopped with too small a time

@@ -599,6 +599,12 @@ pi_step's clocks and step limit
    gave the same, so the solution moved and not its reading. The limit
    stays at 5 ps.
 
+   On the bench supply network KLU's operating point failed at slow: gmin
+   stepping, source stepping and the transient operating point all gave up.
+   With rshunt=1e9, 1 nS from every node to ground as in the lane, it
+   converged, and at cold the largest step moved by 0.002 ps, the INL by
+   0.001 steps and V_CE by 0.8 mV against the run without it.
+
    With the bench supply network in both, the behavioural clocks delay
    every reading at cold by 0.40 ps against the PWL clocks, which cancels in
    the steps and the INL, and move single codes by at most 0.12 ps about that
@@ -611,21 +617,25 @@ Results
    corner at a time on the 8-core machine shared with other simulations.
    The CPU seconds are ngspice's own, read from /proc, except the typical
    pi_step run before, which is ``/usr/bin/time`` over the whole ``signoff
-   sim`` (post script included). The same deck varied by up to 10 % from
-   run to run with the machine's load (533 and 589 s for equal iterations),
-   so the iterations are the better measure.
+   sim`` (post script included), and so is the slow run after. The same
+   work varied by up to a quarter in CPU time with the machine's load (533
+   and 589 s at cold for equal iterations, 264 and 328 s at typical without
+   and with rshunt), so the iterations are the better measure.
 
    =======  =======  ======  ======  ==========  ===========  =================
    bench    corner   before  after   iterations  figures      figures after
                      (s)     (s)     before,     before
                                      after
    =======  =======  ======  ======  ==========  ===========  =================
-   pi_step  typical  405     264     --, 33,607  step 2.435,  step 2.334,
-                                                 INL 0.418,   INL 0.362,
-                                                 V_CE 1.304   V_CE 1.301
-   pi_step  cold     533     386     63,766,     step 2.436,  step 2.332,
-                                     41,633      INL 0.453,   INL 0.397,
-                                                 V_CE 1.282   V_CE 1.281
+   pi_step  typical  405     328     --, 33,679  step 2.435,  step 2.336,
+                                                 INL 0.418,   INL 0.363,
+                                                 V_CE 1.304   V_CE 1.300
+   pi_step  slow     --      322     --          --           step 2.187,
+                                                              INL 0.319,
+                                                              V_CE 1.137
+   pi_step  cold     533     370     63,766,     step 2.436,  step 2.334,
+                                     41,677      INL 0.453,   INL 0.398,
+                                                 V_CE 1.282   V_CE 1.280
    deser    typical  433     241     149,641,    0 errors in  0 errors in
                                      67,612      284 bits     264 bits
    deser    cold     437     185     127,590,    0 errors in  0 errors in

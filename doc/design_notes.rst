@@ -633,20 +633,31 @@ Results
    pi_step  slow     --      322     --          --           step 2.187,
                                                               INL 0.319,
                                                               V_CE 1.137
+   pi_step  fast     --      418     --, 44,732  --           step 2.318,
+                                                              INL 0.319,
+                                                              V_CE 1.466
    pi_step  cold     533     370     63,766,     step 2.436,  step 2.334,
                                      41,677      INL 0.453,   INL 0.398,
                                                  V_CE 1.282   V_CE 1.280
    deser    typical  433     241     149,641,    0 errors in  0 errors in
                                      67,612      284 bits     264 bits
+   deser    slow     --      186     --, 48,152  --           0 errors in
+                                                              264 bits
+   deser    fast     --      279     --, 83,452  --           0 errors in
+                                                              264 bits
    deser    cold     437     185     127,590,    0 errors in  0 errors in
                                      54,660      284 bits     264 bits
    =======  =======  ======  ======  ==========  ===========  =================
 
    The step is the largest of the 64 in ps and the INL in steps. Every run
    was monotonic with no runt pulse or divider slip, and the deser runs
-   found no undecided bit. Neither bench reaches its share of the plan,
-   which would take 2.5 CPU minutes a corner for pi_step and 1.25 for deser
-   (signoff/pending, pi_step_run_time and deser_run_time). The devices'
+   found no undecided bit. Over the four corners pi_step took 24.0 CPU
+   minutes here and deser 14.9. The corners run before and after fell to 74
+   % and 49 % of their CPU time, so from the CI run of an earlier change (23
+   and 17 minutes on a quieter machine) we expect about 17 and 8 minutes in
+   CI, an estimate until CI runs. Neither bench reaches its share of the
+   plan, which would take 2.5 CPU minutes a corner for pi_step and 1.25 for
+   deser (signoff/pending, pi_step_run_time and deser_run_time). The devices'
    evaluation sets the price of both, mostly the PSP MOSFETs': the matrix
    load is 80 to 90 % of each run. The deser's time points are now set by
    the truncation error and pi_step's by its 5 ps limit.

@@ -205,22 +205,42 @@ def verdict(total, target=TARGET_MINUTES, limit=LIMIT_MINUTES):
     return f"CPU minutes in all: {total:.1f}, within the target of {target}", True
 
 
+def listed_as_open(pending, key="ci_run_time"):
+    """Whether the open items list the CPU sum under its key."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as error:
+        raise TimeError(f"cannot read the open items: {error}") from None
+    return any(line.split()[:1] == [key] for line in text.splitlines())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", nargs="?", default="build/signoff")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="open items, which must list ci_run_time while the sum is over the limit")
     arguments = parser.parse_args(argv)
     try:
         runs = collect(arguments.root)
+        lines, total = table(runs)
+        line, within = verdict(total)
+        listed = within or listed_as_open(arguments.pending)
     except (TimeError, OSError) as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1
-    lines, total = table(runs)
-    line, within = verdict(total)
     print("\n".join(lines))
     print(line)
     if any(run.source == "wall" for run in runs):
         print("note: rows from wall are tools other than benches, timed by their files")
-    return 0 if within else 1
+
+    # A sum over the limit is unmet, and stands on the open items until it is met
+    if not within:
+        if not listed:
+            print("cputime: the sum is over the limit and signoff/pending has no ci_run_time row",
+                  file=sys.stderr)
+            return 1
+        print("note: the sum is over the limit, unmet, and listed as ci_run_time on signoff/pending")
+    return 0
 
 
 if __name__ == "__main__":

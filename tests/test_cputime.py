@@ -110,12 +110,31 @@ def test_verdict_flags_the_target_and_fails_over_the_limit():
     assert not within and "over the limit of 180" in line
 
 
-def test_main_prints_the_table_and_fails_over_the_limit(tmp_path, capsys):
-    command_run(tmp_path, "lane", "typical", bench_text(150 * 60.0))
-    assert cputime.main([str(tmp_path)]) == 0
+def test_main_prints_the_table_and_needs_the_open_item_over_the_limit(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nlane_run_time   unmet plan\n")
+    command_run(runs, "lane", "typical", bench_text(150 * 60.0))
+    assert cputime.main([str(runs), "--pending", str(pending)]) == 0
     assert "over the target of 120" in capsys.readouterr().out
-    command_run(tmp_path, "lane", "slow", bench_text(40 * 60.0))
-    assert cputime.main([str(tmp_path)]) == 1
+
+    # Over the limit without its open item fails; with it, it is printed as unmet
+    command_run(runs, "lane", "slow", bench_text(40 * 60.0))
+    assert cputime.main([str(runs), "--pending", str(pending)]) == 1
+    pending.write_text("# open items\nci_run_time   unmet plan: 190 CPU minutes\n")
+    assert cputime.main([str(runs), "--pending", str(pending)]) == 0
+    assert "over the limit, unmet" in capsys.readouterr().out
+
+    # A missing list fails too
+    assert cputime.main([str(runs), "--pending", str(tmp_path / "absent")]) == 1
+
+
+def test_open_item_key_is_the_first_word(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("lane_run_time   see ci_run_time\n# ci_run_time in a comment\n")
+    assert not cputime.listed_as_open(pending)
+    pending.write_text("ci_run_time   unmet plan\n")
+    assert cputime.listed_as_open(pending)
 
 
 def test_missing_or_garbled_input_fails(tmp_path):

@@ -51,11 +51,16 @@ doc/%_layout.png: build/gds/%.gds layout/png.py
 	@mkdir -p build/gds/$*.tmp
 	TMPDIR=$(CURDIR)/build/gds/$*.tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-# Channel model
-channel: build/channel/channel.spice
+# Channel models
+# front_step takes the lowest code through the 3 dB channel, because through
+# 14 dB its lone bit is lost to ISI before compression is tested
+channel: build/channel/channel.spice build/channel/channel_3db.spice
 
 build/channel/channel.spice: sokami/channel.py
 	$(PYTHON) -m sokami.channel --out $@
+
+build/channel/channel_3db.spice: sokami/channel.py
+	$(PYTHON) -m sokami.channel --loss 3 --name channel_3db --out $@
 
 .PHONY: channel-check plots
 

@@ -1,6 +1,7 @@
 """RLGC model of the host trace and module connector, and its ngspice subcircuit."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -278,8 +279,10 @@ def _side_lines(channel, side, start, end):
     return lines
 
 
-def netlist(channel):
-    """Text of the ngspice subcircuit `channel INP INN OUTP OUTN`, ground node 0."""
+def netlist(channel, name="channel"):
+    """Text of the ngspice subcircuit `NAME INP INN OUTP OUTN`, ground node 0."""
+    if not re.fullmatch(r"[A-Za-z_]\w*", name):
+        raise ValueError(f"'{name}' is not a subcircuit name")
     parameters = channel.parameters
     line_loss_db = 20 * np.log10(np.e) * channel.attenuation
     header = [
@@ -298,10 +301,10 @@ def netlist(channel):
         f"* {len(channel.skin_resistance)} skin branches (parallel R-L) and "
         f"{len(channel.dielectric_resistance)} dielectric branches (series R-C) a section",
         "",
-        ".subckt channel INP INN OUTP OUTN",
+        f".subckt {name} INP INN OUTP OUTN",
     ]
     body = _side_lines(channel, "p", "INP", "OUTP") + _side_lines(channel, "n", "INN", "OUTN")
-    return "\n".join(header + body + [".ends channel", ""])
+    return "\n".join(header + body + [f".ends {name}", ""])
 
 
 def plot_loss(channel, path):
@@ -341,15 +344,26 @@ def main(argv=None):
                                      description="Write the channel subcircuit and its loss plot.")
     parser.add_argument("--out", help="subcircuit file to write")
     parser.add_argument("--plot", help="PNG of the insertion loss to write")
+    parser.add_argument("--loss", type=float, default=Parameters.loss_db,
+                        help="differential insertion loss at 8 GHz in dB (default %(default)g)")
+    parser.add_argument("--name", default="channel", help="subcircuit name (default %(default)s)")
     arguments = parser.parse_args(argv)
     if not arguments.out and not arguments.plot:
         parser.error("give --out, --plot or both")
+    if not arguments.loss > 0:
+        parser.error("the loss must be above 0 dB")
+    if not re.fullmatch(r"[A-Za-z_]\w*", arguments.name):
+        parser.error(f"'{arguments.name}' is not a subcircuit name")
 
-    channel = design()
+    try:
+        channel = design(Parameters(loss_db=arguments.loss))
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     if arguments.out:
         path = Path(arguments.out)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist(channel))
+        path.write_text(netlist(channel, arguments.name))
     if arguments.plot:
         plot_loss(channel, arguments.plot)
     loss = insertion_loss_db(channel, [channel.parameters.frequency])[0]

@@ -63,6 +63,58 @@ def test_unreachable_fit_fails():
         model.design(model.Parameters(loss_db=14.0, ladder_delay=5e-12))
 
 
+# Command line
+
+def test_command_line_writes_a_3db_channel_under_its_own_name(tmp_path):
+    path = tmp_path / "channel_3db.spice"
+    assert model.main(["--loss", "3", "--name", "channel_3db", "--out", str(path)]) == 0
+    lines = path.read_text().splitlines()
+    assert "3 dB at 8 GHz" in lines[1]
+    assert ".subckt channel_3db INP INN OUTP OUTN" in lines
+    assert lines[-1] == ".ends channel_3db"
+    assert ".subckt channel INP INN OUTP OUTN" not in lines
+
+    # Same model and delay, a quarter of the 14 dB channel's loss at 4 GHz
+    mild = model.design(model.Parameters(loss_db=3.0))
+    assert path.read_text() == model.netlist(mild, "channel_3db")
+    assert model.insertion_loss_db(mild, [8e9])[0] == pytest.approx(3.0, abs=0.01)
+    assert mild.line_delay == pytest.approx(700e-12)
+    assert 1.0 < model.insertion_loss_db(mild, [4e9])[0] < 2.0
+
+
+def test_command_line_default_is_the_14db_channel(tmp_path, design):
+    path = tmp_path / "channel.spice"
+    assert model.main(["--out", str(path)]) == 0
+    assert path.read_text() == model.netlist(design)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--loss", "0"],
+    ["--loss", "-3"],
+    ["--loss", "three"],
+    ["--name", "channel 3db"],
+    ["--name", "3db"],
+])
+def test_command_line_refuses_a_bad_loss_or_name(tmp_path, arguments):
+    path = tmp_path / "channel.spice"
+    with pytest.raises(SystemExit) as stop:
+        model.main(arguments + ["--out", str(path)])
+    assert stop.value.code != 0
+    assert not path.exists()
+
+
+def test_command_line_fails_on_a_loss_the_ladder_cannot_hold(tmp_path, capsys):
+    path = tmp_path / "channel.spice"
+    assert model.main(["--loss", "40", "--out", str(path)]) == 1
+    assert "error:" in capsys.readouterr().err
+    assert not path.exists()
+
+
+def test_netlist_refuses_a_bad_name(design):
+    with pytest.raises(ValueError):
+        model.netlist(design, "channel 3db")
+
+
 # Measurement pieces
 
 def trapezoid(time, amplitude, start, width=UI, edge=15e-12):

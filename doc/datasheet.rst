@@ -218,7 +218,8 @@ cold the deck with the samplers' starting states ran.
      - 313 / 287
      - 302 / 205
      - 150 (own rows)
-     - front_step, at the decision instant
+     - front_step, top code through 14 dB, lowest through 3 dB, at the
+       decision instant
    * - largest V_CE over the front_step transient (V)
      - 1.356
      - 1.273

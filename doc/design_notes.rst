@@ -810,8 +810,98 @@ V_CE of rx_bias's helper
 Ripple build-up
    The package resonance builds the die's ripple up over its first period: the
    first crest is 30 mV above the operating point and the later ones 40 mV.
-   front_step therefore starts its pattern at 5 ns, so that both long runs sit
-   near the second crest.
+   front_step therefore starts its pattern so that both long runs reach the
+   pads near the second crest (6.7 ns at typical).
+
+Lone bit without a channel
+   front_step drove the pads directly, so the lone bit after a run of seven
+   arrived at full swing and the top code boosted it (363 mV at typical and
+   390 mV at slow). The case that matters is a ±350 mV run followed by a
+   lone bit that the channel has shrunk. The deck now drives the lane's
+   800 mVppd, 100 Ω driver with 15 ps edges through the coupling capacitors
+   and the channel model. The top code goes through the 14 dB channel and the
+   lowest code through a 3 dB channel of the same model, which ``make
+   channel`` builds beside it. Through 14 dB the lowest code would lose the
+   lone bit to ISI alone, because the pulse's first post-cursor is near half
+   its main cursor and code 0 droops at 8 GHz (3.4 dB at slow), and that
+   tests no compression.
+
+   Each lone bit is read at its decision instant: its start at the driver,
+   plus the mean delay of the pattern's six crossings at SP, plus half a UI.
+   An edge at SP that never comes, as when a lone bit does not cross, leaves
+   its code without figures. The long-run levels are read a bit and a half
+   ahead of each node's own crossing out of the run, because through 14 dB
+   the pads' edge has begun half a bit ahead of that crossing. The stages'
+   gains on the long runs replace the compression figures, whose small-signal
+   reference needed an AC run (see front_step run time).
+
+   Through the channels the top code misses the 150 mV row at every corner,
+   and the lowest code meets it, by 1.1 mV at cold (front_step, schematic
+   with rx_ctle1 and rx_ctle2 extracted, one run a corner). The top code's
+   miss is on signoff/pending. No circuit was changed.
+
+   =======  ===============  ============  =====  =======
+   corner   top code,        lowest code,  V_CE   CPU
+            14 dB (mV)       3 dB (mV)     (V)    (s)
+   =======  ===============  ============  =====  =======
+   typical  145.9            208.6         1.354  192
+   slow     139.5            153.6         1.264  166
+   fast     140.3            245.8         1.515  181
+   cold     144.0            151.1         1.288  177
+   =======  ===============  ============  =====  =======
+
+front_step run time
+   front_step took 18 CPU minutes over the four corners in the CI run before
+   this change, against 5 planned. Most of it was the 2 ps step limit over
+   8 ns a code, and four operating points, because each code's AC run solved
+   its own. We measured each lever at typical by the user time of the whole
+   run (ngspice, one thread, and the V_CE scan):
+
+   ======================================  =====  ==============================
+   deck                                    CPU s  what it bought
+   ======================================  =====  ==============================
+   before, no channel, 2 ps, clocks        325
+   running from the start, 16 zeros of
+   lead-in, an AC run at each code
+   channel, clocks at rest until the       291    time points of a code from
+   pattern, eight zeros of lead-in                5,646 to 4,348
+   step limit 5 ps                         199    a code's transient from 100
+                                                  to 55 s
+   no AC run                               170    its operating point took 22 s
+                                                  at the top code and 11 s at
+                                                  the lowest
+   step limit 3 ps                         224    the lone bit 0.6 mV nearer
+                                                  the 2 ps reading at cold
+   step pacer through the pattern,         192    the settle's time points from
+   20 ps limit ahead of it, kept                  about 1,770 to 265
+   ======================================  =====  ==============================
+
+   A coarser step reads the lone bit low. At cold the lowest code read
+   151.7 mV at 2 ps, 150.5 at 3 ps and 149.9 at 5 ps, across the 150 mV row,
+   so a plain 5 ps limit does not serve. A 10 ps limit took the run to 122 s,
+   with the lone bit 2.5 and 5.0 mV below the 2 ps reading at typical, but it
+   stopped with too small a step in rx_bias's core once the clocks moved by
+   10 ps, and at 20 ps it stopped in the same core. The clocks as clipped
+   sines, a behavioural source that sets no breakpoints, stopped in a sampler
+   at 10 ps.
+
+   Half the time points went to the 5.3 ns of settle ahead of the pattern,
+   where nothing switches, so the step limit is now 20 ps and a pacer holds
+   the step through the pattern: a 35 GHz sine on a dummy 1 pF from
+   clock_start on, whose truncation error keeps the step near 1.5 ps. It read
+   151.1 mV at cold. A 23 GHz pacer read 1 mV below the 3 ps limit at
+   typical. The settle itself stays, because the first crest of the die
+   ripple is 10 mV lower than the second and a pattern on it would read V_CE
+   low.
+
+   The operating points under KLU start with dynamic gmin stepping and take
+   3,216 and 1,885 Newton iterations. Under Sparse they take about 610
+   (7.6 and 6.6 s), but Sparse's transient of the lowest code took 111 s
+   against KLU's 57 s at 5 ps, so the deck stays on KLU.
+
+   Over the four corners the deck now takes 11.9 CPU minutes (166 to 192 s
+   a corner, on a machine with every core busy), against the 5 planned
+   (signoff/pending, front_step_run_time).
 
 Logic
 -----

@@ -34,8 +34,9 @@ Plan review
        γ = 4 CTLE1 compresses and the lone bit after the run is lost.
      - high
      - rx_input at about 0 dB with γ_in ≈ 8, and γ1 ≥ 8 at every code.
-     - front_step at every corner, printing each stage's compression (own
-       rows front_isolated_bit, front_isolated_bit_low)
+     - front_step at every corner, the top code through the 14 dB channel
+       and the lowest through 3 dB, printing each stage's gain on the long
+       runs (own rows front_isolated_bit, front_isolated_bit_low)
    * - 3
      - Before lock the data samplers sit anywhere in the UI, so every CTLE
        code scores alike in the code search.

@@ -37,6 +37,22 @@ R2 QN VSS 1k
 
 ENVIRONMENT = ("benches/env/supply.spice", "benches/env/samplers.spice")
 
+# Matched lossless lines in place of the channel models, a delay each. Without
+# rel=10 the lines' breakpoints stall the time step on these ideal fronts.
+LONG_DELAY = 800e-12
+SHORT_DELAY = 700e-12
+
+
+def ideal_channel(name, delay):
+    return "\n".join([f".subckt {name} INP INN OUTP OUTN",
+                      f"Tp INP 0 OUTP 0 z0=50 td={delay:.6g} rel=10",
+                      f"Tn INN 0 OUTN 0 z0=50 td={delay:.6g} rel=10",
+                      f".ends {name}"])
+
+
+CHANNELS = {"build/channel/channel.spice": ideal_channel("channel", LONG_DELAY),
+            "build/channel/channel_3db.spice": ideal_channel("channel_3db", SHORT_DELAY)}
+
 # Our own bench parts that a deck includes, inlined before the fixture goes in
 PARTS = ("benches/env/front_ac.spice", "benches/env/ctle1_tracking.control")
 
@@ -100,9 +116,11 @@ def gain(name, value):
     return f"E{name} OUT VSS IN_P IN_N {{{value}}}"
 
 
-def run(deck, fixture, tmp_path, name=None):
+def run(deck, fixture, tmp_path, name=None, channels=None):
     """Run a deck on a fixture; returns the printed figures and the log."""
     text = (ROOT / "benches" / deck).read_text()
+    for include, channel in (channels or CHANNELS).items():
+        text = text.replace(f".include {include}", channel)
     for part in PARTS:
         text = text.replace(f".include {part}", (ROOT / part).read_text())
     assert ".include spice/rx_front.spice" in text
@@ -311,7 +329,7 @@ def step_front(sign=1.0, inner=("S1", "S2"), delay=0, offset=0, extra=()):
         stage3 = "\n".join([
             f"E3d D3A VSS IN_P IN_N {{2*{scale}}}",
             "R3d D3A D3B 50",
-            f"T3 D3B VSS D3C VSS z0=50 td={delay}",
+            f"T3 D3B VSS D3C VSS z0=50 td={delay} rel=10",
             "R3e D3C VSS 50",
             f"B3 OUT VSS V=V(D3C)+{offset}",
         ])
@@ -320,27 +338,45 @@ def step_front(sign=1.0, inner=("S1", "S2"), delay=0, offset=0, extra=()):
     return front(gain("1", 1), stage2, stage3, inner=inner, extra=extra)
 
 
-def test_front_step_reads_compression_and_the_isolated_bit(tmp_path):
+def test_front_step_reads_each_stage_on_the_runs_and_the_isolated_bit(tmp_path):
     figures, log = run("front_step.sp", step_front(), tmp_path)
     assert not failed(figures, log, "isolated_bit_low_mv")
     pad = 0.4
     compressed = 2 * LIMIT * math.tanh(pad / LIMIT)
-    assert figures["input_compression_db"] == pytest.approx(0, abs=0.02)
-    assert figures["ctle1_compression_db"] == pytest.approx(20 * math.log10(compressed / (2 * pad)), abs=0.02)
-    assert figures["ctle2_compression_db"] == pytest.approx(0, abs=0.02)
+    assert figures["input_run_gain"] == pytest.approx(1, abs=0.002)
+    assert figures["ctle1_run_gain"] == pytest.approx(compressed / pad, abs=0.002)
+    assert figures["ctle2_run_gain"] == pytest.approx(0.5, abs=0.002)
+    assert figures["input_run_gain_low"] == pytest.approx(1, abs=0.002)
+    assert figures["ctle1_run_gain_low"] == pytest.approx(compressed / pad, abs=0.002)
+    assert figures["ctle2_run_gain_low"] == pytest.approx(1, abs=0.002)
     assert figures["long_run_mv"] == pytest.approx(1000 * 0.5 * compressed, rel=0.01)
     assert figures["isolated_bit_mv"] == pytest.approx(1000 * 0.5 * compressed, rel=0.01)
     assert figures["long_run_low_mv"] == pytest.approx(1000 * compressed, rel=0.01)
     assert figures["isolated_bit_low_mv"] == pytest.approx(1000 * compressed, rel=0.01)
+    assert figures["front_delay_ps"] == pytest.approx(0, abs=1)
+    assert figures["front_delay_low_ps"] == pytest.approx(0, abs=1)
+
+
+# The two lines differ in delay alone, so each code's channel delay names the
+# channel that it went through
+@pytest.mark.parametrize("long, short", [(LONG_DELAY, SHORT_DELAY), (SHORT_DELAY, LONG_DELAY)])
+def test_front_step_takes_the_top_code_through_14db_and_the_lowest_through_3db(tmp_path, long, short):
+    channels = {"build/channel/channel.spice": ideal_channel("channel", long),
+                "build/channel/channel_3db.spice": ideal_channel("channel_3db", short)}
+    figures, log = run("front_step.sp", step_front(), tmp_path, channels=channels)
+    assert not failed(figures, log, "isolated_bit_low_mv")
+    assert figures["channel_delay_ps"] == pytest.approx(1e12 * long, abs=1)
+    assert figures["channel_delay_low_ps"] == pytest.approx(1e12 * short, abs=1)
 
 
 def test_front_step_reads_the_bit_at_the_eye_centre_behind_the_delay(tmp_path):
-    # At the pads' bit centres, 40 ps ahead of the delayed bit, the output
-    # still holds the run before it, so a reading that missed the delay
-    # would come out negative
+    # At the driver's bit centres plus the channel's delay, 40 ps ahead of
+    # the delayed bit, the output still holds the run before it, so a reading
+    # that missed the front end's delay would come out negative
     figures, log = run("front_step.sp", step_front(delay="40p"), tmp_path)
     assert not failed(figures, log, "isolated_bit_mv")
     compressed = 2 * LIMIT * math.tanh(0.4 / LIMIT)
+    assert figures["channel_delay_ps"] == pytest.approx(1e12 * LONG_DELAY, abs=1)
     assert figures["front_delay_ps"] == pytest.approx(40, abs=1)
     assert figures["front_delay_low_ps"] == pytest.approx(40, abs=1)
     assert figures["isolated_bit_mv"] == pytest.approx(1000 * 0.5 * compressed, rel=0.01)
@@ -362,9 +398,20 @@ def test_front_step_fails_on_an_inverted_output(tmp_path):
     assert figures.get("isolated_bit_mv", -1) < 0
 
 
+def test_front_step_prints_no_figure_when_the_lone_bit_is_lost(tmp_path):
+    # A 150 ps pole holds the output above zero through the lone zero, so its
+    # edge search would run on to the next run's edge
+    fixture = front(gain("1", 1), gain("2", 1), transfer("3", [1], [150e-12, 1]))
+    figures, log = run("front_step.sp", fixture, tmp_path)
+    assert failed(figures, log, "isolated_bit_mv")
+    assert failed(figures, log, "isolated_bit_low_mv")
+    assert "isolated_bit_mv" not in figures
+    assert "an edge at SP is lost" in log
+
+
 def test_front_step_fails_without_the_inner_nodes(tmp_path):
     figures, log = run("front_step.sp", step_front(inner=("T1", "T2")), tmp_path)
-    assert failed(figures, log, "ctle1_compression_db")
+    assert failed(figures, log, "ctle1_run_gain")
 
 
 # V_CE over the transients: S1P and S1N reach 2.2 V on their long runs, and

@@ -50,7 +50,7 @@ corner, and compares 280 of them; a short run proves no error rate.
 | first CTLE zero over input pole, code farthest from 1 | 0.929 | 1.150 | 0.869 | 1.096 | 0.8 to 1.25 | frontend_ac, all eight codes |
 | rx_ctle2 output pole (GHz) | 23.3 | 19.1 | 28.2 | 20.4 | 16 (own row) | frontend_ac |
 | return loss, worst to 8 GHz (dB) |  | 10.13 | 10.16 |  | 8 at slow and fast | return_loss, CAL switches in |
-| lone bit after a run, top / lowest code (mV) | 363 / 275 | 390 / 212 | 320 / 299 | 308 / 208 | 150 (own rows) | front_step, at the decision instant |
+| lone bit after a run, top / lowest code (mV) | 363 / 275 | 390 / 212 | 320 / 299 | 308 / 208 | 150 (own rows) | front_step, top code through 14 dB, lowest through 3 dB, at the decision instant |
 | largest V_CE over the front_step transient (V) | 1.356 | 1.273 | 1.516 | 1.288 | 1.5 (own row) | front_step, with ripple |
 | sampler offset after trim, worst of 20 samples (mV) | 1.93 | | | | 8 | sampler, 20 mismatch samples |
 | front-end offset left after FTRIM, 20 samples (mV) | 1.83 to 3.58 in 7 samples; 13 found no operating point | | | | 8 (own row) | front_offset, node damping; on signoff/pending |

@@ -844,10 +844,10 @@ Lone bit without a channel
    corner   top code,        lowest code,  V_CE   CPU
             14 dB (mV)       3 dB (mV)     (V)    (s)
    =======  ===============  ============  =====  =======
-   typical  145.9            208.6         1.354  192
-   slow     139.5            153.6         1.264  166
-   fast     140.3            245.8         1.515  181
-   cold     144.0            151.1         1.288  177
+   typical  145.9            208.6         1.354  183
+   slow     139.5            153.6         1.264  163
+   fast     140.3            245.8         1.515  159
+   cold     144.0            151.1         1.288  160
    =======  ===============  ============  =====  =======
 
 front_step run time
@@ -872,7 +872,7 @@ front_step run time
                                                   the lowest
    step limit 3 ps                         224    the lone bit 0.6 mV nearer
                                                   the 2 ps reading at cold
-   step pacer through the pattern,         192    the settle's time points from
+   step pacer through the pattern,         183    the settle's time points from
    20 ps limit ahead of it, kept                  about 1,770 to 265
    ======================================  =====  ==============================
 
@@ -899,7 +899,7 @@ front_step run time
    (7.6 and 6.6 s), but Sparse's transient of the lowest code took 111 s
    against KLU's 57 s at 5 ps, so the deck stays on KLU.
 
-   Over the four corners the deck now takes 11.9 CPU minutes (166 to 192 s
+   Over the four corners the deck now takes 11.1 CPU minutes (159 to 183 s
    a corner, on a machine with every core busy), against the 5 planned
    (signoff/pending, front_step_run_time).
 

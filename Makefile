@@ -7,9 +7,9 @@ CONFIG := signoff/sokami.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists subcircuits layout channel lane test pytest signoff crossed clean
+.PHONY: all netlists subcircuits layout merged channel lane test pytest signoff crossed clean
 
-all: netlists subcircuits layout channel
+all: netlists subcircuits layout merged channel
 
 # Leaf cells
 netlists: $(NETLISTS)
@@ -41,6 +41,22 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds/$*.tmp
 	TMPDIR=$(CURDIR)/build/gds/$*.tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@ >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; exit 1; }
+
+# Drawn cells with their switches merged
+# Magic extracts a multi-finger MOSFET as one device a finger. The benches
+# simulate these netlists instead (extracted in each drawn cell's entry), with
+# every switch one device of the summed width, gate count and junctions.
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+.PRECIOUS: build/magic/%.spice
+
+build/magic/%.spice: build/gds/%.gds build/xschem/%.spice layout/extract.toml
+	@mkdir -p build/magic
+	signoff extract layout/extract.toml $* --to build/magic --out build/magic/$*.run >build/magic/$*.log 2>&1 || { cat build/magic/$*.log; exit 1; }
+	@test -s $@ || { cat build/magic/$*.log; exit 1; }
+
+build/merged/%.spice: build/magic/%.spice sokami/merge_fingers.py
+	$(PYTHON) -m sokami.merge_fingers $< --out $@
 
 # Pictures of the drawn stages, for the documents
 .PHONY: layout-png

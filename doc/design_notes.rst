@@ -1669,6 +1669,43 @@ The model's eye was a fifth too tall
    swings of a pattern as if they were compressed as much as a long run
    (signoff/pending, model_compression).
 
+One DC sweep for front_offset
+   With the extracted stages, 13 of the 20 samples found no operating point
+   in the CI run, each of their 12 to 18 points being a cold start. The bench
+   now runs its whole search as one DC sweep over a point source that
+   B-sources decode into the CTLE2 and FTRIM inputs and the line level, so
+   each point starts from the solution before it. A full scan of the 31
+   FTRIM codes at each CTLE2 code replaces the binary search and walks, 132
+   points in all. The search, the figures and the line and CAL check are as
+   before, on the merged stages (below) and the bench supply network.
+
+   The nominal sweep (no mismatch) runs with 1 nS from every node to ground,
+   as in the lane, and 200 Newton iterations a point. It needed 2,830
+   iterations (20 CPU s) for its first point and about 30 for each point
+   after it (0.15 s).
+   Without the shunt, a point from which Newton failed spent over 90 s in
+   ngspice's fallback. ngspice falls back to a cold start, with gmin stepping
+   and without node damping, wherever Newton from the point before fails,
+   and that happened at every point where the FTRIM sign or a CTLE2 bit
+   flipped together with other bits. Both go through rx_lvlshift_strong, and
+   with that shifter replaced by ideal sources in a scratch copy the CTLE2
+   step converged. The sweep therefore flips the sign only at magnitude 0
+   and changes CTLE2 one bit at a time through code 5, which made the sign
+   step converge on the nominal sample.
+
+   With mismatch it is not enough. On sample 2, Newton from the point before
+   also failed at plain FTRIM steps, such as FTRIM 0 to 1 at code 0, and two
+   of the first eight points fell back. None of the following removed those
+   fallbacks on sample 2 or on the nominal CTLE2 step: 1,000 iterations a
+   point, shunts of 100 nS and 1 µS, gmin of 0.1 nS, KLU, each point taken
+   twice so that the devices' predictor does not extrapolate a step, and
+   ramping the CTLE2 bit in 0.1 V or 20 mV steps (0.1 V passed once and
+   20 mV failed). Node sets on the bias core, taken from the solved nominal
+   point, left the first point's cost unchanged (2,859 iterations), and with
+   the samplers' latches added the dynamic gmin stepping failed, so the first
+   point is not seeded. The 20-sample results are under front_offset in
+   signoff/pending.
+
 Layout
 ------
 
@@ -1758,3 +1795,47 @@ rx_ctle2 coupling between the lines of a pair
    the flat pairs' collector bars on Metal2 for their 1.75 mA, and the row fell
    by 0.05 dB at most (15.41, 15.65 and 14.88 dB before, 15.37, 15.61 and
    14.84 dB after, typical, slow and fast, extracted).
+
+Switch fingers merged
+   Magic extracts a multi-finger MOSFET as one device a finger, so the two
+   drawn stages gave 166 hv NMOS instances where the schematics have 27, each
+   finger with its own AD, AS, PD and PS. ``make merged`` writes Magic's
+   netlist (``signoff extract`` of ``layout/extract.toml``) and merges the
+   fingers that share their nets, length and model into one device with the
+   summed width and gate count (``sokami/merge_fingers.py``). The switches
+   are 13 devices in rx_ctle1 and 14 in rx_ctle2, and every configuration
+   takes these netlists through ``extracted`` in the stages' cell entries.
+   LVS matches them to the schematics, and the wiring capacitance is Magic's
+   unchanged (745.9 fF in rx_ctle2).
+
+   The merged device keeps the summed junctions of its fingers, each
+   finger's drain and source taken from the side that becomes the merged
+   device's drain and source. For a switch drawn as one PCell the sums equal
+   what the model computes from ng (four 10 µm fingers: AD 7.6 µm² and AS
+   10.6 µm² either way). A switch drawn as two or four PCells, the
+   schematic's m = 2 and m = 4, has end diffusions at each PCell, which the
+   model's formula for one device of the summed ng does not count: the four
+   PCells of rx_ctle2's K2 switches have 42.4 µm² of source, the formula for
+   ng = 16 gives 33.4 µm². So the sums are kept and the model's own values
+   are not used.
+
+   ==================================  ===========  ==========  ===========  ==========
+   frontend_ac                         typical,     typical,    slow,        slow,
+                                       per finger   merged      per finger   merged
+   ==================================  ===========  ==========  ===========  ==========
+   peaking at 8 GHz, top code (dB)     13.392       13.408      11.404       11.427
+   peaking at 8 GHz, code 0 (dB)       −1.5415      −1.5415     −4.3051      −4.3052
+   f_z1 over f_p,in, farthest code     0.92936      0.92938     1.1504       1.1504
+   rx_ctle2 output pole (GHz)          23.28        23.28       19.067       19.067
+   ngspice CPU (s)                     187          205         328          223
+   ==================================  ===========  ==========  ===========  ==========
+
+   (``signoff sim`` of frontend_ac at each corner, extracted stages, the
+   per-finger runs from a copy of signoff/sokami.toml without ``extracted``;
+   CPU is the user time of the run, on a machine shared with other runs.)
+   The figures move by 0.02 dB at most. frontend_ac's time goes to its many
+   operating points, each a gmin stepping, so its CPU time moved with that
+   and not with the device count. rx_ctle2's own row reads 15.37, 15.63 and
+   14.84 dB at typical, slow and fast on the merged netlist, and rx_ctle1's
+   0.922, 1.135 and 0.863 (``signoff run`` of each stage's configuration,
+   both SIGNOFF PASS, rx_ctle2's two faults caught).

@@ -2,7 +2,8 @@
 
 import re
 
-# signoff heads each extracted subcircuit with "* CELL, extracted by Magic"
+# signoff heads each extracted subcircuit with "* CELL, extracted by Magic", or
+# "* CELL, extracted by the project" where the cell names its own netlist
 EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.MULTILINE | re.IGNORECASE)
 

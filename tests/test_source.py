@@ -31,3 +31,8 @@ def test_an_extracted_label_without_its_cell_fails():
 def test_an_empty_netlist_fails():
     with pytest.raises(source.SourceError):
         source.describe("")
+
+
+def test_the_projects_own_extraction_counts_as_extracted():
+    text = EXTRACTED.replace("extracted by Magic", "extracted by the project") + SCHEMATIC
+    assert source.describe(text) == "schematic, extracted rx_ctle1 and rx_ctle2"

@@ -80,10 +80,12 @@ Xwire_bias_ok BIAS_OK 0 cparasitic c=10f
 .control
 set num_threads=1
 
-* A point takes up to 200 Newton iterations from the point before before
-* ngspice falls back to a cold start. The 1 nS from every node to ground gives
-* the nodes behind open switches a value, as in the lane.
-option itl2=200 rshunt=1e9
+* A point takes up to 200 Newton iterations from the point before, and then
+* ngspice falls back to a cold start with gmin stepping. A gmin factor of 100
+* halved that start on the mismatch samples (23 against 49 CPU s for sample
+* 1's first point). The 1 nS from every node to ground gives the nodes behind
+* open switches a value, as in the lane.
+option itl2=200 gminfactor=100 rshunt=1e9
 
 let points_planned = 132
 dc vpoint 0 131 1

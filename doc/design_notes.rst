@@ -1703,8 +1703,19 @@ One DC sweep for front_offset
    20 mV failed). Node sets on the bias core, taken from the solved nominal
    point, left the first point's cost unchanged (2,859 iterations), and with
    the samplers' latches added the dynamic gmin stepping failed, so the first
-   point is not seeded. The 20-sample results are under front_offset in
-   signoff/pending.
+   point is not seeded.
+
+   The first point is a cold start, and on the mismatch samples it cost more
+   than on the nominal one: 4,955 Newton iterations and 49 CPU s for sample
+   1, against about 30 iterations (0.2 s) for each of the next 16 points.
+   A gmin factor of 100 between ngspice's gmin steps brought it to 2,872
+   iterations and 23 s, which the deck keeps. With 40 iterations a point as
+   well it fell to 10.5 s, but in the full sweep of sample 1 a fallback then
+   failed its gmin and source stepping and went on to the transient
+   operating point, so the deck keeps 200. Going straight to source
+   stepping failed, and 500 iterations for the direct start or a gmin
+   factor of 1,000 did not help. The 20-sample results are under
+   front_offset in signoff/pending.
 
 Layout
 ------

@@ -1713,8 +1713,8 @@ One DC sweep for front_offset
    well it fell to 10.5 s, but in the full sweep of sample 1 a fallback then
    failed its gmin and source stepping and went on to the transient
    operating point, so the deck keeps 200. Going straight to source
-   stepping failed, and 500 iterations for the direct start or a gmin
-   factor of 1,000 did not help. The 20-sample results are under
+   stepping failed, 500 iterations for the direct start did not help
+   (48 s), and a gmin factor of 1,000 took 33 s. The 20-sample results are under
    front_offset in signoff/pending.
 
 Layout

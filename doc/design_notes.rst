@@ -1671,51 +1671,45 @@ The model's eye was a fifth too tall
 
 One DC sweep for front_offset
    With the extracted stages, 13 of the 20 samples found no operating point
-   in the CI run, each of their 12 to 18 points being a cold start. The bench
-   now runs its whole search as one DC sweep over a point source that
-   B-sources decode into the CTLE2 and FTRIM inputs and the line level, so
-   each point starts from the solution before it. A full scan of the 31
-   FTRIM codes at each CTLE2 code replaces the binary search and walks, 132
-   points in all. The search, the figures and the line and CAL check are as
-   before, on the merged stages (below) and the bench supply network.
+   in the CI run, each of their 12 to 18 points being a cold start. We tried
+   running the whole search as one DC sweep over a point source that
+   B-sources decoded into the CTLE2 and FTRIM inputs and the line level, so
+   that each point would start from the solution before it: a scan of the 31
+   FTRIM codes at each CTLE2 code, 132 points, with 1 nS from every node to
+   ground as in the lane and 200 Newton iterations a point. The deck and its
+   tests are in the history of this change. It does not work in ngspice on
+   this front end, and the bench stays with its operating points (below).
 
-   The nominal sweep (no mismatch) runs with 1 nS from every node to ground,
-   as in the lane, and 200 Newton iterations a point. It needed 2,830
-   iterations (20 CPU s) for its first point and about 30 for each point
-   after it (0.15 s).
-   Without the shunt, a point from which Newton failed spent over 90 s in
-   ngspice's fallback. ngspice falls back to a cold start, with gmin stepping
-   and without node damping, wherever Newton from the point before fails,
-   and that happened at every point where the FTRIM sign or a CTLE2 bit
-   flipped together with other bits. Both go through rx_lvlshift_strong, and
-   with that shifter replaced by ideal sources in a scratch copy the CTLE2
-   step converged. The sweep therefore flips the sign only at magnitude 0
-   and changes CTLE2 one bit at a time through code 5, which made the sign
-   step converge on the nominal sample.
-
-   With mismatch it is not enough. On sample 2, Newton from the point before
-   also failed at plain FTRIM steps, such as FTRIM 0 to 1 at code 0, and two
-   of the first eight points fell back. None of the following removed those
+   Wherever Newton from the point before fails, ngspice starts that point
+   cold, with gmin stepping and without node damping, which it applies to
+   operating points only. On the nominal sample (no mismatch) that happened
+   at every point where the FTRIM sign or a CTLE2 bit flipped together with
+   other bits. Both go through rx_lvlshift_strong, and with that shifter
+   replaced by ideal sources in a scratch copy the CTLE2 step converged.
+   Flipping the sign only at magnitude 0 cured the sign step, and changing
+   CTLE2 one bit at a time through code 5 did not cure the CTLE2 steps. With
+   mismatch, Newton from the point before also failed at plain FTRIM steps,
+   such as FTRIM 0 to 1 at code 0 of sample 2. None of these removed the
    fallbacks on sample 2 or on the nominal CTLE2 step: 1,000 iterations a
    point, shunts of 100 nS and 1 µS, gmin of 0.1 nS, KLU, each point taken
    twice so that the devices' predictor does not extrapolate a step, and
    ramping the CTLE2 bit in 0.1 V or 20 mV steps (0.1 V passed once and
-   20 mV failed). Node sets on the bias core, taken from the solved nominal
-   point, left the first point's cost unchanged (2,859 iterations), and with
-   the samplers' latches added the dynamic gmin stepping failed, so the first
-   point is not seeded.
+   20 mV failed).
 
-   The first point is a cold start, and on the mismatch samples it cost more
-   than on the nominal one: 4,955 Newton iterations and 49 CPU s for sample
-   1, against about 30 iterations (0.2 s) for each of the next 16 points.
-   A gmin factor of 100 between ngspice's gmin steps brought it to 2,872
-   iterations and 23 s, which the deck keeps. With 40 iterations a point as
-   well it fell to 10.5 s, but in the full sweep of sample 1 a fallback then
-   failed its gmin and source stepping and went on to the transient
-   operating point, so the deck keeps 200. Going straight to source
-   stepping failed, 500 iterations for the direct start did not help
-   (48 s), and a gmin factor of 1,000 took 33 s. The 20-sample results are under
-   front_offset in signoff/pending.
+   Each fallback is a cold start, and on the mismatch samples a cold start
+   cost 4,955 Newton iterations (49 CPU s, sample 1) against about 30 for a
+   point from the point before (0.2 s). A gmin factor of 100 brought it to
+   23 s, and with 40 iterations a point as well to 10.5 s. Node sets on the
+   bias core, from the solved nominal point, left the first point's cost
+   unchanged (2,859 iterations against 2,830 on the nominal sample), and
+   with the samplers' latches added the dynamic gmin stepping failed, so we
+   found no seed that helps. In the 20-sample run with the gmin factor,
+   sample 1 fell back at three points and at point 100, CTLE2 code 5 to 7,
+   the fallback failed its gmin and source stepping and the transient
+   operating point (time step too small in rx_bias xq1), which ended the
+   sweep. Samples 2 and 3 had fallen back at 16 and 12 points after 13 and
+   5.6 CPU minutes when we stopped the run, so a sample costs more CPU than
+   the operating-point search and can still be lost.
 
 Layout
 ------

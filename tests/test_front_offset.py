@@ -1,4 +1,4 @@
-"""front_offset deck: the FTRIM search in one DC sweep and its figures, on an ideal front end with known offsets."""
+"""front_offset deck: the FTRIM search and its figures, on an ideal front end with known offsets."""
 
 import math
 import re
@@ -6,16 +6,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 from test_front_decks import KIT as DECK_KIT
 from test_front_decks import failed, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "front_offset.sp"
-
-# Points of the sweep, the line's other level first
-POINTS = 132
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -79,7 +74,7 @@ Esn SN CM2 OUT VSS -0.5
 
 
 def run(fixture, tmp_path, channel=CHANNEL):
-    text = DECK.read_text()
+    text = (ROOT / "benches" / "front_offset.sp").read_text()
     assert ".include spice/rx_front.spice" in text
     assert ".include build/channel/channel.spice" in text
     assert ".include benches/env/supply.spice" in text
@@ -102,19 +97,44 @@ def expected(offsets, step=STEP):
     return chosen, residual
 
 
-def pwl_table(name):
-    """Breakpoints of one of the deck's pwl sources over the point number."""
-    text = DECK.read_text().replace("\n+", " ")
-    line = next(line for line in text.splitlines() if line.startswith(name + " "))
-    numbers = [float(value) for value in re.search(r"pwl\(V\(INDEX\),([^)]*)\)", line).group(1).split(",")]
-    return numbers[0::2], numbers[1::2]
-
-
-def sequence():
-    """CTLE2 code, FTRIM magnitude and sign at every point of the sweep."""
-    tables = [pwl_table(name) for name in ("Bcode2", "Bmagnitude", "Bsign")]
-    last = int(tables[0][0][-1])
-    return [tuple(round(float(np.interp(point, x, y))) for x, y in tables) for point in range(last + 1)]
+def searched_points(offsets, step=STEP):
+    """Operating points of the search: a binary search at CTLE2 code 0 from
+    FTRIM 0, a walk from the code chosen before at each later code, and the
+    line at its other level."""
+    points = 0
+    low, high = -16, 16
+    while True:
+        trim = (low + high) // 2 if high - low > 1 else 15
+        points += 1
+        if high - low <= 1:
+            high = 15
+            break
+        if offsets[0] + step * trim >= 0:
+            high = trim
+        else:
+            low = trim
+        if high - low <= 1 and high < 16:
+            break
+    for own in offsets[1:]:
+        trim, direction = high, 0
+        while True:
+            points += 1
+            positive = own + step * trim >= 0
+            if direction == 0:
+                direction = -1 if positive else 1
+            if positive:
+                high = trim
+                if direction > 0:
+                    break
+            elif direction < 0:
+                break
+            if direction < 0 and trim <= -15:
+                break
+            if direction > 0 and trim >= 15:
+                high = 15
+                break
+            trim += direction
+    return points + 1
 
 
 @pytest.mark.parametrize("offsets", [(-7.3e-3, -2.1e-3, 5.5e-3, -9.9e-3), (4.1e-3, 9.9e-3, -6.5e-3, 0.3e-3)])
@@ -127,7 +147,7 @@ def test_search_finds_the_sign_change_at_every_code(tmp_path, offsets):
         assert figures[f"offset_code{code}_mv"] == pytest.approx(1000 * residual[index], abs=1e-3)
     assert figures["offset_max_mv"] == pytest.approx(1000 * max(abs(value) for value in residual), abs=1e-3)
     assert figures["offset_untrimmed_mv"] == pytest.approx(1000 * offsets[0], abs=1e-3)
-    assert figures["operating_points"] == POINTS
+    assert figures["operating_points"] == searched_points(offsets)
 
 
 @pytest.mark.parametrize("offsets", [(-0.1e-3, -1.9e-3, -1.5e-3, -1.7e-3), (-1.7e-3, -1.5e-3, -1.9e-3, -0.1e-3)])
@@ -175,32 +195,19 @@ def test_missing_channel_fails(tmp_path):
     assert failed(figures, log, "offset_max_mv")
 
 
-# A point with no solution stops the sweep, and ngspice's fallback to a cold
-# start fails there too
-@pytest.mark.parametrize("broken", [(4, 2), (7, 15)])
-def test_point_without_a_solution_ends_the_run(tmp_path, broken):
+# The walk at CTLE2 code 4 starts from code 1's choice, FTRIM 2, so the search
+# reaches the broken point after it has good values at codes 0 and 1
+def test_point_without_a_solution_ends_the_run(tmp_path):
     offsets = (-7.3e-3, -2.1e-3, 5.5e-3, -9.9e-3)
-    figures, log = run(front(offsets, broken=broken), tmp_path)
+    assert expected(offsets)[0][:2] == [4, 2]
+    figures, log = run(front(offsets, broken=(4, 2)), tmp_path)
     assert failed(figures, log, "offset_max_mv")
-    assert "error: the sweep stopped" in log
+    assert "error: no operating point at CTLE2 code 4 and FTRIM 2" in log
     assert not any(name.startswith(("offset_", "trim_")) for name in figures)
 
 
-def test_sweep_visits_every_trim_at_every_code():
-    points = sequence()
-    assert len(points) == POINTS
-    for code in (0, 1, 4, 7):
-        trims = {magnitude * (1 - 2 * sign) for value, magnitude, sign in points[1:] if value == code}
-        assert trims == set(range(-15, 16))
-    assert points[0] == points[1] == (0, 0, 0)
-
-
-def test_buffered_bits_change_alone():
-    points = sequence()
-    for (code, magnitude, sign), (next_code, next_magnitude, next_sign) in zip(points, points[1:]):
-        flipped = bin(code ^ next_code).count("1") + (sign != next_sign)
-        assert flipped <= 1
-        if sign != next_sign:
-            assert magnitude == next_magnitude == 0
-        if code != next_code:
-            assert magnitude == next_magnitude
+def test_broken_point_off_the_search_path_is_not_visited(tmp_path):
+    offsets = (-7.3e-3, -2.1e-3, 5.5e-3, -9.9e-3)
+    figures, log = run(front(offsets, broken=(4, 12)), tmp_path)
+    assert not failed(figures, log, "offset_max_mv")
+    assert figures["trim_code4"] == expected(offsets)[0][2]

@@ -1678,7 +1678,8 @@ One DC sweep for front_offset
    FTRIM codes at each CTLE2 code, 132 points, with 1 nS from every node to
    ground as in the lane and 200 Newton iterations a point. The deck and its
    tests are in the history of this change. It does not work in ngspice on
-   this front end, and the bench stays with its operating points (below).
+   this front end, so the bench keeps its operating points with node
+   damping, now with a gmin factor of 100 that shortens each cold start.
 
    Wherever Newton from the point before fails, ngspice starts that point
    cold, with gmin stepping and without node damping, which it applies to

@@ -1712,6 +1712,17 @@ One DC sweep for front_offset
    5.6 CPU minutes when we stopped the run, so a sample costs more CPU than
    the operating-point search and can still be lost.
 
+front_offset on the merged stages
+   With the switch fingers merged (Layout, below), the bench supply network
+   and a gmin factor of 100, samples 1 and 2 ran (3.17 and 3.34 mV, 17 and
+   12 operating points), sample 4 found no operating point at its first
+   point, with or without the gmin factor, and sample 3 spent 13 CPU minutes
+   on its second point before we stopped the run (``signoff sim`` of
+   front_offset at typical, two samples at once). Sample 2's untrimmed
+   offset, 7.311 mV, agrees with what the DC sweep gave at the same point
+   (7.323 mV). The cause of sample 4's failure is not found, and the row
+   stays open.
+
 Layout
 ------
 

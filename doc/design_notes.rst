@@ -1852,7 +1852,10 @@ Switch fingers merged
    CPU is the user time of the run, on a machine shared with other runs.)
    The figures move by 0.02 dB at most. frontend_ac's time goes to its many
    operating points, each a gmin stepping, so its CPU time moved with that
-   and not with the device count. rx_ctle2's own row reads 15.37, 15.63 and
+   and not with the device count. The transient of front_step at typical
+   took 385 CPU s per finger and 294 s merged, with the lone bit after a run
+   at 363.11 and 363.09 mV (top code), 274.62 and 274.55 mV (code 0), and the
+   largest V_CE at 1.3557 V in both (same kind of run). rx_ctle2's own row reads 15.37, 15.63 and
    14.84 dB at typical, slow and fast on the merged netlist, and rx_ctle1's
    0.922, 1.135 and 0.863 (``signoff run`` of each stage's configuration,
    both SIGNOFF PASS, rx_ctle2's two faults caught).

@@ -2,16 +2,9 @@
 
 .include spice/rx_front.spice
 .include build/channel/channel.spice
+.include benches/env/supply.spice
 
-* Supplies through the package
-Vvcc vcc_board 0 {vcc}
-Rvcc vcc_board vcc_package 0.1
-Lvcc vcc_package VCC 1n
-Xdecap_vcc VCC 0 cap_cmim w=25.8e-6 l=25.8e-6 m=20
-Vvdd vdd_board 0 {vdd}
-Rvdd vdd_board vdd_package 0.1
-Lvdd vdd_package VDD 1n
-Xdecap_vdd VDD 0 cap_cmim w=25.8e-6 l=25.8e-6 m=10
+Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply ripple_vpp=0
 
 * Line driver held at a data level through the channel
 * The driver is DC-coupled and floats on DRVMID, so a held level reaches the pads
@@ -69,14 +62,22 @@ set num_threads=1
 * of some mismatch samples ran into NaN in the HBTs' self-heating at some
 * codes, and source stepping and the transient operating point failed after it.
 * A gmin step that has not converged in 20 iterations is retried with a
-* smaller step, which costs fewer iterations than the default of 50.
-option nodedamping itl2=20
+* smaller step, which costs fewer iterations than the default of 50, and each
+* step that converges lowers gmin by 100 instead of 10. A cold start of
+* mismatch sample 1 on the extracted stages took 49 CPU s with the defaults,
+* and 10.5 s with 40 iterations and a factor of 100.
+option nodedamping itl2=20 gminfactor=100
 
-* Every point is one operating point. The search takes the sign change of the
-* offset at the sampler input over the signed code, as the calibration does with
-* the samplers voting: the lowest code whose offset is not negative. CTLE2 code 0
-* takes a binary search whose first point is FTRIM 0; each later code walks from
-* the code chosen before it, as the repeated calibration does.
+* Every point is one operating point, started cold. A DC sweep would start
+* each point from the one before, but ngspice starts a point cold without node
+* damping wherever that fails, and on this front end it failed at many steps
+* of the codes (design notes, One DC sweep for front_offset).
+
+* The search takes the sign change of the offset at the sampler input over the
+* signed code, as the calibration does with the samplers voting: the lowest
+* code whose offset is not negative. CTLE2 code 0 takes a binary search whose
+* first point is FTRIM 0; each later code walks from the code chosen before it,
+* as the repeated calibration does.
 let vdd_level = @vc12[dc]
 
 let codes = vector(4)

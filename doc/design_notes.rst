@@ -1964,6 +1964,60 @@ The model's eye was a fifth too tall
    swings of a pattern as if they were compressed as much as a long run
    (signoff/pending, model_compression).
 
+One DC sweep for front_offset
+   With the extracted stages, 13 of the 20 samples found no operating point
+   in the CI run, each of their 12 to 18 points being a cold start. We tried
+   running the whole search as one DC sweep over a point source that
+   B-sources decoded into the CTLE2 and FTRIM inputs and the line level, so
+   that each point would start from the solution before it: a scan of the 31
+   FTRIM codes at each CTLE2 code, 132 points, with 1 nS from every node to
+   ground as in the lane and 200 Newton iterations a point. The deck and its
+   tests are in the history of this change. It does not work in ngspice on
+   this front end, so the bench keeps its operating points with node
+   damping, now with a gmin factor of 100 that shortens each cold start.
+
+   Wherever Newton from the point before fails, ngspice starts that point
+   cold, with gmin stepping and without node damping, which it applies to
+   operating points only. On the nominal sample (no mismatch) that happened
+   at every point where the FTRIM sign or a CTLE2 bit flipped together with
+   other bits. Both go through rx_lvlshift_strong, and with that shifter
+   replaced by ideal sources in a scratch copy the CTLE2 step converged.
+   Flipping the sign only at magnitude 0 cured the sign step, and changing
+   CTLE2 one bit at a time through code 5 did not cure the CTLE2 steps. With
+   mismatch, Newton from the point before also failed at plain FTRIM steps,
+   such as FTRIM 0 to 1 at code 0 of sample 2. None of these removed the
+   fallbacks on sample 2 or on the nominal CTLE2 step: 1,000 iterations a
+   point, shunts of 100 nS and 1 µS, gmin of 0.1 nS, KLU, each point taken
+   twice so that the devices' predictor does not extrapolate a step, and
+   ramping the CTLE2 bit in 0.1 V or 20 mV steps (0.1 V passed once and
+   20 mV failed).
+
+   Each fallback is a cold start, and on the mismatch samples a cold start
+   cost 4,955 Newton iterations (49 CPU s, sample 1) against about 30 for a
+   point from the point before (0.2 s). A gmin factor of 100 brought it to
+   23 s, and with 40 iterations a point as well to 10.5 s. Node sets on the
+   bias core, from the solved nominal point, left the first point's cost
+   unchanged (2,859 iterations against 2,830 on the nominal sample), and
+   with the samplers' latches added the dynamic gmin stepping failed, so we
+   found no seed that helps. In the 20-sample run with the gmin factor,
+   sample 1 fell back at three points and at point 100, CTLE2 code 5 to 7,
+   the fallback failed its gmin and source stepping and the transient
+   operating point (time step too small in rx_bias xq1), which ended the
+   sweep. Samples 2 and 3 had fallen back at 16 and 12 points after 13 and
+   5.6 CPU minutes when we stopped the run, so a sample costs more CPU than
+   the operating-point search and can still be lost.
+
+front_offset on the merged stages
+   With the switch fingers merged (Layout, below), the bench supply network
+   and a gmin factor of 100, samples 1 and 2 ran (3.17 and 3.34 mV, 17 and
+   12 operating points), sample 4 found no operating point at its first
+   point, with or without the gmin factor, and sample 3 spent 13 CPU minutes
+   on its second point before we stopped the run (``signoff sim`` of
+   front_offset at typical, two samples at once). Sample 2's untrimmed
+   offset, 7.311 mV, agrees with what the DC sweep gave at the same point
+   (7.323 mV). The cause of sample 4's failure is not found, and the row
+   stays open.
+
 Layout
 ------
 
@@ -2053,3 +2107,50 @@ rx_ctle2 coupling between the lines of a pair
    the flat pairs' collector bars on Metal2 for their 1.75 mA, and the row fell
    by 0.05 dB at most (15.41, 15.65 and 14.88 dB before, 15.37, 15.61 and
    14.84 dB after, typical, slow and fast, extracted).
+
+Switch fingers merged
+   Magic extracts a multi-finger MOSFET as one device a finger, so the two
+   drawn stages gave 166 hv NMOS instances where the schematics have 27, each
+   finger with its own AD, AS, PD and PS. ``make merged`` writes Magic's
+   netlist (``signoff extract`` of ``layout/extract.toml``) and merges the
+   fingers that share their nets, length and model into one device with the
+   summed width and gate count (``sokami/merge_fingers.py``). The switches
+   are 13 devices in rx_ctle1 and 14 in rx_ctle2, and every configuration
+   takes these netlists through ``extracted`` in the stages' cell entries.
+   LVS matches them to the schematics, and the wiring capacitance is Magic's
+   unchanged (745.9 fF in rx_ctle2).
+
+   The merged device keeps the summed junctions of its fingers, each
+   finger's drain and source taken from the side that becomes the merged
+   device's drain and source. For a switch drawn as one PCell the sums equal
+   what the model computes from ng (four 10 µm fingers: AD 7.6 µm² and AS
+   10.6 µm² either way). A switch drawn as two or four PCells, the
+   schematic's m = 2 and m = 4, has end diffusions at each PCell, which the
+   model's formula for one device of the summed ng does not count: the four
+   PCells of rx_ctle2's K2 switches have 42.4 µm² of source, the formula for
+   ng = 16 gives 33.4 µm². So the sums are kept and the model's own values
+   are not used.
+
+   ==================================  ===========  ==========  ===========  ==========
+   frontend_ac                         typical,     typical,    slow,        slow,
+                                       per finger   merged      per finger   merged
+   ==================================  ===========  ==========  ===========  ==========
+   peaking at 8 GHz, top code (dB)     13.392       13.408      11.404       11.427
+   peaking at 8 GHz, code 0 (dB)       −1.5415      −1.5415     −4.3051      −4.3052
+   f_z1 over f_p,in, farthest code     0.92936      0.92938     1.1504       1.1504
+   rx_ctle2 output pole (GHz)          23.28        23.28       19.067       19.067
+   ngspice CPU (s)                     187          205         328          223
+   ==================================  ===========  ==========  ===========  ==========
+
+   (``signoff sim`` of frontend_ac at each corner, extracted stages, the
+   per-finger runs from a copy of signoff/sokami.toml without ``extracted``;
+   CPU is the user time of the run, on a machine shared with other runs.)
+   The figures move by 0.02 dB at most. frontend_ac's time goes to its many
+   operating points, each a gmin stepping, so its CPU time moved with that
+   and not with the device count. The transient of front_step at typical
+   took 385 CPU s per finger and 294 s merged, with the lone bit after a run
+   at 363.11 and 363.09 mV (top code), 274.62 and 274.55 mV (code 0), and the
+   largest V_CE at 1.3557 V in both (same kind of run). rx_ctle2's own row reads 15.37, 15.63 and
+   14.84 dB at typical, slow and fast on the merged netlist, and rx_ctle1's
+   0.922, 1.135 and 0.863 (``signoff run`` of each stage's configuration,
+   both SIGNOFF PASS, rx_ctle2's two faults caught).

@@ -78,8 +78,10 @@ def run(fixture, tmp_path, channel=CHANNEL):
     text = (ROOT / "benches" / "front_offset.sp").read_text().replace("$ROOT", str(ROOT))
     assert ".include spice/rx_front.spice" in text
     assert ".include build/channel/channel.spice" in text
+    assert ".include benches/env/supply.spice" in text
     text = text.replace(".include spice/rx_front.spice", KIT + fixture)
     text = text.replace(".include build/channel/channel.spice", channel)
+    text = text.replace(".include benches/env/supply.spice", f".include {ROOT / 'benches/env/supply.spice'}")
     title, body = text.split("\n", 1)
     path = tmp_path / "front_offset.sp"
     path.write_text(title + "\n.param vdd=1.2 vcc=2.5\n" + body)

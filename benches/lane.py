@@ -18,7 +18,7 @@ from benches import training  # noqa: E402
 from sokami import bits as bitcheck  # noqa: E402
 from sokami import eye as eyecheck  # noqa: E402
 from sokami import source as netlist_source  # noqa: E402
-from sokami import stimulus, waves  # noqa: E402
+from sokami import retiming, stimulus, waves  # noqa: E402
 from sokami.pi_code import pi_lines  # noqa: E402
 from sokami.prbs import prbs7  # noqa: E402
 
@@ -467,6 +467,15 @@ def report_vce(folder, text, instance, stop):
     return vce
 
 
+def report_retiming(folder, text, instance, stop):
+    """Setup and hold of every demultiplexer stage after start-up. The V_CE
+    scan has saved the cells' inputs, which are collectors, and their clock
+    followers' emitters."""
+    plot = waves.read_raw(folder / "stress.raw", plot="Transient")
+    check_finished(plot, stop)
+    retiming.report(plot, text, instance, [(LANE_SETTLE, stop)])
+
+
 def report_codes(codes):
     """The trained codes, as a note and as unjudged figures."""
     print("note: codes from the logic trained on the model: "
@@ -523,6 +532,7 @@ def lane(settings, swapped):
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"rotation_ui = {result.shift}")
+    report_retiming(folder, text, instance, stop)
 
     # Data clock against the eye's best phase. DCKP and DCKN are rx_clkbuf
     # collectors, so the V_CE scan has saved them.

@@ -154,7 +154,7 @@ Rpie17 pie17_source PIE17 200
 Xclock CKIP CKIN CKQP CKQN
 + PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
 + PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
-+ DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD 0 rx_clock
++ DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C4EIP C4EIN C4EQP C4EQN C2P C2N VBT VCC VDD 0 rx_clock
 
 * Lane loads, as stand-ins of kit devices: with the sampler and
 * demultiplexer cells themselves and their data inputs held static, the
@@ -163,8 +163,9 @@ Xclock CKIP CKIN CKQP CKQN
 * rx_cml2cmos clock input a copy of its emitter followers with 25 fF for the
 * clock pair bases behind them. The data clock drives D0 and D180 (clock pins
 * swapped) and the 4 GHz divider, the edge clock E90 and E270. C4I and C4Q
-* take two first-level demultiplexers each, and C2 eight second-level ones and
-* the converter of CK2G, with the wire loads of rx_demux14.
+* take a first-level demultiplexer and a delay cell each (two follower copies),
+* their late copies a first-level demultiplexer each, and C2 eight second-level
+* ones and the converter of CK2G, with the wire loads of rx_demux14.
 .subckt sampler_clock CKP CKN VBT VCC VSS
 Xload_p VCC clock_p VSS rppd w=1e-6 l=2.05e-6 m=1 b=0
 Xload_n VCC clock_n VSS rppd w=1e-6 l=2.05e-6 m=1 b=0
@@ -190,6 +191,8 @@ XdC4I0 C4IP C4IN VCC 0 follower_clock
 XdC4I1 C4IP C4IN VCC 0 follower_clock
 XdC4Q0 C4QP C4QN VCC 0 follower_clock
 XdC4Q1 C4QP C4QN VCC 0 follower_clock
+XdC4EI C4EIP C4EIN VCC 0 follower_clock
+XdC4EQ C4EQP C4EQN VCC 0 follower_clock
 XdC20 C2P C2N VCC 0 follower_clock
 XdC21 C2P C2N VCC 0 follower_clock
 XdC22 C2P C2N VCC 0 follower_clock

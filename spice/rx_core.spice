@@ -22,7 +22,7 @@ Xfront RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL
 * Clock path
 Xclock CKIP CKIN CKQP CKQN PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
 + PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
-+ DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD VSS rx_clock
++ DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C4EIP C4EIN C4EQP C4EQN C2P C2N VBT VCC VDD VSS rx_clock
 
 * Offset DAC code bits
 * The sign bits switch 40 um a side and take the buffered shifter
@@ -53,11 +53,15 @@ XsD180 SP SN DCKN DCKP D180P D180N D180S D180SB D180M0 D180M0B D180M1 D180M1B D1
 XsE90 SP SN ECKP ECKN E90P E90N E90S E90SB E90M0 E90M0B E90M1 E90M1B E90M2 E90M2B E90M3 E90M3B VBT VCC VSS rx_sampler
 XsE270 SP SN ECKN ECKP E270P E270N E270S E270SB E270M0 E270M0B E270M1 E270M1B E270M2 E270M2B E270M3 E270M3B VBT VCC VSS rx_sampler
 
-* Demultiplexers: C4I retimes D0 and E90, C4Q retimes D180 and E270
-XdD0 D0P D0N C4IP C4IN C2P C2N D0 D1 D2 D3 VBT VCC VDD VSS rx_demux14
-XdD180 D180P D180N C4QP C4QN C2P C2N D4 D5 D6 D7 VBT VCC VDD VSS rx_demux14
-XdE90 E90P E90N C4IP C4IN C2P C2N E0 E1 E2 E3 VBT VCC VDD VSS rx_demux14
-XdE270 E270P E270N C4QP C4QN C2P C2N E4 E5 E6 E7 VBT VCC VDD VSS rx_demux14
+* Demultiplexers
+* Each first cell takes the 4 GHz phase that lies away from its stream's
+* transitions: a sampler's output moves 38 to 45 ps after its clock (slow),
+* with the C4 phase that rx_div2 launches on the same DCK edge. The edge
+* streams take the late copies, placed for every position of the eye scan.
+XdD0 D0P D0N C4QP C4QN C2P C2N D0 D1 D2 D3 VBT VCC VDD VSS rx_demux14
+XdD180 D180P D180N C4IP C4IN C2P C2N D4 D5 D6 D7 VBT VCC VDD VSS rx_demux14
+XdE90 E90P E90N C4EQP C4EQN C2P C2N E0 E1 E2 E3 VBT VCC VDD VSS rx_demux14
+XdE270 E270P E270N C4EIP C4EIN C2P C2N E4 E5 E6 E7 VBT VCC VDD VSS rx_demux14
 
 * 2 GHz clock to the deserialisers
 Xck2 C2P C2N CK2G VBT VCC VDD VSS rx_cml2cmos

@@ -3,7 +3,7 @@
 .subckt rx_clock CKIP CKIN CKQP CKQN
 + PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
 + PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
-+ DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD VSS
++ DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN C4EIP C4EIN C4EQP C4EQN C2P C2N VBT VCC VDD VSS
 .param swing=0.15 vedge=0.02 rate=5e11 fbuf=40g cnorm=1p
 
 * Interpolator weights: n thermometer lines weigh Q by n and I by 16 - n, a high sign line inverts its pair
@@ -38,11 +38,11 @@ Bs4 VSS S4 I = cnorm*rate*0.5*(1 + tanh(V(DL)/vedge))*(tanh(V(M4)/0.05) - V(S4))
 Cs4 S4 VSS {cnorm}
 Rleak_s4 S4 VSS 1g
 
-* Second divider, moving on the falling edges of C4I
-Bm2 VSS M2 I = cnorm*rate*0.5*(1 - tanh(V(M4)/vedge))*(tanh((0.02 - V(S2))/0.05) - V(M2))
+* Second divider on C4Q, C2 from its slave
+Bm2 VSS M2 I = cnorm*rate*0.5*(1 - tanh(V(S4)/vedge))*(tanh((0.02 - V(S2))/0.05) - V(M2))
 Cm2 M2 VSS {cnorm}
 Rleak_m2 M2 VSS 1g
-Bs2 VSS S2 I = cnorm*rate*0.5*(1 + tanh(V(M4)/vedge))*(tanh(V(M2)/0.05) - V(S2))
+Bs2 VSS S2 I = cnorm*rate*0.5*(1 + tanh(V(S4)/vedge))*(tanh(V(M2)/0.05) - V(S2))
 Cs2 S2 VSS {cnorm}
 Rleak_s2 S2 VSS 1g
 
@@ -55,6 +55,11 @@ Bc4ip C4IP VSS V = V(VCC) - 0.25 + swing*V(M4)
 Bc4in C4IN VSS V = V(VCC) - 0.25 - swing*V(M4)
 Bc4qp C4QP VSS V = V(VCC) - 0.25 + swing*V(S4)
 Bc4qn C4QN VSS V = V(VCC) - 0.25 - swing*V(S4)
-Bc2p C2P VSS V = V(VCC) - 0.25 + swing*V(M2)
-Bc2n C2N VSS V = V(VCC) - 0.25 - swing*V(M2)
+* The edge streams' late copies: C4I and C4Q themselves, with no delay
+Bc4eip C4EIP VSS V = V(VCC) - 0.25 + swing*V(M4)
+Bc4ein C4EIN VSS V = V(VCC) - 0.25 - swing*V(M4)
+Bc4eqp C4EQP VSS V = V(VCC) - 0.25 + swing*V(S4)
+Bc4eqn C4EQN VSS V = V(VCC) - 0.25 - swing*V(S4)
+Bc2p C2P VSS V = V(VCC) - 0.25 + swing*V(S2)
+Bc2n C2N VSS V = V(VCC) - 0.25 - swing*V(S2)
 .ends rx_clock

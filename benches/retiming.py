@@ -41,10 +41,12 @@ SETTLE = 2e-9
 WINDOW = 2e-9
 LINE_EDGE = 50e-12
 
-# Words whose samples all fall in a reading window: from the sampler to a
-# deserialiser edge takes 0.8 to 1.3 ns, and a word spans 0.5 ns of samples
-WORD_LATENCY = (0.8e-9, 1.3e-9)
-WORD_SPAN = 8 * UI
+# Words that the edge code of a scan end made: from its setting to a word at
+# the deserialiser's side of the converters takes 0.6 ns at least (fast), and
+# 3 ns covers the level shifters, the creep after a sign step, the pipeline and
+# one word at slow
+WORD_EARLIEST = 0.6e-9
+WORD_SETTLED = 3e-9
 
 
 def schedule():
@@ -187,10 +189,11 @@ def check_order(plot, settings, sent, positions, stop):
     print(f"bits_compared = {result.compared}")
 
     total_errors = total_compared = 0
-    for offset, start, stop_reading in positions:
+    for number, (offset, _start, stop_reading) in enumerate(positions):
         if offset == 0:
             continue
-        chosen = (edges >= start + WORD_LATENCY[1] + WORD_SPAN) & (edges <= stop_reading + WORD_LATENCY[0])
+        earliest = positions[number - 1][2] + WORD_SETTLED if number else START
+        chosen = (edges >= earliest) & (edges <= stop_reading + WORD_EARLIEST)
         end = "low" if offset < 0 else "high"
         errors, compared = retiming.edge_pairing_errors(data[chosen], edge[chosen], end)
         print(f"note: edge bits at the {end} scan end: {errors} of {compared} differ from the data bits"

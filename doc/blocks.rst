@@ -160,13 +160,52 @@ sampler's output changes a clock-to-output delay after its sampling edge and
 holds for one 8 GHz period.
 
 The first rx_div2, clocked by DCK, gives the 4 GHz phases C4I and C4Q, each
-with its own buffer. C4I clocks the first 1:2 cells of D0 and E90, and C4Q
-those of D180 and E270, so each cell captures in the middle of its own stream
-over the whole edge scan. The second rx_div2, clocked by C4I, gives the
-buffered 2 GHz clock C2. The second-level 1:2 cells launch their 2 Gb/s bits on
-the rising edge of C2, and rx_deser4 captures them on the falling edge of the
-converted clock CK2G, a half period (250 ps) later. Data and clock pass through
-the same rx_cml2cmos, so their converter delays cancel to first order.
+with its own buffer. Its I latch moves on DCK's rising edge, the same edge on
+which D0 decides, so C4I's edges fall where D0's output moves. Each first 1:2
+cell captures on both edges of its clock, and the data streams therefore take
+the other phase: C4Q clocks D0's first cell and C4I (swapped) D180's, which
+leaves about 50 ps of setup and 60 ps of hold at slow. The edge streams'
+transitions move with ECK over the eye scan, so their first cells take late
+copies of C4Q and C4I from two rx_clkdelay cells, placed at the middle of the
+window that every scan position (±12 codes) shares. E90 takes the late C4Q
+and E270 the late C4I, swapped.
+
+The second rx_div2, clocked by C4I, gives the buffered 2 GHz clock C2, whose
+edges come about 30 ps after C4I's rising edge at slow. A first 1:2 cell's
+outputs change about 50 ps after its clock's rising edge, so the swapped
+phases of D180 and E270 put all four streams' first-level transitions away
+from C2's edges. The swap also makes each stream's word hold the same samples
+as before: D4 to D7 the D180 samples that follow D0 to D3's, and E0 to E7 the
+edge samples that follow their data samples. The second-level 1:2 cells launch
+their 2 Gb/s bits on the rising edge of C2, and rx_deser4 captures them on
+the falling edge of the converted clock CK2G, a half period (250 ps) later.
+Data and clock pass through the same rx_cml2cmos, so their converter delays
+cancel to first order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - clock
+     - captures
+   * - first 1:2 of D0
+     - C4Q
+     - D0 samples, 8 Gb/s
+   * - first 1:2 of D180
+     - C4I, swapped
+     - D180 samples
+   * - first 1:2 of E90
+     - C4Q through rx_clkdelay
+     - E90 samples, retimed onto the data clock
+   * - first 1:2 of E270
+     - C4I through rx_clkdelay, swapped
+     - E270 samples, retimed onto the data clock
+   * - second-level 1:2, all streams
+     - C2
+     - 4 Gb/s pairs
+
+The retiming bench reads the setup and hold of every stage at the normal edge
+code and at both scan ends, and the lane over its whole run.
 
 Leaf cells
 ----------
@@ -195,6 +234,8 @@ Leaf cells
      - DP DN CKP CKN QP QN S SB M0 M0B M1 M1B M2 M2B M3 M3B VBT VCC VSS
    * - rx_clkbuf
      - INP INN OUTP OUTN VBT VCC VSS
+   * - rx_clkdelay
+     - INP INN OUTP OUTN VBT VCC VSS
    * - rx_pi
      - IP IN QP QN OUTP OUTN L0 … L15 SI SQ VBT VCC VSS
    * - rx_div2
@@ -221,7 +262,8 @@ Compositions
        CAL FTRIM_0 FTRIM_1 FTRIM_2 FTRIM_3 FTRIM_4 BIAS_OK VBT VCC VDD VSS
    * - spice/rx_clock.spice
      - rx_clock CKIP CKIN CKQP CKQN PID0 … PID17 PIE0 … PIE17 DCKP DCKN ECKP
-       ECKN C4IP C4IN C4QP C4QN C2P C2N VBT VCC VDD VSS
+       ECKN C4IP C4IN C4QP C4QN C4EIP C4EIN C4EQP C4EQN C2P C2N VBT VCC VDD
+       VSS
    * - spice/rx_demux14.spice
      - rx_demux14 DP DN C4P C4N C2P C2N Q0 Q1 Q2 Q3 VBT VCC VDD VSS
    * - spice/rx_core.spice

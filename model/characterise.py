@@ -942,19 +942,21 @@ def demux_deck(corner):
     """rx_demux14 clocked at 4 and 2 GHz from 50 ohm, with a sampler's data pattern."""
     lines = header_lines("demultiplexer", corner, ["rx_front.spice", "rx_demux14.spice"])
     lines += supply_lines() + [""] + bias_lines(corner) + [""]
-    lines += ["* 4 GHz and 2 GHz clocks as the dividers' buffers give them, 20 ps edges; C2",
-              "* rises on the falling edge of C4",
+    lines += ["* 4 GHz and 2 GHz clocks as the dividers' buffers give them, 20 ps edges. As D0's",
+              "* demultiplexer in the lane, C4 is C4Q and C2 moves about 30 ps after C4I's rising",
+              "* edge, 31 ps before C4Q's.",
               f"Vc4p c4p_source 0 pulse({{vcc-0.4}} {{vcc}} 115p 20p 20p 105p 250p)",
               f"Vc4n c4n_source 0 pulse({{vcc}} {{vcc-0.4}} 115p 20p 20p 105p 250p)",
-              f"Vc2p c2p_source 0 pulse({{vcc-0.4}} {{vcc}} 240p 20p 20p 230p 500p)",
-              f"Vc2n c2n_source 0 pulse({{vcc}} {{vcc-0.4}} 240p 20p 20p 230p 500p)",
+              f"Vc2p c2p_source 0 pulse({{vcc-0.4}} {{vcc}} 84p 20p 20p 230p 500p)",
+              f"Vc2n c2n_source 0 pulse({{vcc}} {{vcc-0.4}} 84p 20p 20p 230p 500p)",
               "Rc4p c4p_source C4P 50", "Rc4n c4n_source C4N 50",
               "Rc2p c2p_source C2P 50", "Rc2n c2n_source C2N 50"]
-    # 8 Gb/s pattern 1100 1010 launched 30 ps after each rising edge of the 8 GHz clock grid
+    # 8 Gb/s pattern 1100 1010, changing about 53 ps before each C4 edge as D0's
+    # sampler output does in the lane
     pattern = [1, 1, 0, 0, 1, 0, 1, 0] * 3
     points_p, points_n = [], []
     for index, bit in enumerate(pattern):
-        when = 40e-12 + index * 125e-12
+        when = 85e-12 + index * 125e-12
         level = 0.15 if bit else -0.15
         points_p += [(when, level), (when + 100e-12, level)]
         points_n += [(when, -level), (when + 100e-12, -level)]

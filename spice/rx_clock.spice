@@ -30,12 +30,9 @@ Xbuf_c4q D4QP D4QN C4QP C4QN VBT VCC VSS rx_clkbuf
 Xdelay_c4i C4IP C4IN C4EIP C4EIN VBT VCC VSS rx_clkdelay
 Xdelay_c4q C4QP C4QN C4EQP C4EQN VBT VCC VSS rx_clkdelay
 
-* 2 GHz divider on C4Q, I phase unused
-* C2 comes from the Q latch, which moves on C4Q's falling edge. The first-level
-* outputs of the four streams change within about 105 ps of each other (slow),
-* and this places C2's edges in the middle of the rest of the 250 ps bit.
-Xdiv_2 C4QP C4QN D2IP D2IN D2QP D2QN VBT VCC VSS rx_div2
-Xbuf_c2 D2QP D2QN C2P C2N VBT VCC VSS rx_clkbuf
+* 2 GHz divider on C4I, Q phase unused
+Xdiv_2 C4IP C4IN D2IP D2IN D2QP D2QN VBT VCC VSS rx_div2
+Xbuf_c2 D2IP D2IN C2P C2N VBT VCC VSS rx_clkbuf
 
 * Data interpolator lines
 XlsDL0 PID0 DL0 DL0B VCC VDD VSS rx_lvlshift
@@ -99,14 +96,14 @@ Xw_d4ip D4IP VSS cparasitic c=3f
 Xw_d4in D4IN VSS cparasitic c=3f
 Xw_d4qp D4QP VSS cparasitic c=3f
 Xw_d4qn D4QN VSS cparasitic c=3f
-Xw_d2qp D2QP VSS cparasitic c=3f
-Xw_d2qn D2QN VSS cparasitic c=3f
+Xw_d2ip D2IP VSS cparasitic c=3f
+Xw_d2in D2IN VSS cparasitic c=3f
 * C4I and C4Q each run about 150 um to a first-level demultiplexer and a
-* delay cell, and C4Q goes on about 30 um to the 2 GHz divider
-Xw_c4ip C4IP VSS cparasitic c=18f
-Xw_c4in C4IN VSS cparasitic c=18f
-Xw_c4qp C4QP VSS cparasitic c=22f
-Xw_c4qn C4QN VSS cparasitic c=22f
+* delay cell, and C4I goes on about 30 um to the 2 GHz divider
+Xw_c4ip C4IP VSS cparasitic c=22f
+Xw_c4in C4IN VSS cparasitic c=22f
+Xw_c4qp C4QP VSS cparasitic c=18f
+Xw_c4qn C4QN VSS cparasitic c=18f
 * Each delay cell sits beside its C4 buffer, and its output runs about 150 um
 * to the two edge streams' first cells
 Xw_c4eip C4EIP VSS cparasitic c=18f

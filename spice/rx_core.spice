@@ -58,10 +58,13 @@ XsE270 SP SN ECKN ECKP E270P E270N E270S E270SB E270M0 E270M0B E270M1 E270M1B E2
 * transitions: a sampler's output moves 38 to 45 ps after its clock (slow),
 * with the C4 phase that rx_div2 launches on the same DCK edge. The edge
 * streams take the late copies, placed for every position of the eye scan.
+* D180 and E270 take their C4 swapped, so that their words hold the samples
+* that follow D0's and E90's, and their first-level outputs change away from
+* C2's edges.
 XdD0 D0P D0N C4QP C4QN C2P C2N D0 D1 D2 D3 VBT VCC VDD VSS rx_demux14
-XdD180 D180P D180N C4IP C4IN C2P C2N D4 D5 D6 D7 VBT VCC VDD VSS rx_demux14
+XdD180 D180P D180N C4IN C4IP C2P C2N D4 D5 D6 D7 VBT VCC VDD VSS rx_demux14
 XdE90 E90P E90N C4EQP C4EQN C2P C2N E0 E1 E2 E3 VBT VCC VDD VSS rx_demux14
-XdE270 E270P E270N C4EIP C4EIN C2P C2N E4 E5 E6 E7 VBT VCC VDD VSS rx_demux14
+XdE270 E270P E270N C4EIN C4EIP C2P C2N E4 E5 E6 E7 VBT VCC VDD VSS rx_demux14
 
 * 2 GHz clock to the deserialisers
 Xck2 C2P C2N CK2G VBT VCC VDD VSS rx_cml2cmos

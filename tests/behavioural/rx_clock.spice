@@ -38,11 +38,11 @@ Bs4 VSS S4 I = cnorm*rate*0.5*(1 + tanh(V(DL)/vedge))*(tanh(V(M4)/0.05) - V(S4))
 Cs4 S4 VSS {cnorm}
 Rleak_s4 S4 VSS 1g
 
-* Second divider on C4Q, C2 from its slave
-Bm2 VSS M2 I = cnorm*rate*0.5*(1 - tanh(V(S4)/vedge))*(tanh((0.02 - V(S2))/0.05) - V(M2))
+* Second divider, moving on the falling edges of C4I
+Bm2 VSS M2 I = cnorm*rate*0.5*(1 - tanh(V(M4)/vedge))*(tanh((0.02 - V(S2))/0.05) - V(M2))
 Cm2 M2 VSS {cnorm}
 Rleak_m2 M2 VSS 1g
-Bs2 VSS S2 I = cnorm*rate*0.5*(1 + tanh(V(S4)/vedge))*(tanh(V(M2)/0.05) - V(S2))
+Bs2 VSS S2 I = cnorm*rate*0.5*(1 + tanh(V(M4)/vedge))*(tanh(V(M2)/0.05) - V(S2))
 Cs2 S2 VSS {cnorm}
 Rleak_s2 S2 VSS 1g
 
@@ -60,6 +60,6 @@ Bc4eip C4EIP VSS V = V(VCC) - 0.25 + swing*V(M4)
 Bc4ein C4EIN VSS V = V(VCC) - 0.25 - swing*V(M4)
 Bc4eqp C4EQP VSS V = V(VCC) - 0.25 + swing*V(S4)
 Bc4eqn C4EQN VSS V = V(VCC) - 0.25 - swing*V(S4)
-Bc2p C2P VSS V = V(VCC) - 0.25 + swing*V(S2)
-Bc2n C2N VSS V = V(VCC) - 0.25 - swing*V(S2)
+Bc2p C2P VSS V = V(VCC) - 0.25 + swing*V(M2)
+Bc2n C2N VSS V = V(VCC) - 0.25 - swing*V(M2)
 .ends rx_clock

@@ -179,8 +179,9 @@ of all four samplers, then the four DACs side by side.
 
 The code search scores each of 16 code points by the width of its eye. At
 each point the loop re-locks (LOCK_UPDATES), then the edge interpolator
-visits the 33 offsets from −16 to +16. At each offset only the phase votes
-stop. The frequency register keeps stepping both interpolators, so a
+visits the 25 offsets from −12 to +12, the reach over which the edge
+streams' first 1:2 cells keep their setup and hold. At each offset only the
+phase votes stop. The frequency register keeps stepping both interpolators, so a
 frequency offset does not slide the held data sampler off the eye, and the
 edge code moves one step an update to its offset. Four updates after it
 arrives, the engine counts the early and late votes over SCAN_UPDATES

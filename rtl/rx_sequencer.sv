@@ -80,6 +80,11 @@ module rx_sequencer (
   localparam logic [2:0] COMMAND_COUNT  = 3'd3;
   localparam logic [2:0] COMMAND_MANUAL = 3'd4;
 
+  // Eye scan reach in edge codes either side of the normal place. The edge
+  // streams' retiming keeps 20 % of a bit of setup and hold over +-12 codes
+  // and no further.
+  localparam logic signed [5:0] SCAN_REACH = 6'sd12;
+
   // Steps
   localparam logic [3:0] STEP_IDLE         = 4'd0;
   localparam logic [3:0] STEP_BIAS         = 4'd1;
@@ -578,7 +583,7 @@ module rx_sequencer (
           command       <= COMMAND_LOCK;
           command_count <= lock_updates;
           command_clear <= 1'b0;
-          scan_offset   <= -6'sd16;
+          scan_offset   <= -SCAN_REACH;
           width         <= '0;
           return_state  <= SEARCH_SCAN;
           state         <= CALL_SETTLE;
@@ -608,7 +613,7 @@ module rx_sequencer (
         end
 
         SEARCH_RELOCK: begin
-          if (scan_offset != 6'sd16) begin
+          if (scan_offset != SCAN_REACH) begin
             scan_offset <= scan_offset + 6'sd1;
             state       <= SEARCH_SCAN;
           end else begin

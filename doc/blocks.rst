@@ -164,7 +164,7 @@ with its own buffer. Its I latch moves on DCK's rising edge, the same edge on
 which D0 decides, so C4I's edges fall where D0's output moves. Each first 1:2
 cell captures on both edges of its clock, and the data streams therefore take
 the other phase: C4Q clocks D0's first cell and C4I (swapped) D180's, which
-leaves about 50 ps of setup and 60 ps of hold at slow. The edge streams'
+leaves 55 to 65 ps on each side at slow and typical. The edge streams'
 transitions move with ECK over the eye scan, so their first cells take late
 copies of C4Q and C4I from two rx_clkdelay cells, placed at the middle of the
 window that every scan position (±12 codes) shares. E90 takes the late C4Q

@@ -766,6 +766,149 @@ Samplers with a static clock
    sampler bench, it solves in a few seconds. pi_step still loads the
    clocks with copies of the sampler and demultiplexer clock inputs.
 
+Demultiplexer retiming
+----------------------
+
+D0's first cell captured at its input's transition
+   In the slow lane on the extracted CTLE stages (CTLE1 4, CTLE2 4, PID 10),
+   D0 crossed zero 37.7 to 45.0 ps after DCK's rising edge, and C4I rose 22.4
+   to 24.2 ps after it, so the first 1:2 cell of D0 captured while its input
+   moved. It took the old bit on 69 of 69 toggles only because 24 to 54 mV of
+   the old level was left. The cause is structural: rx_div2's I latch moves
+   on the DCK edge on which D0 decides, and rx_core gave C4I to D0's and E90's
+   first cells. C2 moves on C4I's rising edge, with those cells' outputs, so
+   their second-level cells had about 19 ps of hold. The first retiming bench
+   read the same case (retiming, slow, schematic with the extracted CTLE
+   stages, before the fix):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - stage
+        - setup (ps)
+        - hold (ps)
+      * - first 1:2 of D0 and D180
+        - 112.2
+        - 3.8
+      * - first 1:2 of E90 and E270, normal code
+        - 83.7
+        - 29.5
+      * - first 1:2 of E90 and E270, scan ends (±12 codes)
+        - 60.6
+        - 9.2
+      * - second-level 1:2 cells
+        - 166.0
+        - 18.8
+
+   Each first cell captures on both edges of its 4 GHz clock, so only the
+   edge time modulo 125 ps counts. D0's and D180's first cells now take the
+   other phase (D0 on C4Q, D180 on C4I). The edge streams' transitions move
+   with ECK over the scan, and their first cells take late copies of C4Q
+   (E90) and C4I (E270) from a new cell, rx_clkdelay, placed at the middle of
+   the window that every scan position shares. The eye scan spans ±12 codes,
+   because no fixed phase keeps 20 % of the bit over ±16.
+
+Word order with C2 from C4Q
+   The first re-phasing took C2 from the Q latch of a divider on C4Q, which
+   put C2's edges away from all four streams' first-level outputs (60 ps of
+   setup and 72 ps of hold in the second-level cells at slow). But D180's
+   words then held the sample before D0's, and the retiming bench's bit
+   comparison read 41 errors in 160 bits. D180's and E270's first cells now
+   take their C4 swapped, which moves their words by one sample and their
+   first-level outputs by half a C4 period, and C2 stays on the divider on
+   C4I. The outputs keep their order (benches/lane.py ORDER, the real-number
+   models and rx_capture are unchanged), and the retiming bench checks it: the
+   data bits against the PRBS, and the edge bits against the data bits that
+   they must equal at the two scan ends.
+
+Delay of the edge streams' clocks
+   Over the scan at slow, E90's transitions span 44 to 98 ps after DCK's
+   rising edge (modulo 125 ps), so every position shares about 71 ps, centred
+   near 133 ps. The late copies need about 25 ps from C4 at the latch tails at
+   slow and at typical, after the sampler and 1:2 cell loads of the forward
+   V_BC repair, which moved the samplers' outputs about 10 ps earlier; before
+   it they needed about 35 ps. Because the sampler's clock-to-output and the
+   divider's path move together, the delay needed is nearly the same at every
+   corner, while any delay of CML stages moves with the corner. rx_clkdelay
+   with 12 fF MIMs on its first stage gave 37.3 ps at slow and 20.9 ps at fast
+   (scratch deck, the cell between an rx_clkbuf and two rx_demux12 loads), and
+   at slow its clock came 12.9 ps late against the shared window's middle
+   (23.9 ps of hold at the low scan end). Without the MIMs it gives 22.4, 30.6,
+   16.7 and 27.3 ps at typical, slow, fast and cold, which keeps the error
+   within about ±8 ps.
+
+Measured margins
+   The retiming bench runs the slice on transistors (rx_ctle1 and rx_ctle2
+   extracted, the rest schematic) through the channel with PRBS7 at the
+   lane's trained codes of each corner, and steps the edge code from −12 to
+   +12 and then to the normal code (data code + 16). Each reading takes 2 ns
+   that start 2 ns after the code is set, and the edge clock must hold within
+   2 ps against DCK over it. The table gives the worst of each kind of stage
+   (retiming, schematic with the extracted CTLE stages, this change):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - stage, setup / hold (ps)
+        - typical
+        - slow
+        - fast
+        - cold
+        - limit
+      * - first 1:2 of D0 and D180
+        - 62.2 / 59.1
+        - 64.8 / 55.4
+        - not run
+        - not run
+        - 25
+      * - first 1:2 of E90 and E270, normal code
+        - 55.6 / 66.8
+        - 65.8 / 54.7
+        - not run
+        - not run
+        - 25
+      * - first 1:2 of E90 and E270, low scan end (−12)
+        - 80.5 / 41.8
+        - 91.0 / 30.6
+        - not run
+        - not run
+        - 25
+      * - first 1:2 of E90 and E270, high scan end (+12)
+        - 33.8 / 88.8
+        - 43.3 / 77.6
+        - not run
+        - not run
+        - 25
+      * - second-level 1:2 cells
+        - 95.3 / 63.4
+        - 89.0 / 62.3
+        - not run
+        - not run
+        - 50
+      * - data bit errors, bits compared
+        - 0, 160
+        - 0, 152
+        - not run
+        - not run
+        - 0
+      * - edge bits off their data bits at the scan ends, bits compared
+        - 0, 56
+        - 0, 56
+        - not run
+        - not run
+        - 0
+
+   At the scan ends the first edge cells' setup and hold differ by 8 ps at
+   typical and 13 ps at slow, because rx_clkdelay's delay moves with the
+   corner while the window stays put.
+
+rx_clkdelay
+   Each cell is two stages of rx_clkbuf's design at a sixth of its current
+   (one VBT unit, 0.25 mA) with 1 kΩ loads, so its output keeps rx_clkbuf's
+   swing and common mode, and each stage has its own AC-coupled input. The
+   two cells draw CURRENT at typical, the bias dividers included, about
+   ENERGY pJ/bit of the energy row.
+
 Front-end benches and rx_ctle2 tails
 ------------------------------------
 

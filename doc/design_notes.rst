@@ -805,8 +805,9 @@ D0's first cell captured at its input's transition
    other phase (D0 on C4Q, D180 on C4I). The edge streams' transitions move
    with ECK over the scan, and their first cells take late copies of C4Q
    (E90) and C4I (E270) from a new cell, rx_clkdelay, placed at the middle of
-   the window that every scan position shares. The eye scan spans ±12 codes,
-   because no fixed phase keeps 20 % of the bit over ±16.
+   the window that every scan position shares. The sequencer's eye scan now
+   spans ±12 codes instead of ±16, because no fixed phase keeps 20 % of the
+   bit over ±16 (logic bench, 0 failures with the new reach).
 
 Word order with C2 from C4Q
    The first re-phasing took C2 from the Q latch of a divider on C4Q, which
@@ -905,9 +906,12 @@ Measured margins
 rx_clkdelay
    Each cell is two stages of rx_clkbuf's design at a sixth of its current
    (one VBT unit, 0.25 mA) with 1 kΩ loads, so its output keeps rx_clkbuf's
-   swing and common mode, and each stage has its own AC-coupled input. The
-   two cells draw CURRENT at typical, the bias dividers included, about
-   ENERGY pJ/bit of the energy row.
+   swing and common mode, and each stage has its own AC-coupled input. One
+   cell draws 0.62 mA from VCC at typical, its bias dividers included
+   (scratch deck of the cell behind an rx_clkbuf with two rx_demux12 loads,
+   operating point and a 3 ns transient alike), so the two add 1.24 mA and
+   about 0.19 pJ/bit to the energy row. The energy bench was not run on this
+   change.
 
 Front-end benches and rx_ctle2 tails
 ------------------------------------

@@ -835,8 +835,8 @@ Delay of the edge streams' clocks
    (scratch deck, the cell between an rx_clkbuf and two rx_demux12 loads), and
    at slow its clock came 12.9 ps late against the shared window's middle
    (23.9 ps of hold at the low scan end). Without the MIMs it gives 22.4, 30.6,
-   16.7 and 27.3 ps at typical, slow, fast and cold, which keeps the error
-   within about ±8 ps.
+   16.7 and 27.3 ps at typical, slow, fast and cold (same scratch deck),
+   which we expected to keep the error within about ±8 ps.
 
 Measured margins
    The retiming bench runs the slice on transistors (rx_ctle1 and rx_ctle2
@@ -859,49 +859,55 @@ Measured margins
       * - first 1:2 of D0 and D180
         - 62.2 / 59.1
         - 64.8 / 55.4
-        - not run
+        - 61.1 / 61.4
         - not run
         - 25
       * - first 1:2 of E90 and E270, normal code
         - 55.6 / 66.8
         - 65.8 / 54.7
-        - not run
+        - 47.6 / 74.5
         - not run
         - 25
       * - first 1:2 of E90 and E270, low scan end (−12)
         - 80.5 / 41.8
         - 91.0 / 30.6
-        - not run
+        - 72.5 / 50.4
         - not run
         - 25
       * - first 1:2 of E90 and E270, high scan end (+12)
         - 33.8 / 88.8
         - 43.3 / 77.6
-        - not run
+        - 24.9 / 98.5
         - not run
         - 25
       * - second-level 1:2 cells
         - 95.3 / 63.4
         - 89.0 / 62.3
-        - not run
+        - 102.5 / 64.3
         - not run
         - 50
       * - data bit errors, bits compared
         - 0, 160
         - 0, 152
-        - not run
+        - 0, 152
         - not run
         - 0
       * - edge bits off their data bits at the scan ends, bits compared
         - 0, 56
         - 0, 56
-        - not run
+        - 0, 56
         - not run
         - 0
 
-   At the scan ends the first edge cells' setup and hold differ by 8 ps at
-   typical and 13 ps at slow, because rx_clkdelay's delay moves with the
-   corner while the window stays put.
+   At the scan ends the first edge cells' clock sits 4 ps early at typical,
+   6 ps late at slow and 13 ps early at fast against the middle of the shared
+   window, because rx_clkdelay's delay moves with the corner while the window
+   stays put. At fast the high scan end leaves 24.94 ps of setup, 0.06 ps
+   short of the row (signoff/pending). The cold corner was not run on this
+   change. A clock that holds its place over the corners needs a phase taken
+   from the clock period, a fixed-weight interpolation of C4I and C4Q or a
+   copy of the data interpolator on swapped inputs, rather than more delay
+   stages.
 
 rx_clkdelay
    Each cell is two stages of rx_clkbuf's design at a sixth of its current

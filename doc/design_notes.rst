@@ -909,6 +909,16 @@ Measured margins
    copy of the data interpolator on swapped inputs, rather than more delay
    stages.
 
+Slow lane
+   The lane at slow (lane, schematic with the extracted CTLE stages, trained
+   codes CTLE1 4, CTLE2 4, PID 10, this change) read 0 errors in 280 bits
+   compared of 330 simulated. Over its transient after start-up the first
+   1:2 cells of D0 and D180 kept 64.6 ps of setup and 55.1 ps of hold, those
+   of E90 and E270 65.7 and 53.8 ps at the trained edge code, and the
+   second-level cells 88.9 and 62.3 ps. Its eye at the sampler input was
+   121.1 mV and 0.843 UI, as before, and its ngspice decks took 25.9 CPU
+   minutes after 25 of characterisation, on a loaded machine.
+
 rx_clkdelay
    Each cell is two stages of rx_clkbuf's design at a sixth of its current
    (one VBT unit, 0.25 mA) with 1 kΩ loads, so its output keeps rx_clkbuf's

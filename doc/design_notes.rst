@@ -823,12 +823,12 @@ Word order with C2 from C4Q
    they must equal at the two scan ends.
 
 Delay of the edge streams' clocks
-   Over the scan at slow, E90's transitions span 44 to 98 ps after DCK's
-   rising edge (modulo 125 ps), so every position shares about 71 ps, centred
-   near 133 ps. The late copies need about 25 ps from C4 at the latch tails at
-   slow and at typical, after the sampler and 1:2 cell loads of the forward
-   V_BC repair, which moved the samplers' outputs about 10 ps earlier; before
-   it they needed about 35 ps. Because the sampler's clock-to-output and the
+   Over the scan at slow, before the forward V_BC repair of the sampler and
+   1:2 cell loads, E90's transitions spanned 44 to 98 ps after DCK's
+   rising edge (modulo 125 ps), so every position shared about 71 ps, centred
+   near 133 ps, and the late copies needed about 35 ps from C4 at the latch
+   tails. The repair moved the samplers' outputs about 10 ps earlier, and the
+   late copies now need about 25 ps at slow and at typical. Because the sampler's clock-to-output and the
    divider's path move together, the delay needed is nearly the same at every
    corner, while any delay of CML stages moves with the corner. rx_clkdelay
    with 12 fF MIMs on its first stage gave 37.3 ps at slow and 20.9 ps at fast

@@ -828,9 +828,10 @@ Delay of the edge streams' clocks
    rising edge (modulo 125 ps), so every position shared about 71 ps, centred
    near 133 ps, and the late copies needed about 35 ps from C4 at the latch
    tails. The repair moved the samplers' outputs about 10 ps earlier, and the
-   late copies now need about 25 ps at slow and at typical. Because the sampler's clock-to-output and the
-   divider's path move together, the delay needed is nearly the same at every
-   corner, while any delay of CML stages moves with the corner. rx_clkdelay
+   late copies now need about 25 ps at slow and at typical. Because the
+   sampler's clock-to-output and the divider's path move together, the delay
+   needed is nearly the same at every corner, while any delay of CML stages
+   moves with the corner. rx_clkdelay
    with 12 fF MIMs on its first stage gave 37.3 ps at slow and 20.9 ps at fast
    (scratch deck, the cell between an rx_clkbuf and two rx_demux12 loads), and
    at slow its clock came 12.9 ps late against the shared window's middle

@@ -41,7 +41,9 @@ with its real next stage.
        stepping code 0 to 1 and back
    * - demux
      - rx_demux14 with its rx_cml2cmos
-     - 4 and 2 GHz clocks from 50 Ω, data at the sampler's levels behind its
+     - 4 and 2 GHz clocks from 50 Ω, timed as D0's demultiplexer in the lane
+       (C2 about 31 ps before C4's rising edge, the data changing about 53 ps
+       before each C4 edge), data at the sampler's levels behind its
        1.24 kΩ load, a deserialiser input on each output
      - one 1.9 ns transient
 

@@ -172,7 +172,7 @@ and E270 the late C4I, swapped.
 
 The second rx_div2, clocked by C4I, gives the buffered 2 GHz clock C2, whose
 edges come about 30 ps after C4I's rising edge at slow. A first 1:2 cell's
-outputs change about 50 ps after its clock's rising edge, so the swapped
+outputs change about 42 ps after its clock's rising edge, so the swapped
 phases of D180 and E270 put all four streams' first-level transitions away
 from C2's edges. The swap also makes each stream's word hold the same samples
 as before: D4 to D7 the D180 samples that follow D0 to D3's, and E0 to E7 the

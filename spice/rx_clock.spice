@@ -26,7 +26,7 @@ Xbuf_c4q D4QP D4QN C4QP C4QN VBT VCC VSS rx_clkbuf
 
 * Late copies of C4I and C4Q for the edge streams' first cells
 * They place the capture at the middle of the window that every scan position
-* shares, about 47 ps after C4 at the cells' latch tails (slow).
+* shares, about 31 ps after C4 at the cells' latch tails at slow and 22 ps at typical.
 Xdelay_c4i C4IP C4IN C4EIP C4EIN VBT VCC VSS rx_clkdelay
 Xdelay_c4q C4QP C4QN C4EQP C4EQN VBT VCC VSS rx_clkdelay
 

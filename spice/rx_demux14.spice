@@ -3,7 +3,7 @@
 .subckt rx_demux14 DP DN C4P C4N C2P C2N Q0 Q1 Q2 Q3 VBT VCC VDD VSS
 
 * First level, 8 to 4 Gb/s
-* EVEN and ODD change about 50 ps after the rising edge of C4P (slow). C2 moves about 30 ps
+* EVEN and ODD change about 42 ps after the rising edge of C4P (slow). C2 moves about 30 ps
 * after C4I's rising edge, so the C4 phase that rx_core gives each stream sets where its
 * first-level outputs fall against C2's edges.
 Xfirst DP DN C4P C4N EVENP EVENN ODDP ODDN VBT VCC VSS rx_demux12

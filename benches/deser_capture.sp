@@ -1,14 +1,9 @@
 * sokami deser_capture: setup and hold of rx_deser4's capture flop at its D and CK2 pins
 
-* Supplies through the package
-Vvdd vdd_board 0 {vdd}
-Rvdd vdd_board vdd_package 0.1
-Lvdd vdd_package vdd 1n
-Xdecap_vdd vdd 0 cap_cmim w=25.8e-6 l=25.8e-6 m=100
-Vvcc vcc_board 0 {vcc}
-Rvcc vcc_board vcc_package 0.1
-Lvcc vcc_package vcc 1n
-Xdecap_vcc vcc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=100
+.include benches/env/supply.spice
+
+* Supplies through the package and the on-die decoupling
+Xsupply vcc vdd vcc_neigh vdd_neigh 0 bench_supply
 
 * Unit tail bias: a diode-connected npn13G2 over the 800 ohm unit resistor,
 * fed 250 uA from VCC through 6 kohm

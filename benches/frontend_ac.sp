@@ -62,6 +62,37 @@ if ctle2_pole_low_ghz < ctle2_pole_ghz
   let ctle2_pole_ghz = ctle2_pole_low_ghz
 end
 print ctle2_pole_ghz ctle2_pole_top_ghz ctle2_pole_low_ghz
+
+* Supply gain from board to die
+* The line and the test current are quiet and the board node of one rail at a
+* time carries the stimulus. The figure is the largest gain to the die's rail
+* from 10 MHz to 2 GHz, with the front end at the top code as its load.
+alterparam ctle1=7
+alterparam ctle2=7
+reset
+alter @vdrvp[acmag] = 0
+alter @vdrvn[acmag] = 0
+alter @itestp[acmag] = 0
+alter @itestn[acmag] = 0
+alter @v.xsupply.vvcc_ac[acmag] = 1
+ac dec 100 10e6 2e9
+let supply_gain = mag(v(VCC)/v(xsupply.vcc_board))
+meas ac supply_gain_peak max supply_gain
+meas ac supply_gain_200m find supply_gain at=200e6
+set vcc_peak = "$&supply_gain_peak"
+set vcc_ripple = "$&supply_gain_200m"
+
+alter @v.xsupply.vvcc_ac[acmag] = 0
+alter @v.xsupply.vvdd_ac[acmag] = 1
+ac dec 100 10e6 2e9
+let supply_gain = mag(v(VDD)/v(xsupply.vdd_board))
+meas ac supply_gain_peak_vdd max supply_gain
+set vdd_peak = "$&supply_gain_peak_vdd"
+
+let supply_gain_peak = $vcc_peak
+let supply_gain_200m = $vcc_ripple
+let supply_gain_peak_vdd = $vdd_peak
+print supply_gain_peak supply_gain_200m supply_gain_peak_vdd
 .endc
 
 .end

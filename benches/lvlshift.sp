@@ -1,16 +1,10 @@
 * sokami lvlshift: code bits of every kind flipped both ways into their own stages
 
 .include spice/rx_front.spice
+.include benches/env/supply.spice
 
-* Supplies through the package
-Vvcc vcc_board 0 {vcc}
-Rvcc vcc_board vcc_package 0.1
-Lvcc vcc_package VCC 1n
-Xdecap_vcc VCC 0 cap_cmim w=25.8e-6 l=25.8e-6 m=20
-Vvdd vdd_board 0 {vdd}
-Rvdd vdd_board vdd_package 0.1
-Lvdd vdd_package VDD 1n
-Xdecap_vdd VDD 0 cap_cmim w=25.8e-6 l=25.8e-6 m=10
+* Supplies through the package and the on-die decoupling
+Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply
 
 * Flipped bits from the register bank: 200 ohm, 30 ps edges, up at 1 ns and
 * down at 9 ns. Each level is held for 8 ns, the latency of two CDR updates.

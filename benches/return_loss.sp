@@ -1,19 +1,13 @@
 * sokami return_loss: differential return loss at the pads, DC to 8 GHz
 
 .include spice/rx_front.spice
+.include benches/env/supply.spice
 .include benches/env/samplers.spice
 
 .param ctle1=7 ctle2=7
 
-* Supplies through the package
-Vvcc vcc_board 0 {vcc}
-Rvcc vcc_board vcc_package 0.1
-Lvcc vcc_package VCC 1n
-Xdecap_vcc VCC 0 cap_cmim w=25.8e-6 l=25.8e-6 m=20
-Vvdd vdd_board 0 {vdd}
-Rvdd vdd_board vdd_package 0.1
-Lvdd vdd_package VDD 1n
-Xdecap_vdd VDD 0 cap_cmim w=25.8e-6 l=25.8e-6 m=10
+* Supplies through the package and the on-die decoupling
+Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply
 
 * Bench port, 100 ohm differential and AC-coupled as on the module
 Vdrvp drvp 0 dc 0 ac 0.5

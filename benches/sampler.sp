@@ -1,7 +1,11 @@
 sokami rx_sampler: input-referred offset, calibration trim search and DAC range
 
-* supplies
-Vcc VCC 0 {vcc}
+.include benches/env/supply.spice
+
+* Supplies through the package and the on-die decoupling
+* No ripple: every decision restarts the transient at the same phase of it, so
+* the ripple would add one fixed shift to every sample rather than a spread.
+Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply ripple_vpp=0
 Vss VSS 0 0
 
 * tail bias: the rx_bias output unit at its typical 250 uA

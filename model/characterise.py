@@ -90,15 +90,11 @@ def environment(folder=None):
 # Deck pieces
 
 def supply_lines():
-    return ["* Supplies through the package",
-            "Vvcc vcc_board 0 {vcc}",
-            "Rvcc vcc_board vcc_package 0.1",
-            "Lvcc vcc_package VCC 1n",
-            "Xdecap_vcc VCC 0 cap_cmim w=25.8e-6 l=25.8e-6 m=20",
-            "Vvdd vdd_board 0 {vdd}",
-            "Rvdd vdd_board vdd_package 0.1",
-            "Lvdd vdd_package VDD 1n",
-            "Xdecap_vdd VDD 0 cap_cmim w=25.8e-6 l=25.8e-6 m=10"]
+    # The fits read small steps and offsets, which a 200 MHz ripple would
+    # disturb; the lane carries the ripple.
+    return [f".include {ROOT / 'benches' / 'env' / 'supply.spice'}",
+            "* Supplies through the package and the on-die decoupling, no ripple",
+            "Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply ripple_vpp=0"]
 
 
 def bias_lines(corner):

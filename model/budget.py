@@ -22,8 +22,32 @@ NOISE_MAX_HZ = 40e9
 
 # Jitter that ngspice's silent devices cannot show
 RANDOM_JITTER_PS_RMS = 0.5
-# From the lane's 86 mVpp of ripple at the die on the clock path
-RIPPLE_JITTER_PS_PP = 1.7
+
+
+class BudgetError(ValueError):
+    pass
+
+
+# Ripple at the die
+# The bench puts 50 mVpp on the board's VCC, and the package with the damped
+# on-die decoupling passes it with the gain that frontend_ac prints
+# (supply_gain_peak, largest of the corners run, schematic).
+BOARD_RIPPLE_MVPP = 50.0
+SUPPLY_GAIN_PEAK = 1.15
+# The budget's 1.7 ps pp went with 86 mVpp at the die, and the jitter scales
+# with the ripple.
+RIPPLE_JITTER_PS_PER_MVPP = 1.7 / 86.0
+
+
+def ripple_jitter_ps_pp(supply_gain=SUPPLY_GAIN_PEAK, board_mvpp=BOARD_RIPPLE_MVPP):
+    """Clock-path jitter from the ripple that reaches the die, peak to peak."""
+    for name, value in (("supply gain", supply_gain), ("board ripple", board_mvpp)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BudgetError(f"{name} {value!r} is not a positive number")
+    return supply_gain * board_mvpp * RIPPLE_JITTER_PS_PER_MVPP
+
+
+RIPPLE_JITTER_PS_PP = round(ripple_jitter_ps_pp(), 2)
 
 # Horizontal items of the architecture's Timing section that are not measured here
 SKEW_PS = 2.0
@@ -36,10 +60,6 @@ CROSSTALK_MV = 5.0
 
 EYE_LIMIT_UI = 0.45
 EYE_LIMIT_MV = 60.0
-
-
-class BudgetError(ValueError):
-    pass
 
 
 def q_factor(ber=TARGET_BER):

@@ -18,11 +18,32 @@ def test_architecture_case_adds_up():
     horizontal = case.horizontal_items()
     assert horizontal["pi_inl_difference"] == pytest.approx(7.8125)
     assert horizontal["random_jitter"] == pytest.approx(7.034, abs=2e-3)
-    assert case.horizontal_ps() == pytest.approx(10.3 + 7.8125 + 2.0 + 3.2 + 1.7 + 7.034, abs=3e-3)
+    assert horizontal["ripple_jitter"] == pytest.approx(budget.RIPPLE_JITTER_PS_PP)
+    assert case.horizontal_ps() == pytest.approx(10.3 + 7.8125 + 2.0 + 3.2 + budget.RIPPLE_JITTER_PS_PP + 7.034,
+                                                 abs=3e-3)
     assert case.vertical_items()["noise"] == pytest.approx(21.10, abs=0.01)
     assert case.vertical_mv() == pytest.approx(41.10, abs=0.01)
     figures = case.figures()
     assert figures["budget_horizontal_ui"] == pytest.approx(case.horizontal_ps() / 62.5)
+
+
+def test_ripple_jitter_scales_with_the_ripple_at_the_die():
+    # 86 mVpp at the die gave the old 1.7 ps; the damped network passes 50 mVpp
+    # with its printed gain
+    assert budget.ripple_jitter_ps_pp(86 / 50) == pytest.approx(1.7, rel=1e-9)
+    assert budget.ripple_jitter_ps_pp(1.2) == pytest.approx(1.7 * 60 / 86, rel=1e-9)
+    assert budget.ripple_jitter_ps_pp(1.2, board_mvpp=100) == pytest.approx(1.7 * 120 / 86, rel=1e-9)
+    assert budget.RIPPLE_JITTER_PS_PP == pytest.approx(
+        1.7 * budget.SUPPLY_GAIN_PEAK * budget.BOARD_RIPPLE_MVPP / 86, abs=0.005)
+    assert budget.SUPPLY_GAIN_PEAK <= 1.2
+    assert budget.Budget(aperture_ps=10, noise_mv_rms=1, sensitivity_mv=1).ripple_jitter_ps_pp == \
+        budget.RIPPLE_JITTER_PS_PP
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.15, math.nan, math.inf, None, "1.15"])
+def test_ripple_jitter_refuses_a_missing_or_garbled_gain(gain):
+    with pytest.raises(budget.BudgetError):
+        budget.ripple_jitter_ps_pp(gain)
 
 
 def test_budget_moves_with_each_measured_figure():

@@ -130,9 +130,11 @@ model/budget.py states the noise and jitter that the models assume. The
 front-end noise is the output noise of the front deck up to 40 GHz, taken at
 the lane's codes on the Sparse solver (KLU breaks .noise). Each device's share
 at 4 GHz is printed in the log and checked for negative or undefined entries,
-which would make the total read low. Random jitter (0.5 ps rms) and ripple
-jitter (1.7 ps peak to peak with 86 mVpp on the die) are the architecture's
-figures, which ngspice's silent devices cannot show.
+which would make the total read low. Random jitter (0.5 ps rms) is the
+architecture's figure, which ngspice's silent devices cannot show. The ripple
+jitter scales the architecture's 1.7 ps peak to peak at 86 mVpp on the die to
+the ripple that the die now sees, the board's 50 mVpp times the peak supply
+gain that frontend_ac prints (SUPPLY_GAIN_PEAK in model/budget.py).
 
 The horizontal budget adds the measured aperture, four times the measured
 interpolator INL, 2 ps of even and odd skew, 3.2 ps of CDR dither, the ripple

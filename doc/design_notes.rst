@@ -36,9 +36,62 @@ Offset on the coupling capacitors
 
 Ripple at the die
    The 50 mVpp ripple is applied at the board source, as the worse reading of
-   the specification. The package resonance lifts it to about 86 mVpp on the
-   die at 200 MHz, so every corner run sees more ripple than the specification
-   asks for.
+   the specification. The package resonance lifted it to about 86 mVpp on the
+   die at 200 MHz. With the damped decoupling below the die sees about
+   56 mVpp, still more than the specification asks for.
+
+Damped on-die decoupling
+   The bench network had 101 pF of direct MIM and 301 pF behind 2 Ω on VCC,
+   and the neighbour a plain 49 pF on the same package node. It resonated
+   with the package's 1 nH at 235 MHz with a gain of 1.74 from board to die,
+   so the ripple reached the die at 82 mVpp, and rx_bias's Q7 crossed 1.5 V
+   of V_CE at fast on its crests. VDD, with 101 pF behind 3.3 Ω, was worse.
+   On each rail the slice now has a direct bank for the fast edges and a bank
+   eight times larger behind rppd near its optimum damping resistance:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - size
+        - MIM area
+      * - direct bank
+        - 101 pF, 27 plates of 50 × 50 µm
+        - 67,500 µm²
+      * - damped bank
+        - 799 pF, 213 plates of 50 × 50 µm
+        - 532,500 µm²
+      * - damping resistor
+        - 2.7 Ω, rppd 200 × 1.8 µm with its heads
+        -
+
+   Both rails together take 1.2 mm² of MIM at 1.5 fF/µm². With ideal parts
+   and 0.2 Ω of package and rail resistance, 100 pF direct and 800 pF behind
+   2.6 Ω peak at 1.13, where 500 pF behind 2.85 Ω would peak at 1.25. The
+   peak stays within 1.13 to 1.14 from 2.3 to 3 Ω, so the rppd and MIM
+   corners move it little. The direct bank leaves 0.2 Ω at 8 GHz for the
+   CML edges, as before. The neighbour is another slice's front end, so it
+   carries an eighth of the same network (11 pF direct, 101 pF behind
+   21.7 Ω); with ideal parts its plain 49 pF alone would have lifted the peak
+   to 1.24.
+
+   The bench network alone, with the kit's devices and no load, peaked at
+   1.87 on VCC and 2.71 on VDD before and peaks at 1.13 to 1.15 and 1.08 to
+   1.11 now over the kit's typical, bcs and wcs passives from −20 to 105 °C
+   (scratch AC deck). frontend_ac prints the peak with the front end as load:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - VCC peak
+        - VCC at 200 MHz
+        - VDD peak
+      * - typical
+        - 1.120
+        - 1.116
+        - 1.085
+RESULTS_TABLE
 
 Front end
 ---------
@@ -805,7 +858,26 @@ V_CE of rx_bias's helper
    point), and two of front_offset's mismatch samples lost theirs in
    rx_bias's Q1 with node damping (CI run of that change). The resistor is
    back at 2.5 kΩ again; the cure is in rx_bias's core, whose start-up a
-   scratch run also showed ringing (signoff/pending, bias_core_ringing).
+   scratch run also showed ringing.
+
+   The helper follows VCC one for one, because its emitter is held at VBT by
+   a MIM, so the cure is less ripple at the die and more drop in R20. With
+   the damped decoupling the die sees about 56 mVpp. R20 is now 3 kΩ
+   (rppd 1 × 11.33 µm), which lowers the helper's collector by its current
+   times the extra 0.5 kΩ. Q7 then reads 1.479 V at fast over
+   front_step's transient (front_step, fast, schematic), and front_step at
+   cold solves its operating point and reads 1.285 V (front_step, cold,
+   schematic).
+
+Ringing of the bias core
+   The 1 ns ringing that a transient of a front_offset mismatch sample showed
+   in rx_bias was the deck's supply, not the core. front_offset, frontend_ac,
+   return_loss, lvlshift, pi_step, deser, deser_capture and the
+   characterisation each fed VCC through 1 nH and 0.1 Ω into about 20 pF of
+   plain MIM, whose impedance peaks at 81.6 Ω near 1.07 GHz, and VBT and
+   VBFE rang with it. A double-injection check of rx_bias's loops found them
+   stable. Every deck is moved onto the damped network of benches/env, and
+   tests/test_supply.py checks each one.
 
 Ripple build-up
    The package resonance builds the die's ripple up over its first period: the

@@ -31,7 +31,7 @@ Rpkg_vdd vdd_bond vdd_pkg 0.1
 * behind rppd near the optimum damping resistance, which holds the gain from
 * board to die near 1.13 up to 2 GHz. The sizes are 27 and 213 plates of
 * 50 x 50 um at 1.5 fF/um2: 101 pF and 799 pF, 67,500 and 532,500 um2 of MIM a
-* rail. The peak stays near 1.13 from 2.3 to 3 ohm, so the rppd and MIM
+* rail. The peak stays near 1.13 from 2.4 to 3 ohm, so the rppd and MIM
 * corners move it little. 101 pF leaves 0.2 ohm at 8 GHz for the CML edges.
 
 * slice rail, VCC

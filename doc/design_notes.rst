@@ -68,7 +68,7 @@ Damped on-die decoupling
    Both rails together take 1.2 mm² of MIM at 1.5 fF/µm². With ideal parts
    and 0.2 Ω of package and rail resistance, 100 pF direct and 800 pF behind
    2.6 Ω peak at 1.13, where 500 pF behind 2.85 Ω would peak at 1.25. The
-   peak stays within 1.13 to 1.14 from 2.3 to 3 Ω, so the rppd and MIM
+   peak stays within 1.13 to 1.14 from 2.4 to 3 Ω, so the rppd and MIM
    corners move it little. The direct bank leaves 0.2 Ω at 8 GHz for the
    CML edges, as before. The neighbour is another slice's front end, so it
    carries an eighth of the same network (11 pF direct, 101 pF behind
@@ -91,7 +91,18 @@ Damped on-die decoupling
         - 1.120
         - 1.116
         - 1.085
-RESULTS_TABLE
+      * - cold
+        - 1.126
+        - 1.121
+        - 1.090
+      * - fast
+        - 1.145
+        - 1.123
+        - 1.106
+      * - slow
+        - 1.127
+        - 1.122
+        - 1.091
 
 Front end
 ---------
@@ -862,20 +873,27 @@ V_CE of rx_bias's helper
 
    The helper follows VCC one for one, because its emitter is held at VBT by
    a MIM, so the cure is less ripple at the die and more drop in R20. With
-   the damped decoupling the die sees about 56 mVpp. R20 is now 3 kΩ
-   (rppd 1 × 11.33 µm), which lowers the helper's collector by its current
-   times the extra 0.5 kΩ. Q7 then reads 1.479 V at fast over
-   front_step's transient (front_step, fast, schematic), and front_step at
-   cold solves its operating point and reads 1.285 V (front_step, cold,
-   schematic).
+   the damped decoupling the die sees about 56 mVpp. With R20 at 3 kΩ Q7
+   read 1.479 V at fast over front_step's transient, front_step at cold
+   solved its operating point (1.285 V), and the fast lane read 1.460 V with
+   no errors in 280 bits compared (lane, fast, schematic with the extracted
+   CTLE stages, 330 bits simulated). But eight of frontend_ac's eleven
+   operating points at fast then failed gmin stepping and needed source
+   stepping, and the bench took about 16 minutes at that corner against 3.4
+   to 4.5 at typical and cold. At 2.9 kΩ and below the same operating points
+   converge directly (fast deck, scratch run). R20 is now 2.8 kΩ (rppd
+   1 × 10.574 µm), which raises the helper's collector by 11 mV against
+   3 kΩ. Q7 then reads 1.488 V at fast over front_step's transient
+   (front_step, fast, schematic). The lane has not run with 2.8 kΩ.
 
 Ringing of the bias core
    The 1 ns ringing that a transient of a front_offset mismatch sample showed
    in rx_bias was the deck's supply, not the core. front_offset, frontend_ac,
-   return_loss, lvlshift, pi_step, deser, deser_capture and the
-   characterisation each fed VCC through 1 nH and 0.1 Ω into about 20 pF of
-   plain MIM, whose impedance peaks at 81.6 Ω near 1.07 GHz, and VBT and
-   VBFE rang with it. A double-injection check of rx_bias's loops found them
+   return_loss, lvlshift, pi_step and the characterisation each fed VCC
+   through 1 nH and 0.1 Ω into about 20 pF of plain MIM, whose impedance
+   peaks at 81.6 Ω near 1.07 GHz, and VBT and VBFE rang with it. deser and
+   deser_capture had their own networks, and the sampler deck an ideal
+   source. A double-injection check of rx_bias's loops found them
    stable. Every deck is moved onto the damped network of benches/env, and
    tests/test_supply.py checks each one.
 

@@ -873,18 +873,23 @@ V_CE of rx_bias's helper
 
    The helper follows VCC one for one, because its emitter is held at VBT by
    a MIM, so the cure is less ripple at the die and more drop in R20. With
-   the damped decoupling the die sees about 56 mVpp. With R20 at 3 kΩ Q7
-   read 1.479 V at fast over front_step's transient, front_step at cold
-   solved its operating point (1.285 V), and the fast lane read 1.460 V with
-   no errors in 280 bits compared (lane, fast, schematic with the extracted
-   CTLE stages, 330 bits simulated). But eight of frontend_ac's eleven
-   operating points at fast then failed gmin stepping and needed source
-   stepping, and the bench took about 16 minutes at that corner against 3.4
-   to 4.5 at typical and cold. At 2.9 kΩ and below the same operating points
-   converge directly (fast deck, scratch run). R20 is now 2.8 kΩ (rppd
-   1 × 10.574 µm), which raises the helper's collector by 11 mV against
-   3 kΩ. Q7 then reads 1.488 V at fast over front_step's transient
-   (front_step, fast, schematic). The lane has not run with 2.8 kΩ.
+   the damped decoupling the die sees about 56 mVpp. R20 is now 3 kΩ
+   (rppd 1 × 11.33 µm). Q7 reads 1.479 V at fast over front_step's
+   transient, front_step at cold solves its operating point (1.285 V), and
+   the fast lane reads 1.460 V with no errors in 280 bits compared (lane,
+   fast, schematic with the extracted CTLE stages, 330 bits simulated).
+
+   The operating point at fast is still fragile. With 3 kΩ eight of
+   frontend_ac's eleven operating points at fast failed gmin stepping and
+   needed source stepping, and the bench took about 16 minutes at that
+   corner against 3.4 to 4.5 at typical and cold. With 2.8 kΩ front_step at
+   fast read 1.488 V, but frontend_ac's operating point at CTLE1 code 5 and
+   fast failed gmin stepping, source stepping and the transient operating
+   point. The same three operating points in a row (codes 7, 6 and 5)
+   converge directly with 2.8 kΩ on the former 20 pF supply, and with
+   2.5 kΩ on the damped one (scratch copies of the fast deck), so the
+   failure needs both changes. Its cause is not found (signoff/pending,
+   fast_operating_point).
 
 Ringing of the bias core
    The 1 ns ringing that a transient of a front_offset mismatch sample showed

@@ -123,10 +123,10 @@ C {lab_pin.sym} 1640 980 0 0 {name=l70 lab=XT}
 C {lab_pin.sym} 1680 1010 0 1 {name=l71 lab=VBT}
 C {lab_pin.sym} 1680 980 0 1 {name=l72 lab=VSS}
 T {base-current helper} 1700 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 980 0 0 {name=R20 w=1e-6 l=10.574e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 980 0 0 {name=R20 w=1e-6 l=11.33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 950 0 0 {name=l73 lab=VCC}
 C {lab_pin.sym} 2000 1010 0 0 {name=l74 lab=HT}
-T {2.8 kohm: Q7 under 1.5 V Vce at fast; 3 kohm slows the fast operating point} 2040 1025 0 0 0.2 0.2 {}
+T {3 kohm: Q7 below 1.5 V Vce on the die ripple at fast} 2040 1025 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1240 0 0 {name=R7 w=1e-6 l=77.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1210 0 0 {name=l75 lab=VBT}
 C {lab_pin.sym} 300 1270 0 0 {name=l76 lab=VSS}

@@ -36,9 +36,73 @@ Offset on the coupling capacitors
 
 Ripple at the die
    The 50 mVpp ripple is applied at the board source, as the worse reading of
-   the specification. The package resonance lifts it to about 86 mVpp on the
-   die at 200 MHz, so every corner run sees more ripple than the specification
-   asks for.
+   the specification. The package resonance lifted it to about 86 mVpp on the
+   die at 200 MHz. With the damped decoupling below the die sees about
+   56 mVpp, still more than the specification asks for.
+
+Damped on-die decoupling
+   The bench network had 101 pF of direct MIM and 301 pF behind 2 Ω on VCC,
+   and the neighbour a plain 49 pF on the same package node. It resonated
+   with the package's 1 nH at 235 MHz with a gain of 1.74 from board to die,
+   so the ripple reached the die at 82 mVpp, and rx_bias's Q7 crossed 1.5 V
+   of V_CE at fast on its crests. VDD, with 101 pF behind 3.3 Ω, was worse.
+   On each rail the slice now has a direct bank for the fast edges and a bank
+   eight times larger behind rppd near its optimum damping resistance:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - size
+        - MIM area
+      * - direct bank
+        - 101 pF, 27 plates of 50 × 50 µm
+        - 67,500 µm²
+      * - damped bank
+        - 799 pF, 213 plates of 50 × 50 µm
+        - 532,500 µm²
+      * - damping resistor
+        - 2.7 Ω, rppd 200 × 1.8 µm with its heads
+        -
+
+   Both rails together take 1.2 mm² of MIM at 1.5 fF/µm². With ideal parts
+   and 0.2 Ω of package and rail resistance, 100 pF direct and 800 pF behind
+   2.6 Ω peak at 1.13, where 500 pF behind 2.85 Ω would peak at 1.25. The
+   peak stays within 1.13 to 1.14 from 2.4 to 3 Ω, so the rppd and MIM
+   corners move it little. The direct bank leaves 0.2 Ω at 8 GHz for the
+   CML edges, as before. The neighbour is another slice's front end, so it
+   carries an eighth of the same network (11 pF direct, 101 pF behind
+   21.7 Ω); with ideal parts its plain 49 pF alone would have lifted the peak
+   to 1.24.
+
+   The bench network alone, with the kit's devices and no load, peaked at
+   1.87 on VCC and 2.71 on VDD before and peaks at 1.13 to 1.15 and 1.08 to
+   1.11 now over the kit's typical, bcs and wcs passives from −20 to 105 °C
+   (scratch AC deck). frontend_ac prints the peak with the front end as load:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - VCC peak
+        - VCC at 200 MHz
+        - VDD peak
+      * - typical
+        - 1.120
+        - 1.116
+        - 1.085
+      * - cold
+        - 1.126
+        - 1.121
+        - 1.090
+      * - fast
+        - 1.145
+        - 1.123
+        - 1.106
+      * - slow
+        - 1.127
+        - 1.122
+        - 1.091
 
 Front end
 ---------
@@ -1174,7 +1238,38 @@ V_CE of rx_bias's helper
    point), and two of front_offset's mismatch samples lost theirs in
    rx_bias's Q1 with node damping (CI run of that change). The resistor is
    back at 2.5 kΩ again; the cure is in rx_bias's core, whose start-up a
-   scratch run also showed ringing (signoff/pending, bias_core_ringing).
+   scratch run also showed ringing.
+
+   The helper follows VCC one for one, because its emitter is held at VBT by
+   a MIM, so the cure is less ripple at the die and more drop in R20. With
+   the damped decoupling the die sees about 56 mVpp. R20 is now 3 kΩ
+   (rppd 1 × 11.33 µm). Q7 reads 1.479 V at fast over front_step's
+   transient, front_step at cold solves its operating point (1.285 V), and
+   the fast lane reads 1.460 V with no errors in 280 bits compared (lane,
+   fast, schematic with the extracted CTLE stages, 330 bits simulated).
+
+   The operating point at fast is still fragile. With 3 kΩ eight of
+   frontend_ac's eleven operating points at fast failed gmin stepping and
+   needed source stepping, and the bench took about 16 minutes at that
+   corner against 3.4 to 4.5 at typical and cold. With 2.8 kΩ front_step at
+   fast read 1.488 V, but frontend_ac's operating point at CTLE1 code 5 and
+   fast failed gmin stepping, source stepping and the transient operating
+   point. The same three operating points in a row (codes 7, 6 and 5)
+   converge directly with 2.8 kΩ on the former 20 pF supply, and with
+   2.5 kΩ on the damped one (scratch copies of the fast deck), so the
+   failure needs both changes. Its cause is not found (signoff/pending,
+   fast_operating_point).
+
+Ringing of the bias core
+   The 1 ns ringing that a transient of a front_offset mismatch sample showed
+   in rx_bias was the deck's supply, not the core. front_offset, frontend_ac,
+   return_loss, lvlshift, pi_step and the characterisation each fed VCC
+   through 1 nH and 0.1 Ω into about 20 pF of plain MIM, whose impedance
+   peaks at 81.6 Ω near 1.07 GHz, and VBT and VBFE rang with it. deser and
+   deser_capture had their own networks, and the sampler deck an ideal
+   source. A double-injection check of rx_bias's loops found them
+   stable. Every deck is moved onto the damped network of benches/env, and
+   tests/test_supply.py checks each one.
 
 Ripple build-up
    The package resonance builds the die's ripple up over its first period: the

@@ -216,6 +216,7 @@ def complex_columns(path, count):
 # Front end
 
 FTRIM_CODES = (15, -15)
+TRIM_SEQUENCE = (0, 15, 0, -15)
 ZOUT_CODES = (0, 7)
 NOISE_SUMMARY_HZ = 4e9
 FIT_ERROR_LIMIT_PCT = 20
@@ -260,7 +261,7 @@ def front_deck(corner):
         lines.append(code_source(f"CTLE1_{bit}", (LANE_CTLE1 >> bit) & 1, corner))
         lines.append(code_source(f"CTLE2_{bit}", (LANE_CTLE2 >> bit) & 1, corner))
     lines.append(code_source("CAL", 0, corner))
-    lines += [code_source(port, 0, corner) for port in trims]
+    lines += trim_lines(trims)
     lines.append("")
     nodes = " ".join(nets.get(port, port) for port in front_ports)
     lines += lane.wrap("Xfront", nodes.split(), "rx_front") + [""]
@@ -295,15 +296,12 @@ def front_deck(corner):
              f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
              "print all"]
 
-    # Coarse trim at its ends, also under Sparse: KLU lost the operating
-    # point at FTRIM -15 at typical
-    for index, code in enumerate(FTRIM_CODES):
-        for port in trims:
-            bit = int(port.rsplit("_", 1)[1])
-            level = (1 if code < 0 else 0) if bit == 4 else (abs(code) >> bit) & 1
-            noise.append(alter_code(port, level, corner))
-        noise += ["op", f"wrdata front_trim_{index}.txt v(sp) v(sn)"]
-    noise += ["rusage all", ".endc", ".end"]
+    # Coarse trim at its ends, as one DC sweep that passes through code 0
+    # between them: a cold operating point at FTRIM -15 failed under KLU and
+    # under Sparse at typical
+    noise += [f"dc vtrim_index 0 {len(TRIM_SEQUENCE) - 1} 1",
+              "wrdata front_trim.txt v(trim_index) v(sp) v(sn)",
+              "rusage all", ".endc", ".end"]
     write_deck(corner, "front_noise", lines + noise)
 
     # The rest under KLU, whose operating points take about half the CPU time
@@ -349,6 +347,30 @@ def front_deck(corner):
                     f"wrdata front_step_{name}.txt pad out"]
     control += ["rusage all", ".endc", ".end"]
     return write_deck(corner, "front", lines + control), trims
+
+
+def trim_lines(trims):
+    """FTRIM lines decoded from TRIM_INDEX, which steps through TRIM_SEQUENCE."""
+    lines = ["Vtrim_index TRIM_INDEX 0 dc 0"]
+    for port in trims:
+        bit = int(port.rsplit("_", 1)[1])
+        high = [index for index, code in enumerate(TRIM_SEQUENCE)
+                if ((code < 0) if bit == 4 else (abs(code) >> bit) & 1)]
+        terms = [f"(abs(v(trim_index)-{index})<0.5)" for index in high]
+        lines.append(f"Bcode_{port.lower()} {port} 0 v={{vdd}}*({'+'.join(terms) or '0'})")
+    return lines
+
+
+def trim_outputs(data):
+    """SP - SN (mV) at each code of FTRIM_CODES, from the trim sweep's rows."""
+    index = data[:, 1]
+    outputs = []
+    for code in FTRIM_CODES:
+        rows = np.flatnonzero(np.abs(index - TRIM_SEQUENCE.index(code)) < 0.01)
+        if len(rows) != 1:
+            raise BenchError(f"the trim sweep holds {len(rows)} points at FTRIM {code}")
+        outputs.append(1e3 * (data[rows[0], 2] - data[rows[0], 3]))
+    return outputs
 
 
 def step_points(level):
@@ -453,10 +475,8 @@ def characterise_front(corner):
     corner.figure("noise_summary_density_nv", 1e9 * np.sqrt(sum(power.values())), 4)
 
     # Coarse trim step at the sampler input
-    outputs = []
-    for index in range(len(FTRIM_CODES)):
-        _, data = read_table(corner.folder / f"front_trim_{index}.txt", 3)
-        outputs.append(1e3 * (data[0, 1] - data[0, 2]))
+    _, data = read_table(corner.folder / "front_trim.txt", 4)
+    outputs = trim_outputs(data)
     trim_step = (outputs[0] - outputs[1]) / (FTRIM_CODES[0] - FTRIM_CODES[1])
     corner.figure("ftrim_step_mv", trim_step)
 

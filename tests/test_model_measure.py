@@ -430,3 +430,20 @@ def test_decoded_offset_codes_select_each_code():
         for index in range(5):
             value = eval(expression.replace("v(code_index)", str(index)))
             assert value == (1 if index in high else 0)
+
+
+def test_trim_lines_decode_the_sequence():
+    trims = [f"FTRIM_{bit}" for bit in range(5)]
+    sources = {line.split()[1]: line.split("v={vdd}*", 1)[1]
+               for line in characterise.trim_lines(trims) if line.startswith("Bcode_")}
+    for index, code in enumerate(characterise.TRIM_SEQUENCE):
+        levels = [eval(sources[f"FTRIM_{bit}"].replace("v(trim_index)", str(index))) for bit in range(5)]
+        assert levels[:4] == [(abs(code) >> bit) & 1 for bit in range(4)]
+        assert levels[4] == (1 if code < 0 else 0)
+
+
+def test_trim_outputs_pick_each_end():
+    data = np.array([[0, 0, 2.30, 2.30], [1, 1, 2.33, 2.29], [2, 2, 2.30, 2.30], [3, 3, 2.28, 2.32]], dtype=float)
+    assert characterise.trim_outputs(data) == pytest.approx([40.0, -40.0])
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(data[:3])

@@ -231,9 +231,6 @@ STEP_AT = 0.5e-9
 STEP_EDGE = 15e-12
 STEP_READ = 1.5e-9
 STEP_STOP = 2.05e-9
-# Both reads are of settled levels, and 10 ps steps read the gains within
-# 0.1 % of 2 ps steps
-STEP_MAX = 10e-12
 
 
 def front_deck(corner):
@@ -286,27 +283,22 @@ def front_deck(corner):
               "* Test current into the rx_ctle1 output, off but in the AC runs that read Z_out",
               "Izout_p 0 xfront.s2p dc 0 ac 0", "Izout_n 0 xfront.s2n dc 0 ac 0", ""]
 
-    # Noise at the lane's codes in a deck of its own under Sparse: KLU breaks .noise
-    noise = [".control", "set wr_singlescale", "set wr_vecnames",
-             "op", "wrdata front_op.txt v(sp) v(sn)",
-             f"noise v(sp,sn) vdrvp dec 20 1meg {budget.NOISE_MAX_HZ:g}",
-             "setplot noise1",
-             "wrdata front_noise.txt onoise_spectrum",
-             "* Every device's share at 4 GHz, to the log, for the sign check",
-             f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
-             "print all"]
+    # Noise at the lane's codes first, with the Sparse solver: KLU breaks
+    # .noise, and under KLU the operating points of the AC runs failed at
+    # some codes at typical
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               "op", "wrdata front_op.txt v(sp) v(sn)",
+               f"noise v(sp,sn) vdrvp dec 20 1meg {budget.NOISE_MAX_HZ:g}",
+               "setplot noise1",
+               "wrdata front_noise.txt onoise_spectrum",
+               "* Every device's share at 4 GHz, to the log, for the sign check",
+               f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
+               "print all"]
 
     # Coarse trim at its ends, as one DC sweep that passes through code 0
-    # between them: a cold operating point at FTRIM -15 failed under KLU and
-    # under Sparse at typical
-    noise += [f"dc vtrim_index 0 {len(TRIM_SEQUENCE) - 1} 1",
-              "wrdata front_trim.txt v(trim_index) v(sp) v(sn)",
-              "rusage all", ".endc", ".end"]
-    write_deck(corner, "front_noise", lines + noise)
-
-    # The rest under KLU, whose operating points take about half the CPU time
-    lines += lane.KLU
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    # between them: a cold operating point at FTRIM -15 failed at typical
+    control += [f"dc vtrim_index 0 {len(TRIM_SEQUENCE) - 1} 1",
+                "wrdata front_trim.txt v(trim_index) v(sp) v(sn)"]
 
     # One AC run per code, both stages stepped together
     for code in range(params.CODES):
@@ -341,7 +333,7 @@ def front_deck(corner):
         if name == "large":
             control += [f"alter @vdrvp[pwl] = [ {step_points(step / 2)} ]",
                         f"alter @vdrvn[pwl] = [ {step_points(-step / 2)} ]"]
-        control += [f"tran 2p {STEP_STOP:.4g} 0 {STEP_MAX:.3g}",
+        control += [f"tran 2p {STEP_STOP:.4g}",
                     "let pad = v(rxp)-v(rxn)",
                     "let out = v(sp)-v(sn)",
                     f"wrdata front_step_{name}.txt pad out"]
@@ -408,10 +400,8 @@ def large_signal_ratio(small_path, large_path):
 
 def characterise_front(corner):
     deck, trims = front_deck(corner)
-    cpu = simulate(corner, "front_noise")
-    corner.note(f"front end: the noise runs and the trim took {cpu:.1f} CPU s")
     cpu = simulate(corner, deck.stem)
-    corner.note(f"front end: 10 AC runs and the steps took {cpu:.1f} CPU s")
+    corner.note(f"front end: the noise runs, the trim, 10 AC runs and two steps took {cpu:.1f} CPU s")
 
     fits = {"input": [], "ctle1": [], "ctle2": []}
     peaking = []
@@ -465,7 +455,7 @@ def characterise_front(corner):
     _, operating = read_table(corner.folder / "front_op.txt", 3)
     common_mode = float(np.mean(operating[0, 1:3]))
     frequencies, spectrum = read_noise(corner.folder / "front_noise.txt")
-    contributions, negative = noise_contributions((corner.folder / "front_noise.log").read_text(errors="replace"))
+    contributions, negative = noise_contributions((corner.folder / "front.log").read_text(errors="replace"))
     corner.figure("noise_negative_entries", negative, 3)
     if negative:
         raise BenchError(f"{negative} entries of the noise summary are negative, so the total would read low")
@@ -1162,10 +1152,6 @@ def pi_deck(corner, hold):
                            ("sE90", ("ECKP", "ECKN")), ("sE270", ("ECKN", "ECKP"))):
         lines += sampler_lines(sampler, ("FSP", "FSN"), clock, "DS", ["DM"] * 4, balanced_clock=True)
     lines.append("")
-
-    # KLU took 73 CPU s where Sparse took 178 at typical, with the same AC
-    # responses to five digits
-    lines += lane.KLU
 
     stop = PI_STEP_AT + 2 * hold
     control = [".control", "set wr_singlescale", "set wr_vecnames"]

@@ -572,14 +572,16 @@ def sampler_sequence():
     """Input level before and after a step for each decision, and what the decision is for.
 
     The hysteresis tests and the references follow a preset decision of the
-    opposite sign. The aperture tests follow each other: the hysteresis
-    they then carry is measured and far below their level.
+    opposite sign. The aperture tests follow each other, after a lead test
+    that gives the first of them the same history as the rest: the
+    hysteresis they then carry is measured and below their level.
     """
     cycles = [("settle", -PRESET, -PRESET, None), ("settle", PRESET, PRESET, None),
               ("preset", PRESET, PRESET, None), ("after_high", 0.0, 0.0, None),
               ("preset", -PRESET, -PRESET, None), ("after_low", 0.0, 0.0, None),
               ("preset", PRESET, PRESET, None), ("reference_low", -APERTURE_LEVEL, -APERTURE_LEVEL, None),
               ("preset", -PRESET, -PRESET, None), ("reference_high", APERTURE_LEVEL, APERTURE_LEVEL, None)]
+    cycles.append(("lead", -APERTURE_LEVEL, APERTURE_LEVEL, APERTURE_DELAYS[0]))
     cycles += [("aperture", -APERTURE_LEVEL, APERTURE_LEVEL, delay) for delay in APERTURE_DELAYS]
     return cycles
 
@@ -1065,7 +1067,7 @@ def analyse_decisions(time_axis, inputs, master, edges, cycles):
     if not scan[0] - scan[-1] > 0:
         raise BenchError("the aperture scan reads no larger for an early step than for a late one")
     fractions = (scan - scan[-1]) / (scan[0] - scan[-1])
-    if fractions[1] < 1 - FLAT_END or fractions[-2] > FLAT_END:
+    if abs(fractions[1] - 1) > FLAT_END or abs(fractions[-2]) > FLAT_END:
         raise BenchError("the aperture scan does not reach a flat level at both ends")
 
     # A step shortly before the read must be lost already, or the read cut

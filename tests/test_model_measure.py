@@ -447,3 +447,18 @@ def test_trim_outputs_pick_each_end():
     assert characterise.trim_outputs(data) == pytest.approx([40.0, -40.0])
     with pytest.raises(characterise.BenchError):
         characterise.trim_outputs(data[:3])
+
+
+def test_sampler_decisions_refuse_an_early_end_that_is_not_flat():
+    time_axis, inputs, clock, master, cycles = synthetic_sampler()
+    edges = characterise.CLOCK_START + np.arange(len(cycles)) * characterise.CLOCK_PERIOD
+    first = [index for index, cycle in enumerate(cycles) if cycle[0] == "aperture"][0]
+    read = edges[first] + characterise.READ_AFTER
+    window = np.abs(time_axis - read) < 1e-12
+    assert characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)["aperture_ps"] > 0
+    master[window] *= 0.6
+    with pytest.raises(characterise.BenchError):
+        characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)
+    master[window] *= 1.5 / 0.6
+    with pytest.raises(characterise.BenchError):
+        characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)

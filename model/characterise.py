@@ -871,15 +871,17 @@ def aperture_width(delays, fractions):
     """10 to 90 % width of the sampled fraction against the step's delay.
 
     The fraction falls from 1 (step well before the clock edge) to 0 (well
-    after); the crossings are interpolated on the sorted delays.
+    after); the crossings are interpolated on the sorted delays, from the
+    largest fraction on.
     """
     order = np.argsort(delays)
     delays, fractions = np.asarray(delays)[order], np.asarray(fractions)[order]
-    if not (fractions[0] > 0.9 and fractions[-1] < 0.1):
+    peak = int(np.argmax(fractions))
+    if not (fractions[peak] > 0.9 and fractions[-1] < 0.1):
         raise BenchError("the aperture scan does not span the whole transition")
     times = []
     for level in (0.9, 0.1):
-        below = np.flatnonzero(fractions < level)[0]
+        below = peak + np.flatnonzero(fractions[peak:] < level)[0]
         a, b = fractions[below - 1], fractions[below]
         times.append(delays[below - 1] + (delays[below] - delays[below - 1]) * (a - level) / (a - b))
     return times[1] - times[0]
@@ -918,8 +920,8 @@ def characterise_sampler(corner, common_mode):
 
     # Decisions of the transient
     decisions = analyse_decisions(time_axis, inputs, master, edges, cycles)
-    for name in ("aperture_ps", "aperture_scan_ps", "input_edge_ps", "hysteresis_mv", "sensitivity_mv",
-                 "regeneration_ps", "read_gain"):
+    for name in ("aperture_ps", "aperture_scan_ps", "input_edge_ps", "aperture_early_dip", "hysteresis_mv",
+                 "sensitivity_mv", "regeneration_ps", "read_gain"):
         corner.figure(f"sampler_{name}", decisions[name], 4)
     large, small = output_delays(cycles, clock_to_output(time_axis, output, edges))
     corner.figure("sampler_clock_to_output_ps", 1e12 * large, 4)
@@ -1060,15 +1062,17 @@ def analyse_decisions(time_axis, inputs, master, edges, cycles):
     gain = (high - low) / (2 * (APERTURE_LEVEL - hysteresis))
 
     # Share of the step's new level that the latch took, between the scan's
-    # own ends: the references follow other decisions, and on the lane's clock
-    # the neighbours' kickback then moves them by about a fifth of the step
+    # largest and latest reads: the references follow other decisions, and on
+    # the lane's clock the neighbours' kickback then moves them by about a
+    # fifth of the step. At slow the earliest step read less than the next,
+    # so the scan starts at its largest read and the dip is printed.
     order = np.argsort(delays)
     delays, scan = np.asarray(delays)[order], np.asarray(fractions)[order]
-    if not scan[0] - scan[-1] > 0:
+    if not np.max(scan) - scan[-1] > 0:
         raise BenchError("the aperture scan reads no larger for an early step than for a late one")
-    fractions = (scan - scan[-1]) / (scan[0] - scan[-1])
-    if abs(fractions[1] - 1) > FLAT_END or abs(fractions[-2]) > FLAT_END:
-        raise BenchError("the aperture scan does not reach a flat level at both ends")
+    fractions = (scan - scan[-1]) / (np.max(scan) - scan[-1])
+    if abs(fractions[-2]) > FLAT_END:
+        raise BenchError("the aperture scan does not reach a flat level at its late end")
 
     # A step shortly before the read must be lost already, or the read cut
     # the window short
@@ -1081,6 +1085,7 @@ def analyse_decisions(time_axis, inputs, master, edges, cycles):
     if not raw > edge:
         raise BenchError(f"the aperture scan ({raw * 1e12:.2f} ps) is no wider than the input edge")
     aperture = np.sqrt(raw ** 2 - edge ** 2)
+    early_dip = 1 - fractions[0]
 
     # Regeneration from the two reads of the references
     growth = [reads[kind] / earlier[kind] for kind in ("reference_low", "reference_high")
@@ -1093,6 +1098,7 @@ def analyse_decisions(time_axis, inputs, master, edges, cycles):
     remaining = CLOCK_PERIOD / 2 - READ_AFTER
     sensitivity = (swing / 2) / (gain * np.exp(remaining / regeneration))
     return {"aperture_ps": aperture * 1e12, "aperture_scan_ps": raw * 1e12, "input_edge_ps": edge * 1e12,
+            "aperture_early_dip": early_dip,
             "hysteresis_mv": hysteresis * 1e3,
             "sensitivity_mv": sensitivity * 1e3, "regeneration_ps": regeneration * 1e12,
             "read_gain": gain, "delays_ps": np.array(delays) * 1e12, "fractions": np.array(fractions)}

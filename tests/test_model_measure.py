@@ -449,16 +449,25 @@ def test_trim_outputs_pick_each_end():
         characterise.trim_outputs(data[:3])
 
 
-def test_sampler_decisions_refuse_an_early_end_that_is_not_flat():
+def test_sampler_aperture_starts_at_the_largest_read():
     time_axis, inputs, clock, master, cycles = synthetic_sampler()
     edges = characterise.CLOCK_START + np.arange(len(cycles)) * characterise.CLOCK_PERIOD
+    plain = characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)
+    assert plain["aperture_early_dip"] == pytest.approx(0.0, abs=0.02)
     first = [index for index, cycle in enumerate(cycles) if cycle[0] == "aperture"][0]
-    read = edges[first] + characterise.READ_AFTER
-    window = np.abs(time_axis - read) < 1e-12
-    assert characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)["aperture_ps"] > 0
+    window = np.abs(time_axis - edges[first] - characterise.READ_AFTER) < 1e-12
     master[window] *= 0.6
-    with pytest.raises(characterise.BenchError):
-        characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)
-    master[window] *= 1.5 / 0.6
+    dipped = characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)
+    # The first read falls from +a to 0.6 a over a span of 2 a
+    assert dipped["aperture_early_dip"] == pytest.approx(0.2, abs=0.03)
+    assert dipped["aperture_ps"] == pytest.approx(plain["aperture_ps"], rel=0.05)
+
+
+def test_sampler_decisions_refuse_a_late_end_that_is_not_flat():
+    time_axis, inputs, clock, master, cycles = synthetic_sampler()
+    edges = characterise.CLOCK_START + np.arange(len(cycles)) * characterise.CLOCK_PERIOD
+    last = [index for index, cycle in enumerate(cycles) if cycle[0] == "aperture"][-1]
+    window = np.abs(time_axis - edges[last] - characterise.READ_AFTER) < 1e-12
+    master[window] = 0.5 * master[window] + 0.5 * np.max(master)
     with pytest.raises(characterise.BenchError):
         characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)

@@ -558,8 +558,8 @@ DC_STEP = 0.008
 
 # In the lane rx_clkbuf takes the interpolator's output, a near-sine behind
 # rx_pi's 4/2.4 um rppd loads, and gives DCK 392 mVppd and 9.3 V/ns at
-# typical. Here a sine of 250 mVppd behind the same rppd gives 392 mVppd and
-# about 10 V/ns; 400 mVppd from 50 ohm gave 490 mVppd and 24 V/ns.
+# typical. Here a sine of 250 mVppd behind the same rppd gives 403 mVppd and
+# 10.4 V/ns; 400 mVppd from 50 ohm gave 490 mVppd and 24 V/ns.
 SOURCE_SWING = 0.125
 # From the source's crossing to DCK's crossing at the samplers, so that the
 # decisions fall at CLOCK_START

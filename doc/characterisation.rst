@@ -323,7 +323,7 @@ slave and 1:2 loads, the new deck on the cells with them.
    * - aperture, with the input edge taken out (ps)
      - 17.8
      - 16.5
-     - not run
+     - 17.2
      - 16.5
    * - earliest step below the largest (share of the span)
      - not read
@@ -338,20 +338,24 @@ slave and 1:2 loads, the new deck on the cells with them.
    * - hysteresis (mV), regeneration (ps), read gain
      - −0.007, 5.30, 49
      - −0.27, 4.49, 7.9
-     - not run
+     - 0.039, 6.52, 12.7
      - 0.42, 5.89, 2.2
    * - offset (mV), DAC step full scale and ±1 (mV)
      - −0.006, 2.11, 2.17
      - −0.001, 2.11, 2.17
-     - not run
+     - −0.004, 2.57, 2.66
      - −0.001, 2.57, 2.66
    * - CPU s of the sampler decks
      - 227
      - 175
-     - not run
+     - 333
      - 183
 
-The earlier deck read its decisions at 28 ps with ±1 mV tests; on the lane's
+The earlier deck's slow column is a run of that deck alone on the same
+header and cells, outside signoff. The new deck's typical CPU time is from a
+run of the sampler decks alone with the lead test, its slow figures from the
+whole bench and, for the aperture, from the sampler decks alone with the lead
+test. The earlier deck read its decisions at 28 ps with ±1 mV tests; on the lane's
 clock those tests were swamped (Design notes, 1 mV tests swamped on the
 lane's clock). At slow the read gain at 20 ps is only 2.2, and the figures
 there rest on reads of about 11 mV for a 5 mV test. Fast and cold were not

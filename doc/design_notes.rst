@@ -1160,12 +1160,12 @@ Blocks bench CPU time
    ================  ============  ==================  ====================================
    deck              before        after, typical      after, slow
    ================  ============  ==================  ====================================
-   front             231 s         432 s               731 s
-   sampler           227 s         118 s and 47 s      129 s and 54 s
-   pi                179 s         failed under KLU    248 s
-   demux             116 s         not run             144 s
-   Python, models    70 s          not run             74 s
-   whole bench       13.7 min      not run             23.0 min
+   front             231 s         379 s               731 s
+   sampler           227 s         111 s and 43 s      129 s and 54 s
+   pi                179 s         not read            248 s
+   demux             116 s         not read            144 s
+   Python, models    70 s          not read            74 s
+   whole bench       13.7 min      not read            23.0 min
    ================  ============  ==================  ====================================
 
    Before is the bench at the start of this change on the earlier cells,
@@ -1173,7 +1173,10 @@ Blocks bench CPU time
    one ``signoff sim`` run each, schematic with the extracted CTLE stages.
    The after runs shared a machine whose eight cores were all busy, and the
    front-end deck's CPU time per Newton iteration rose from 11 ms (before) to
-   16 ms at typical and 21 ms at slow, so the times compare poorly. By
+   14 to 16 ms at typical and 21 ms at slow, so the times compare poorly. The
+   typical column is the last run of the bench, whose interpolator,
+   demultiplexer and model runs were not read for this note; an earlier
+   typical run lost the interpolator deck under KLU. By
    iterations the front-end deck went from 20,982 to 26,414 at typical, and
    the two sampler decks took 14,745 against 14,166 for the earlier deck, which
    now also carries two rx_clkbuf, rx_div2 with its two buffers and four

@@ -378,3 +378,123 @@ schematics.
      - medium
      - Open.
      - not covered
+
+
+Review of the extracted lane
+----------------------------
+
+Reading the netlists and waveforms of a slow lane on the extracted CTLE
+stages, the front end's decks and the logic on the model found these. The
+fixes are this change's; figures name their run, and open items stand on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - D0 crosses zero 37.7 to 45.0 ps after DCK rises, and C4I rises 22.4
+       to 24.2 ps after it, so the first 1:2 cell of D0 captured as its
+       input moved: 3.0 ps of hold (lane, slow, extracted). C2 moved on
+       C4I's rising edge with the first level's outputs, 19 ps of hold at
+       the second level, while rx_demux14's comment and the model's
+       demultiplexer deck put it on C4's falling edge. At the eye scan's
+       −16 end E90's first cell had about −2 ps of hold.
+     - high
+     - D0's first cell on C4Q and D180's on C4I swapped; the edge
+       streams' first cells on late copies of C4Q and C4I from a new leaf,
+       rx_clkdelay (two CML stages of 0.25 mA), placed at the centre of the
+       window that the ±12-code scan shares; C2 stays on the divider on C4I,
+       so every word holds the same samples as before. The scan spans ±12
+       codes. Open: the edge cells' setup at the +12 end reads 24.94 ps
+       against 25 at fast (retiming, fast), because a delay moves with the
+       corner while the window stays put.
+     - lane rows lane_first_d_setup and _hold, lane_first_e_setup and
+       _hold, lane_second_setup and _hold at every corner; the retiming
+       bench's rows at the normal code and both scan ends;
+       tests/test_retiming.py
+   * - X2
+     - The sampler's 860 mVppd output drove the 1:2 bases with no level
+       shift: forward V_BC of 0.442 V in the sampler's slave and 0.405 to
+       0.418 V in rx_demux12 at slow, against 0.3 V, and the lane saved no
+       base, so nothing judged it.
+     - medium
+     - The sampler's slave load from 1.3 kΩ to 780 Ω and every rx_demux12
+       latch load from 1.75 kΩ to 1.05 kΩ, at the same currents: the slaves
+       and latch pairs read 0.285 and 0.265 V at slow (lane, slow). The lane
+       saves every base and prints the largest forward V_BC. Open: the tails
+       under the clock pairs, the sampler's master and rx_cml2cmos's tail
+       still exceed 0.3 V.
+     - own rows lane_vbc and front_vbc at slow and cold, both on
+       signoff/pending
+   * - X3
+     - The bench supply resonated at 235 MHz with a gain of 1.74 from board
+       to die, so 50 mVpp of ripple became 82 mVpp, and rx_bias Q7 followed
+       it to 1.51 V of V_CE at fast. The AC, return-loss and offset decks fed
+       VCC through 1 nH into 20 pF of undamped MIM, which peaks at 81.6 Ω near
+       1.07 GHz and rang VBT and VBFE.
+     - high
+     - One supply network for every bench, with the slice's decoupling
+       damped: 101 pF direct and 799 pF behind 2.7 Ω a rail, which holds the
+       gain from board to die at 1.12 to 1.15 (frontend_ac, every corner);
+       3 kΩ over Q7 (1.479 V in front_step and 1.460 V in the lane at
+       fast); the jitter budget takes 1.15 times 50 mVpp.
+     - own rows supply_gain and supply_gain_vdd; rows lane_vce and
+       front_vce at every corner; tests/test_supply.py
+   * - X4
+     - With the extracted stages 13 of front_offset's 20 samples found no
+       operating point: each sample cold-started 12 to 18 operating points,
+       and Magic's finger-by-finger switches (166 PSP instances where the
+       schematics have 27) made each a gamble. The bench cost 139 CPU
+       minutes.
+     - high
+     - The fingers of each drawn switch are merged into one device with
+       their junctions summed (sokami/merge_fingers.py), under the
+       configurations' extracted key, with both drawn stages still signed
+       off. The whole search as one DC sweep was built and failed: ngspice
+       restarted cold at the CTLE2 code steps, which the level shifters'
+       latches make. Open: the bench still cold-starts each point.
+     - row front_offset, 20 samples, on signoff/pending;
+       tests/test_merge_fingers.py; SIGNOFF PASS of both drawn stages
+   * - X5
+     - front_step drove the pads with no channel, so the lone bit after a
+       run arrived at full swing and the top code boosted it; through 14 dB
+       the lowest code loses the lone bit to ISI alone.
+     - medium
+     - The top code runs through the 14 dB channel and the lowest code
+       through a 3 dB channel of the same model, with the lane's driver and
+       coupling capacitors. The top code's lone bit now reads 139.5 to
+       145.9 mV against 150, an open row.
+     - rows front_isolated_bit (on signoff/pending) and
+       front_isolated_bit_low at every corner
+   * - X6
+     - The blocks bench clocked the sampler with ideal 0.8 Vppd pulses and
+       loaded it with 4 fF, where the lane gives 392 mVppd at 9.3 V/ns and a
+       1:2 cell, and it characterised the demultiplexer with C2 on C4's
+       falling edge, unlike the lane.
+     - medium
+     - The sampler deck takes DCK and ECK from rx_clkbuf (403 mVppd and
+       10.4 V/ns at typical) and loads each sampler with the first rx_demux12
+       of its demultiplexer on its own C4 phase; the offsets and DAC steps
+       come from one nested DC sweep on a static clock. The demultiplexer
+       deck is clocked as D0's demultiplexer in the lane. The aperture reads
+       16.5 ps at typical and slow, still against 5 ps.
+     - blocks bench at every corner (figures that the models read);
+       tests/test_model_measure.py; sampler_aperture and blocks_run_time on
+       signoff/pending
+   * - X7
+     - The benches added to 363 CPU minutes without the faults' reruns, and
+       a loaded machine took 2 h 09 min, so CI had no margin on 2 cores.
+     - medium
+     - Every bench's CPU time is read from ngspice's or the command's own
+       process (ngspice's rusage gives wall time on this build), the faults'
+       reruns and the drawn stages' configurations are counted, and CI
+       prints the sum; pi_step, deser and front_step are cheaper. The lanes
+       and front_offset keep the sum over the plan.
+     - CI's CPU table; ci_run_time, lane_run_time, pi_step_run_time,
+       deser_run_time and front_step_run_time on signoff/pending

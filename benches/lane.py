@@ -405,7 +405,7 @@ def control_lines(mode, instance, stop, stressed=()):
     return lines + ["rusage all", ".endc", ".end"]
 
 
-def simulate(folder, mode):
+def simulate(folder, mode, nodeset=None):
     """Both decks run under KLU, which factors their 20,000 to 30,000
     equations about twice as fast as Sparse. KLU has failed in rx_bias's PTAT
     core on some decks, at the operating point or with too small a time step,
@@ -415,7 +415,7 @@ def simulate(folder, mode):
     variables = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     decks = [mode]
-    if mode == "lane":
+    if nodeset if nodeset is not None else mode == "lane":
         decks.append(f"{mode}_nodeset")
     decks.append(f"{mode}_sparse")
     try:

@@ -3,8 +3,6 @@
 stage at the normal edge code and at both ends of the eye scan."""
 
 import argparse
-import os
-import resource
 import sys
 from pathlib import Path
 
@@ -138,22 +136,7 @@ def write_deck(settings):
 
 
 def simulate(folder):
-    variables = dict(os.environ, PDK="ihp-sg13g2")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    decks = ["retiming", "retiming_nodeset", "retiming_sparse"]
-    try:
-        for number, deck in enumerate(decks):
-            try:
-                (folder / "tran.raw").unlink(missing_ok=True)
-                lane.run_ngspice(folder, deck, variables)
-                break
-            except lane.BenchError as error:
-                if number == len(decks) - 1:
-                    raise
-                print(f"note: {deck}.sp: {error}; the run is repeated with {decks[number + 1]}.sp")
-    finally:
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        print(f"note: ngspice took {cpu / 60:.1f} CPU minutes")
+    lane.simulate(folder, "retiming", nodeset=True)
 
 
 def clock_spread(plot, prefix, start, stop):

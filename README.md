@@ -15,7 +15,7 @@ model come next (signoff/pending lists what is not built or not met).
 RXP/RXN ─ pad ─ rx_term ─ rx_input ─ rx_ctle1 ─ rx_ctle2 ─┬─ rx_sampler D0, D180 ─ rx_demux14 ×2 ─┐
           (rx_bias: one replica for rx_input and rx_ctle1) └─ rx_sampler E90, E270 ─ rx_demux14 ×2 ─┤
 CKI, CKQ 8 GHz ─ rx_clkbuf ─┬─ rx_pi data ─ rx_clkbuf ─ D samplers, rx_div2 ─ C4I, C4Q ─ rx_div2 ─ C2   │
-                            │                     C4I, C4Q ─ rx_clkdelay ×2 ─ late C4 to the E 1:2 cells│
+                            │                     C4I, C4Q ─ rx_clkdelay ×2 ─ E 1:2 cells               │
                             └─ rx_pi edge ─ rx_clkbuf ─ E samplers                                     │
 C2 ─ rx_cml2cmos ─ CK2G ─ rx_deser4 ×16, rx_cmosdiv ─ DOUT[31:0], EOUT[31:0], CK500 ◄────────────────┘
 rx_logic: word to 128 bits at 125 MHz, CDR, PRBS, calibration, CTLE search, sequencer on REFCLK ─ codes back

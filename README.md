@@ -96,6 +96,7 @@ Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and
 
     make lane           # the typical lane: characterisation, training, transistors
     make layout         # build/gds/rx_ctle1.gds and rx_ctle2.gds from layout/
+    make merged         # the stages' extraction with each switch's fingers merged (build/merged/)
     make layout-png     # doc/rx_ctle1_layout.png and doc/rx_ctle2_layout.png
     make test           # pytest, then signoff run on every configuration in signoff/
     make crossed        # short benches at the crossed corners, outside CI
@@ -103,9 +104,11 @@ Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and
     make training-plot  # one training on the model (doc/training_typical.png)
     make channel-check  # the channel's pulse against an FFT of its S21
 
-`make` builds the xschem netlists, the drawn stages and the channel model. `make plots` redraws
+`make` builds the xschem netlists, the drawn stages with their merged
+extraction, and the 14 dB and 3 dB channel models. `make plots` redraws
 doc/channel_loss.png. .ci/run installs the Python packages, checks the tools,
-runs `make test` and prints the minutes of every bench and corner.
+runs `make test` and prints the CPU minutes of every bench and corner, the
+faults' reruns included, with their sum.
 
 ## Sign-off
 

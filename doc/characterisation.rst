@@ -25,24 +25,14 @@ with its real next stage.
      - rx_input, rx_ctle1, rx_ctle2 (rx_front)
      - 100 Ω AC-coupled driver with 200 fF pads, four rx_sampler with a
        static data clock (two tracking, two holding)
-     - noise at the lane's codes (4, 7), the coarse trim at ±15 in one DC
-       sweep through code 0, one AC run a code with both stages at that
-       code, rx_ctle1's output impedance at codes 0 and 7
+     - noise at the lane's codes (4, 7), one AC run a code with both stages
+       at that code, rx_ctle1's output impedance at codes 0 and 7, the
+       coarse trim at ±15
    * - sampler
-     - four rx_sampler, as in rx_core
+     - four rx_sampler
      - data from 80 Ω a side at rx_ctle2's common mode, rx_bias, offset
-       codes through rx_lvlshift; DCK and ECK from an rx_clkbuf each, with
-       rx_div2 and the two C4 buffers on DCK and the wire loads of
-       rx_clock, fed with 8 GHz sines of 250 mVppd behind rx_pi's output
-       rppd; each output on the first rx_demux12 of its demultiplexer, on
-       the C4 phase that rx_core gives it
-     - one transient of 20 decisions, KLU
-   * - sampler_dc
-     - four rx_sampler, as in rx_core
-     - the same data source, codes and first 1:2 cells; a static clock with
-       every sampler tracking, at the levels that rx_clkbuf gave in the
-       sampler deck, behind rx_clkbuf's own load rppd
-     - one DC sweep of the input at codes 0, ±1 and ±15 in turn, KLU
+       codes through rx_lvlshift, 8 GHz clock from 50 Ω with 20 ps edges
+     - DC sweeps at codes 0, ±1 and ±15, one transient of 17 decisions
    * - pi
      - rx_clock with both rx_pi, rx_clkbuf, rx_div2 and rx_lvlshift
      - quadrature clocks from 50 Ω, four rx_sampler on the data and edge
@@ -116,28 +106,15 @@ code delays the clock, and pi_phase_ps[0] is 0.
 Sampler decisions
 -----------------
 
-D0 decides on DCK as in the lane, while D180, E90 and E270 decide at their
-own instants on the same SP and SN. The deck checks that DCK's rising
-crossings at D0's pins fall within 8 ps of the instants that the data
-sequence plans, and prints DCK's swing and slope (392 mVppd and 9.3 V/ns in
-the lane at typical).
-
-Each decision is read 20 ps after the clock's crossing at the sampler's pins,
-where the master has left its input behind but a 5 mV input is still far from
+Each decision is read 28 ps after the clock's crossing at the sampler's pins,
+where the master has left its input behind but a 1 mV input is still far from
 the master's swing. The aperture is the 10 to 90 % width of the share of a
-±5 mV step that the master keeps, against the step's time at the pins, with
-the step's own rise taken out in quadrature. The share runs between the
-scan's largest read and the read of its latest step, whose neighbour must
-agree with it, and a step within 8 ps before the read must already be lost.
-A lead test ahead of the scan gives its first step the same history as the
-rest, and sampler_aperture_early_dip prints how far the earliest step reads
-below the largest (0 for a scan that falls steadily). Hysteresis is half
-the difference of the reads at zero input after a +50 mV and a −50 mV
-decision, over the read gain. Sensitivity is the input that regenerates to
-half the master's swing by the end of the hold phase; the transient is
-noiseless, so it is a regeneration limit only. Clock-to-output is the time
-from DCK's crossing to the crossing of D0's output pair, as a median over the
-±50 mV decisions that flip it and as the longest of the ±5 mV references.
+±1 mV step that the master keeps, against the step's time at the pins, with
+the step's own rise taken out in quadrature. Hysteresis is half the difference
+of the reads at zero input after a +50 mV and a −50 mV decision, over the read
+gain. Sensitivity is the input that regenerates to half the master's swing by
+the end of the hold phase; the transient is noiseless, so it is a
+regeneration limit only.
 
 Interpolator table
 ------------------
@@ -301,69 +278,6 @@ corner because the I and Q paths are equal in the schematic, so only the
 sinusoidal weighting shows. The front-end noise is above the 1.5 mV rms of
 the architecture's vertical budget at every corner, and the
 bench costs 3.9 to 5.6 CPU minutes a corner against the 3 planned.
-
-Sampler under the lane's clock
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The sampler deck now clocks the samplers from rx_clkbuf and loads them with
-their first 1:2 cells (Decks, above). The table holds the same tree's figures
-before and after that change, one run each, on the schematic with rx_ctle1
-and rx_ctle2 extracted. The earlier deck ran on the cells before the lower
-slave and 1:2 loads, the new deck on the cells with them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typical, earlier deck
-     - typical
-     - slow, earlier deck
-     - slow
-   * - DCK at D0: swing (mVppd), slope at the crossing (V/ns)
-     - 800, 40 (ideal pulses)
-     - 403, 10.4
-     - 800, 40 (ideal pulses)
-     - 396, 9.6
-   * - aperture, with the input edge taken out (ps)
-     - 17.8
-     - 16.5
-     - 17.2
-     - 16.5
-   * - earliest step below the largest (share of the span)
-     - not read
-     - 0
-     - not read
-     - 0.23
-   * - clock-to-output, ±50 mV and ±5 mV decisions (ps)
-     - not read
-     - 23.5, 29.8
-     - not read
-     - 29.4, 41.9
-   * - hysteresis (mV), regeneration (ps), read gain
-     - −0.007, 5.30, 49
-     - −0.27, 4.49, 7.9
-     - 0.039, 6.52, 12.7
-     - 0.42, 5.89, 2.2
-   * - offset (mV), DAC step full scale and ±1 (mV)
-     - −0.006, 2.11, 2.17
-     - −0.001, 2.11, 2.17
-     - −0.004, 2.57, 2.66
-     - −0.001, 2.57, 2.66
-   * - CPU s of the sampler decks
-     - 227
-     - 175
-     - 333
-     - 183
-
-The earlier deck's slow column is a run of that deck alone on the same
-header and cells, outside signoff. The new deck's typical CPU time is from a
-run of the sampler decks alone with the lead test, its slow figures from the
-whole bench and, for the aperture, from the sampler decks alone with the lead
-test. The earlier deck read its decisions at 28 ps with ±1 mV tests; on the lane's
-clock those tests were swamped (Design notes, 1 mV tests swamped on the
-lane's clock). At slow the read gain at 20 ps is only 2.2, and the figures
-there rest on reads of about 11 mV for a 5 mV test. Fast and cold were not
-run on the new deck.
 
 The table above was made before the CAL series switches and the repaired
 clock path joined the front end. With them (blocks at typical on the

@@ -1641,109 +1641,6 @@ Starting states of the samplers
    converged at all four corners with them, and the front-end deck without
    them (op-only scratch copies of the blocks bench's decks).
 
-Sampler clock unlike the lane's
-   The sampler deck clocked all four samplers on one phase with ideal pulses
-   of 0.8 Vppd and 20 ps edges (40 V/ns), and loaded each output with 4 fF.
-   In the lane DCK reaches the samplers from rx_clkbuf at 392 mVppd and
-   9.3 V/ns, close to a sine, and each output drives the first rx_demux12 of
-   its demultiplexer. The deck now takes DCK and ECK from an rx_clkbuf each,
-   with rx_div2 and its two C4 buffers on DCK as in rx_clock, and feeds the
-   buffers with a 250 mVppd sine behind rx_pi's output rppd. A 400 mVppd sine
-   from 50 Ω gave DCK 490 mVppd and 24 V/ns, too fast; the 250 mVppd sine gives
-   403 mVppd and 10.4 V/ns at typical. Each sampler output now carries its
-   first 1:2 cell on the C4 phase that rx_core gives it, read from the
-   composition. At typical the aperture moved from 17.8 to 16.5 ps and the
-   read gain from 49 to 7.9, and D0's clock-to-output reads 23.5 ps; the
-   offset and DAC steps stayed within 0.01 mV. The method and the cells
-   changed with the deck (below, and the lower slave and 1:2 loads), so these
-   moves are not the clock's alone (Block characterisation and budget,
-   Sampler under the lane's clock).
-
-1 mV tests swamped on the lane's clock
-   With D180, E90 and E270 deciding at their own instants, each ±1 mV decision
-   of D0 went the way of the level before it: the neighbours' kickback on SP
-   and SN and the master's memory of its last decision move D0 by about
-   1 mV, and the aperture scan read the same sign at every step. The tests are
-   now 5 mV, read 20 ps after the crossing, where a 5 mV input has grown to
-   about 40 mV at typical. The references still sat about a fifth of the step
-   away from the ends of the scan, whose decisions follow each other, so the
-   aperture is taken between the scan's own reads; on one scratch run at
-   typical on the earlier cells the references gave 10.4 ps and the scan's
-   ends about 16 ps. At slow the step 24 ps before the clock read less than
-   the step 12 ps before it, with or without a lead test ahead of the scan,
-   so the scan runs from its largest read, and the earliest read's shortfall
-   is printed (0.23 of the span at slow, 0 at typical). A step within 8 ps
-   before the read must already be lost, or the bench stops, so that the read
-   cannot cut the window short.
-
-Operating point with buffered clocks
-   rx_clkbuf and rx_div2 pass no static clock, so every sampler, first 1:2
-   cell and divider latch sits on a balanced clock at the operating point.
-   Under Sparse the sampler deck's operating point failed after gmin, true
-   gmin and source stepping, and the transient operating point ran for 10 CPU
-   minutes before we stopped it. Under KLU with 1 nS at every node, as in the
-   lane, and a starting state on each sampler, first 1:2 cell and divider it
-   took 13 CPU s at typical. The offset deck, with its static clock, failed
-   under Sparse too and runs under KLU. The front-end and interpolator decks
-   stay on Sparse. Under KLU the interpolator deck took 73 CPU s against 178
-   with the same AC responses on the earlier cells, but on the cells with the
-   lower slave and 1:2 loads one of its operating points failed at typical,
-   and the front-end deck's AC runs lost their operating points at some codes.
-
-Trim ends from a cold start
-   The operating point at FTRIM −15 failed at typical under KLU and then, in a
-   deck that ran it after the noise runs, under Sparse, ending in the
-   transient operating point. The two ends of the coarse trim are now points
-   of one DC sweep through code 0 (0, +15, 0, −15), each started from the last.
-
-Step limit of the front-end steps
-   The two step transients of the front-end deck ran at ngspice's 2 ps limit.
-   A 10 ps limit took their time points from 2076 to 442 on the earlier
-   cells, but on the cells with the lower slave and 1:2 loads both stopped at
-   0.14 ns with the timestep too small in rx_bias Q1, the device of
-   bias_core_ringing, so the limit is back at 2 ps.
-
-Blocks bench CPU time
-   The bench took 13.7 CPU minutes at typical before this change, not the 3.9
-   to 5.6 of the earlier table (the extracted CTLE stages joined since), and
-   nearly all of it is ngspice. Each operating point of these decks starts
-   cold and takes dynamic gmin stepping, 700 to 1,500 iterations, so a deck
-   costs about its count of operating points: the front-end deck has 17, the
-   interpolator deck 4.
-
-   ================  ============  ==================  ====================================
-   deck              before        after, typical      after, slow
-   ================  ============  ==================  ====================================
-   front             231 s         379 s               731 s
-   sampler           227 s         111 s and 43 s      129 s and 54 s
-   pi                179 s         not read            248 s
-   demux             116 s         not read            144 s
-   Python, models    70 s          not read            74 s
-   whole bench       13.7 min      not read            23.0 min
-   ================  ============  ==================  ====================================
-
-   Before is the bench at the start of this change on the earlier cells,
-   after is this change on the cells with the lower slave and 1:2 loads,
-   one ``signoff sim`` run each, schematic with the extracted CTLE stages.
-   The after runs shared a machine whose eight cores were all busy, and the
-   front-end deck's CPU time per Newton iteration rose from 11 ms (before) to
-   14 to 16 ms at typical and 21 ms at slow, so the times compare poorly. The
-   typical column is the last run of the bench, whose interpolator,
-   demultiplexer and model runs were not read for this note; an earlier
-   typical run lost the interpolator deck under KLU. By
-   iterations the front-end deck went from 20,982 to 26,414 at typical, and
-   the two sampler decks took 14,745 against 14,166 for the earlier deck, which
-   now also carries two rx_clkbuf, rx_div2 with its two buffers and four
-   rx_demux12. What each change bought: the nested offset sweep at 8 mV steps
-   replaced five cold operating points and 205 points with one operating point
-   and 55 points (14,166 iterations for the old deck at 227 s, 4,826 for the
-   offset deck at 47 s); KLU kept the new timing deck at 9,919 iterations and
-   118 s, where Sparse found no operating point. KLU for the interpolator deck
-   (73 against 178 CPU s on the earlier cells) and a 10 ps step limit for the
-   front-end steps (442 instead of 2,076 time points) both failed on the new
-   cells, as above, and are not kept. The bench is still far above the plan's
-   1 to 1.5 CPU minutes a corner (signoff/pending, blocks_run_time).
-
 Calibration path and coarse trim
 --------------------------------
 

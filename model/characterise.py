@@ -212,7 +212,6 @@ def complex_columns(path, count):
 # Front end
 
 FTRIM_CODES = (15, -15)
-TRIM_SEQUENCE = (0, 15, 0, -15)
 ZOUT_CODES = (0, 7)
 NOISE_SUMMARY_HZ = 4e9
 FIT_ERROR_LIMIT_PCT = 20
@@ -254,7 +253,7 @@ def front_deck(corner):
         lines.append(code_source(f"CTLE1_{bit}", (LANE_CTLE1 >> bit) & 1, corner))
         lines.append(code_source(f"CTLE2_{bit}", (LANE_CTLE2 >> bit) & 1, corner))
     lines.append(code_source("CAL", 0, corner))
-    lines += trim_lines(trims)
+    lines += [code_source(port, 0, corner) for port in trims]
     lines.append("")
     nodes = " ".join(nets.get(port, port) for port in front_ports)
     lines += lane.wrap("Xfront", nodes.split(), "rx_front") + [""]
@@ -279,9 +278,7 @@ def front_deck(corner):
               "* Test current into the rx_ctle1 output, off but in the AC runs that read Z_out",
               "Izout_p 0 xfront.s2p dc 0 ac 0", "Izout_n 0 xfront.s2n dc 0 ac 0", ""]
 
-    # Noise at the lane's codes first, with the Sparse solver: KLU breaks
-    # .noise, and under KLU the operating points of the AC runs failed at
-    # some codes at typical
+    # Noise at the lane's codes first, with the Sparse solver: KLU breaks .noise
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                "op", "wrdata front_op.txt v(sp) v(sn)",
                f"noise v(sp,sn) vdrvp dec 20 1meg {budget.NOISE_MAX_HZ:g}",
@@ -290,11 +287,6 @@ def front_deck(corner):
                "* Every device's share at 4 GHz, to the log, for the sign check",
                f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
                "print all"]
-
-    # Coarse trim at its ends, as one DC sweep that passes through code 0
-    # between them: a cold operating point at FTRIM -15 failed at typical
-    control += [f"dc vtrim_index 0 {len(TRIM_SEQUENCE) - 1} 1",
-                "wrdata front_trim.txt v(trim_index) v(sp) v(sn)"]
 
     # One AC run per code, both stages stepped together
     for code in range(params.CODES):
@@ -321,10 +313,19 @@ def front_deck(corner):
                         "alter vdrvp acmag = 0.5", "alter vdrvn acmag = -0.5",
                         "alter izout_p acmag = 0", "alter izout_n acmag = 0"]
 
-    # Gain for a small step and for a long run at the full swing, at the lane's codes
+    # Coarse trim at its ends
     for bit in range(3):
         control.append(alter_code(f"CTLE1_{bit}", (LANE_CTLE1 >> bit) & 1, corner))
         control.append(alter_code(f"CTLE2_{bit}", (LANE_CTLE2 >> bit) & 1, corner))
+    for index, code in enumerate(FTRIM_CODES):
+        for port in trims:
+            bit = int(port.rsplit("_", 1)[1])
+            level = (1 if code < 0 else 0) if bit == 4 else (abs(code) >> bit) & 1
+            control.append(alter_code(port, level, corner))
+        control += ["op", f"wrdata front_trim_{index}.txt v(sp) v(sn)"]
+
+    # Gain for a small step and for a long run at the full swing, trim at zero
+    control += [alter_code(port, 0, corner) for port in trims]
     for name, step in (("small", STEP_SMALL_V), ("large", STEP_LARGE_V)):
         if name == "large":
             control += [f"alter @vdrvp[pwl] = [ {step_points(step / 2)} ]",
@@ -335,30 +336,6 @@ def front_deck(corner):
                     f"wrdata front_step_{name}.txt pad out"]
     control += ["rusage all", ".endc", ".end"]
     return write_deck(corner, "front", lines + control), trims
-
-
-def trim_lines(trims):
-    """FTRIM lines decoded from TRIM_INDEX, which steps through TRIM_SEQUENCE."""
-    lines = ["Vtrim_index TRIM_INDEX 0 dc 0"]
-    for port in trims:
-        bit = int(port.rsplit("_", 1)[1])
-        high = [index for index, code in enumerate(TRIM_SEQUENCE)
-                if ((code < 0) if bit == 4 else (abs(code) >> bit) & 1)]
-        terms = [f"(abs(v(trim_index)-{index})<0.5)" for index in high]
-        lines.append(f"Bcode_{port.lower()} {port} 0 v={{vdd}}*({'+'.join(terms) or '0'})")
-    return lines
-
-
-def trim_outputs(data):
-    """SP - SN (mV) at each code of FTRIM_CODES, from the trim sweep's rows."""
-    index = data[:, 1]
-    outputs = []
-    for code in FTRIM_CODES:
-        rows = np.flatnonzero(np.abs(index - TRIM_SEQUENCE.index(code)) < 0.01)
-        if len(rows) != 1:
-            raise BenchError(f"the trim sweep holds {len(rows)} points at FTRIM {code}")
-        outputs.append(1e3 * (data[rows[0], 2] - data[rows[0], 3]))
-    return outputs
 
 
 def step_points(level):
@@ -397,7 +374,7 @@ def large_signal_ratio(small_path, large_path):
 def characterise_front(corner):
     deck, trims = front_deck(corner)
     cpu = simulate(corner, deck.stem)
-    corner.note(f"front end: the noise runs, the trim, 10 AC runs and two steps took {cpu:.1f} CPU s")
+    corner.note(f"front end: 8 AC runs and a noise run took {cpu:.1f} CPU s")
 
     fits = {"input": [], "ctle1": [], "ctle2": []}
     peaking = []
@@ -461,8 +438,10 @@ def characterise_front(corner):
     corner.figure("noise_summary_density_nv", 1e9 * np.sqrt(sum(power.values())), 4)
 
     # Coarse trim step at the sampler input
-    _, data = read_table(corner.folder / "front_trim.txt", 4)
-    outputs = trim_outputs(data)
+    outputs = []
+    for index in range(len(FTRIM_CODES)):
+        _, data = read_table(corner.folder / f"front_trim_{index}.txt", 3)
+        outputs.append(1e3 * (data[0, 1] - data[0, 2]))
     trim_step = (outputs[0] - outputs[1]) / (FTRIM_CODES[0] - FTRIM_CODES[1])
     corner.figure("ftrim_step_mv", trim_step)
 
@@ -534,50 +513,28 @@ def read_noise(path):
 SAMPLER_NAMES = ("sD0", "sD180", "sE90", "sE270")
 DAC_CODES = (0, 1, -1, 15, -15)
 PRESET = 0.05
-# On the lane's clock a neighbour's kickback and the master's last decision
-# move D0 by up to about 1 mV, which swamped 1 mV tests: the tests are 5 mV
-APERTURE_LEVEL = 0.005
-APERTURE_DELAYS = (-24e-12, -12e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12, 14e-12, 24e-12)
-FLAT_END = 0.15
+APERTURE_LEVEL = 0.001
+APERTURE_DELAYS = (-20e-12, -8e-12, -2e-12, 4e-12, 10e-12, 16e-12, 24e-12)
 CLOCK_START = 250e-12
-# On the lane's 10 V/ns clock the master leaves the input about 10 ps after
-# the clock's crossing at its pins and regenerates with a time constant near
-# 6 ps; 20 ps after the crossing a 5 mV decision is still well short of its
-# swing.
-READ_AFTER = 20e-12
-REGENERATION_SPAN = 6e-12
-
-# Offset sweeps: the master tracks linearly over the span, and 8 mV steps
-# read the same balance points as 2 mV steps to 1 uV
-DC_SPAN = 0.04
-DC_STEP = 0.008
-
-# In the lane rx_clkbuf takes the interpolator's output, a near-sine behind
-# rx_pi's 4/2.4 um rppd loads, and gives DCK 392 mVppd and 9.3 V/ns at
-# typical. Here a sine of 250 mVppd behind the same rppd gives 403 mVppd and
-# 10.4 V/ns; 400 mVppd from 50 ohm gave 490 mVppd and 24 V/ns.
-SOURCE_SWING = 0.125
-# From the source's crossing to DCK's crossing at the samplers, so that the
-# decisions fall at CLOCK_START
-CLOCK_BUFFER_DELAY = 12e-12
-CLOCK_PLACEMENT_LIMIT = 8e-12
-SAMPLER_MAX_STEP = 1e-12
+# The master samples about 10 ps after the clock's crossing at its pins and
+# regenerates with a time constant near 5 ps; 28 ps after the crossing it has
+# left the input behind and a 1 mV decision is still well short of its swing.
+READ_AFTER = 28e-12
+REGENERATION_SPAN = 8e-12
 
 
 def sampler_sequence():
     """Input level before and after a step for each decision, and what the decision is for.
 
     The hysteresis tests and the references follow a preset decision of the
-    opposite sign. The aperture tests follow each other, after a lead test
-    that gives the first of them the same history as the rest: the
-    hysteresis they then carry is measured and below their level.
+    opposite sign. The aperture tests follow each other: the hysteresis
+    they then carry is measured and far below their level.
     """
     cycles = [("settle", -PRESET, -PRESET, None), ("settle", PRESET, PRESET, None),
               ("preset", PRESET, PRESET, None), ("after_high", 0.0, 0.0, None),
               ("preset", -PRESET, -PRESET, None), ("after_low", 0.0, 0.0, None),
               ("preset", PRESET, PRESET, None), ("reference_low", -APERTURE_LEVEL, -APERTURE_LEVEL, None),
               ("preset", -PRESET, -PRESET, None), ("reference_high", APERTURE_LEVEL, APERTURE_LEVEL, None)]
-    cycles.append(("lead", -APERTURE_LEVEL, APERTURE_LEVEL, APERTURE_DELAYS[0]))
     cycles += [("aperture", -APERTURE_LEVEL, APERTURE_LEVEL, delay) for delay in APERTURE_DELAYS]
     return cycles
 
@@ -608,237 +565,64 @@ def sampler_waveform(common_mode, cycles, edge=3e-12):
     return positive, negative, stop
 
 
-# The samplers and their loads as in rx_core: each sampler on the clock pair
-# that rx_core gives it, and each output on the first 1:2 cell of its
-# rx_demux14, clocked by its own 4 GHz phase.
-
-@dataclass
-class CoreSampler:
-    name: str
-    clock: tuple
-    outputs: tuple
-    cell_clock: tuple
-
-
-def core_samplers(core_text=None, demux_text=None):
-    """The four samplers of rx_core, D0 first, with their clocks, outputs and
-    the clock pins of the first 1:2 cell of their demultiplexer."""
-    core_text = core_text or (ROOT / "spice" / "rx_core.spice").read_text()
-    demux_text = demux_text or (ROOT / "spice" / "rx_demux14.spice").read_text()
-    subcircuits, _ = waves.parse_subcircuits(core_text)
-    demux, _ = waves.parse_subcircuits(demux_text)
-    if "rx_core" not in subcircuits or "rx_demux14" not in demux:
-        raise BenchError("spice/rx_core.spice or spice/rx_demux14.spice lost its subcircuit")
-    demux_ports, demux_body = demux["rx_demux14"]
-    first = [nodes for _name, nodes, cell in demux_body if cell == "rx_demux12" and nodes[:2] == ["dp", "dn"]]
-    if len(first) != 1:
-        raise BenchError(f"rx_demux14 has {len(first)} first cells on DP and DN, not 1")
-    _ports, body = subcircuits["rx_core"]
-    samplers = {nodes[4]: (name, nodes) for name, nodes, cell in body if cell == "rx_sampler"}
-    found = []
-    for _name, nodes, cell in body:
-        if cell != "rx_demux14":
-            continue
-        mapping = dict(zip(demux_ports, nodes))
-        if mapping["dp"] not in samplers:
-            raise BenchError(f"rx_core feeds a demultiplexer from {mapping['dp']}, which no sampler drives")
-        name, sampler_nodes = samplers[mapping["dp"]]
-        if sampler_nodes[5] != mapping["dn"]:
-            raise BenchError(f"{name} and its demultiplexer disagree on the output pair")
-        cell_clock = tuple(mapping.get(node, node).upper() for node in first[0][2:4])
-        found.append(CoreSampler(name[2:].upper(), tuple(node.upper() for node in sampler_nodes[2:4]),
-                                 tuple(node.upper() for node in sampler_nodes[4:6]), cell_clock))
-    order = ["D0", "D180", "E90", "E270"]
-    if sorted(sampler.name for sampler in found) != sorted(order):
-        raise BenchError(f"rx_core's samplers and demultiplexers are {[sampler.name for sampler in found]}")
-    return sorted(found, key=lambda sampler: order.index(sampler.name))
-
-
-def wire_loads(name):
-    """Wire capacitance on each net of one composition, from its cparasitic lines."""
-    loads = {}
-    for line in (ROOT / "spice" / name).read_text().splitlines():
-        match = re.fullmatch(r"X\S+\s+(\S+)\s+VSS\s+cparasitic\s+c=(\S+)\s*", line.strip(), re.IGNORECASE)
-        if match:
-            loads[match.group(1).upper()] = match.group(2)
-    if not loads:
-        raise BenchError(f"spice/{name} holds no wire loads")
-    return loads
-
-
-def wire(net, loads, prefix="Xwire"):
-    if net not in loads:
-        raise BenchError(f"no wire load on {net}")
-    return f"{prefix}_{net.lower()} {net} 0 cparasitic c={loads[net]}"
-
-
-def offset_code_lines(corner, decoded=False):
-    """DAC_SIGN and DAC_M0 to DAC_M3, each through its rx_lvlshift, shared by
-    the four samplers. Decoded, the lines follow the index of DAC_CODES at
-    CODE_INDEX, so that one DC sweep steps through every code."""
-    lines = ["* Offset code lines, shared by the four samplers"]
-    bits = [("DAC_SIGN", "DS", lambda code: code < 0)]
-    bits += [(f"DAC_M{bit}", f"DM{bit}", lambda code, bit=bit: (abs(code) >> bit) & 1) for bit in range(4)]
-    if decoded:
-        lines.append("Vcode_index CODE_INDEX 0 dc 0")
-    for net, shifted, high in bits:
-        if decoded:
-            terms = [f"(abs(v(code_index)-{index})<0.5)" for index, code in enumerate(DAC_CODES) if high(code)]
-            lines.append(f"Bcode_{net.lower()} {net} 0 v={{vdd}}*({'+'.join(terms) or '0'})")
-        else:
-            lines.append(code_source(net, 0, corner))
-        lines.append(level_shifter(shifted, net))
-    return lines
-
-
-def core_sampler_lines(samplers, clocks, nodeset=False):
-    """The four samplers on SP and SN with their output wires and first 1:2
-    cells. `clocks` maps rx_core's clock nets to the deck's."""
-    core = wire_loads("rx_core.spice")
-    demux = wire_loads("rx_demux14.spice")
-    magnitude = " ".join(f"DM{bit} DM{bit}B" for bit in range(4))
-    lines = []
-    for sampler in samplers:
-        clock_p, clock_n = (clocks[net] for net in sampler.clock)
-        output_p, output_n = sampler.outputs
-        cell_p, cell_n = (clocks[net] for net in sampler.cell_clock)
-        name = sampler.name.lower()
-        lines += [f"Xs{sampler.name} SP SN {clock_p} {clock_n} {output_p} {output_n} DS DSB {magnitude} "
-                  f"VBT VCC 0 rx_sampler",
-                  wire(output_p, core), wire(output_n, core),
-                  f"Xfirst_{name} {output_p} {output_n} {cell_p} {cell_n} {name}_EVENP {name}_EVENN "
-                  f"{name}_ODDP {name}_ODDN VBT VCC 0 rx_demux12",
-                  f"Xwire_{name}_c4p {cell_p} 0 cparasitic c={demux['C4P']}",
-                  f"Xwire_{name}_c4n {cell_n} 0 cparasitic c={demux['C4N']}"]
-        for half in ("EVEN", "ODD"):
-            for side in ("P", "N"):
-                lines.append(f"Xwire_{name}_{half.lower()}{side.lower()} {name}_{half}{side} 0 "
-                             f"cparasitic c={demux[half + side]}")
-
-        # A latch on a balanced clock has no preferred state: the buffered
-        # clocks sit balanced at the operating point
-        if nodeset:
-            lines.append(lane.sampler_nodeset(f"xs{name}", output_p, output_n))
-            pairs = [f"xfirst_{name}.{latch}" for latch in ("late1", "early1", "early2")]
-            lines.append(latch_nodeset(pairs + [f"{name}_even", f"{name}_odd"]))
-    return lines
-
-
-def latch_nodeset(pairs):
-    """Starting state of latches, high on the P side of each pair."""
-    return ".nodeset " + " ".join(f"v({pair}p)={{vcc-0.1}} v({pair}n)={{vcc-0.4}}" for pair in pairs)
-
-
-def data_lines(common_mode, positive, negative):
-    return [f"* Data from the rx_ctle2 load, {DATA_SOURCE_OHM} ohm a side, at its common mode",
-            f"Vdata_p data_p 0 dc {common_mode:.6g} pwl({positive})",
-            f"Vdata_n data_n 0 dc {common_mode:.6g} pwl({negative})",
-            f"Rdata_p data_p SP {DATA_SOURCE_OHM}",
-            f"Rdata_n data_n SN {DATA_SOURCE_OHM}",
-            wire("SP", wire_loads("rx_core.spice")), wire("SN", wire_loads("rx_core.spice"))]
-
-
-def clock_path_lines(start):
-    """Data and edge clocks as in rx_clock: an rx_clkbuf for each, DCK on the
-    4 GHz divider and its two buffers. The buffers are fed with 8 GHz sines
-    behind rx_pi's load resistors; the data clock's source crosses upwards
-    at `start` and the edge clock's a quarter period later."""
-    clock = wire_loads("rx_clock.spice")
-    lines = [f"* 8 GHz sines, {2 * SOURCE_SWING * 1e3:g} mVppd behind rx_pi's output rppd, held at their middle "
-             "level at the operating point"]
-    for name, offset in (("I", 0.0), ("Q", CLOCK_PERIOD / 4)):
-        for side, flip in (("P", 0.0), ("N", 180.0)):
-            phase = (-360.0 * (start + offset) / CLOCK_PERIOD + flip + 180.0) % 360.0 - 180.0
-            source = f"clock_{name.lower()}{side.lower()}"
-            lines += [f"V{source} {source} 0 dc {{vcc-{SOURCE_SWING / 2:g}}} "
-                      f"sin({{vcc-{SOURCE_SWING / 2:g}}} {SOURCE_SWING / 2:g} {1 / CLOCK_PERIOD:g} 0 0 {phase:.4f})",
-                      f"X{source} {source} CK{name}{side} 0 rppd w=4e-6 l=2.4e-6 m=1 b=0"]
-    lines += ["* Clock buffers, divider and wires of rx_clock",
-              "Xbuf_d CKIP CKIN DCKP DCKN VBT VCC 0 rx_clkbuf",
-              "Xbuf_e CKQP CKQN ECKP ECKN VBT VCC 0 rx_clkbuf",
-              "Xdiv_4 DCKP DCKN D4IP D4IN D4QP D4QN VBT VCC 0 rx_div2",
-              "Xbuf_c4i D4IP D4IN C4IP C4IN VBT VCC 0 rx_clkbuf",
-              "Xbuf_c4q D4QP D4QN C4QP C4QN VBT VCC 0 rx_clkbuf",
-              latch_nodeset(["d4i", "d4q"])]
-    lines += [wire(net, clock) for net in ("DCKP", "DCKN", "ECKP", "ECKN", "D4IP", "D4IN", "D4QP", "D4QN",
-                                           "C4IP", "C4IN", "C4QP", "C4QN")]
-    return lines
-
-
 def sampler_deck(corner, common_mode):
-    """The timing deck: the samplers on the clocks of rx_clkbuf, loaded as in
-    rx_core, with a data sequence for hysteresis, aperture, regeneration and
-    clock-to-output."""
     cycles = sampler_sequence()
     positive, negative, stop = sampler_waveform(common_mode, cycles)
-    samplers = core_samplers()
     lines = header_lines("sampler", corner, ["rx_front.spice"])
     lines += supply_lines() + [""] + bias_lines(corner) + [""]
-    lines += data_lines(common_mode, positive, negative) + [""]
-    lines += offset_code_lines(corner) + [""]
-    lines += clock_path_lines(CLOCK_START - CLOCK_BUFFER_DELAY) + [""]
-    nets = {net: net for net in ("DCKP", "DCKN", "ECKP", "ECKN", "C4IP", "C4IN", "C4QP", "C4QN")}
-    lines += ["* Samplers and their first 1:2 cells as in rx_core"]
-    lines += core_sampler_lines(samplers, nets, nodeset=True) + [""]
+    lines += [f"* Data from the rx_ctle2 load, {DATA_SOURCE_OHM} ohm a side, at its common mode",
+              f"Vdata_p data_p 0 dc {common_mode:.6g} pwl({positive})",
+              f"Vdata_n data_n 0 dc {common_mode:.6g} pwl({negative})",
+              f"Rdata_p data_p SP {DATA_SOURCE_OHM}",
+              f"Rdata_n data_n SN {DATA_SOURCE_OHM}",
+              "Xwire_sp SP 0 cparasitic c=8f",
+              "Xwire_sn SN 0 cparasitic c=8f", ""]
+    lines.append("* Offset code lines, shared by the four samplers")
+    lines.append(code_source("DAC_SIGN", 0, corner))
+    lines.append(level_shifter("DS", "DAC_SIGN"))
+    for bit in range(4):
+        lines.append(code_source(f"DAC_M{bit}", 0, corner))
+        lines.append(level_shifter(f"DM{bit}", f"DAC_M{bit}"))
+    period = CLOCK_PERIOD
+    edge = 20e-12
+    low = f"{{vcc-{CLOCK_DROP}-{CLOCK_HALF_SWING}}}"
+    high = f"{{vcc-{CLOCK_DROP}+{CLOCK_HALF_SWING}}}"
+    start = CLOCK_START - edge / 2
+    lines += ["* Data clock, 50 ohm a side and 20 ps edges: every sampler tracks while CKP is low,",
+              "* so the operating point and the DC sweeps see all four tracking",
+              f"Vclock_p clock_p 0 dc {{vcc-{CLOCK_DROP}-{CLOCK_HALF_SWING}}} "
+              f"pulse({low} {high} {start:.4g} {edge:.3g} {edge:.3g} {period / 2 - edge:.4g} {period:.4g})",
+              f"Vclock_n clock_n 0 dc {{vcc-{CLOCK_DROP}+{CLOCK_HALF_SWING}}} "
+              f"pulse({high} {low} {start:.4g} {edge:.3g} {edge:.3g} {period / 2 - edge:.4g} {period:.4g})",
+              "Rclock_p clock_p CKP 50",
+              "Rclock_n clock_n CKN 50",
+              "Xwire_ckp CKP 0 cparasitic c=15f",
+              "Xwire_ckn CKN 0 cparasitic c=15f"]
+    for sampler in SAMPLER_NAMES:
+        lines += sampler_lines(sampler, ("SP", "SN"), ("CKP", "CKN"), "DS", [f"DM{bit}" for bit in range(4)])
+    lines.append("")
 
-    # The operating point with every latch on a balanced clock failed under
-    # Sparse at typical after gmin and source stepping, and passed under KLU
-    # with 1 nS at every node, as in the lane
-    lines += lane.KLU
-    if samplers[0].clock != ("DCKP", "DCKN"):
-        raise BenchError(f"D0 takes {samplers[0].clock} in rx_core, and the deck reads it on DCKP, DCKN")
-
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, code in enumerate(DAC_CODES):
+        control.append(alter_code("DAC_SIGN", 1 if code < 0 else 0, corner))
+        for bit in range(4):
+            control.append(alter_code(f"DAC_M{bit}", (abs(code) >> bit) & 1, corner))
+        control += [f"dc vdata_p {common_mode - 0.04:.6g} {common_mode + 0.04:.6g} 0.002",
+                    "let input = v(sp)-v(sn)"]
+        control.append(f"wrdata sampler_dc_{index}.txt input "
+                       + " ".join(f"v(x{name}.masterp)-v(x{name}.mastern)" for name in SAMPLER_NAMES))
+    control.append(alter_code("DAC_SIGN", 0, corner))
+    for bit in range(4):
+        control.append(alter_code(f"DAC_M{bit}", 0, corner))
     # Aperture steps are timed at the source: at the pins the kickback of a
     # latch with a large offset can swamp a 2 mV step
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 1p {stop:.4g} 0 {SAMPLER_MAX_STEP:.3g}",
-               "let input = v(data_p)-v(data_n)",
-               "let clock = v(dckp)-v(dckn)",
-               "let master = v(xsd0.masterp)-v(xsd0.mastern)",
-               f"let output = v({samplers[0].outputs[0]})-v({samplers[0].outputs[1]})",
-               "wrdata sampler_tran.txt input clock master output v(dckp) v(dckn)",
-               "rusage all", ".endc", ".end"]
+    control += [f"tran 1p {stop:.4g}",
+                "let input = v(data_p)-v(data_n)",
+                "let clock = v(ckp)-v(ckn)",
+                "let master = v(xsd0.masterp)-v(xsd0.mastern)",
+                "wrdata sampler_tran.txt input clock master",
+                "rusage all", ".endc", ".end"]
     return write_deck(corner, "sampler", lines + control), cycles
-
-
-def sampler_dc_deck(corner, common_mode, clock_low, clock_high):
-    """The static deck: the four samplers tracking on a clock held at the
-    levels that rx_clkbuf gave in the timing deck, through rx_clkbuf's own
-    load resistor, and one DC sweep of the input for every offset code."""
-    samplers = core_samplers()
-    flat = f"0 {common_mode:.6g}"
-    lines = header_lines("sampler offset", corner, ["rx_front.spice"])
-    lines += supply_lines() + [""] + bias_lines(corner) + [""]
-    lines += data_lines(common_mode, flat, flat) + [""]
-    lines += offset_code_lines(corner, decoded=True) + [""]
-    lines += ["* Clock held with every sampler and first cell tracking: rx_clkbuf's levels",
-              "* in the timing deck behind its 2/1 um rppd load",
-              f"Vclock_low clock_low 0 dc {clock_low:.6g}",
-              f"Vclock_high clock_high 0 dc {clock_high:.6g}",
-              "Xsource_low clock_low TRACKP 0 rppd w=2e-6 l=1e-6 m=1 b=0",
-              "Xsource_high clock_high TRACKN 0 rppd w=2e-6 l=1e-6 m=1 b=0",
-              "Xwire_trackp TRACKP 0 cparasitic c=15f",
-              "Xwire_trackn TRACKN 0 cparasitic c=15f"]
-    # Every sampler tracks, D180 and E270 too, so each gets TRACKP on its CKP
-    nets = {}
-    tracking = []
-    for sampler in samplers:
-        tracking.append(CoreSampler(sampler.name, ("CKP_" + sampler.name, "CKN_" + sampler.name),
-                                    sampler.outputs, ("CKP_" + sampler.name, "CKN_" + sampler.name)))
-        nets["CKP_" + sampler.name] = "TRACKP"
-        nets["CKN_" + sampler.name] = "TRACKN"
-    lines += ["* Samplers and their first 1:2 cells as in rx_core"]
-    lines += core_sampler_lines(tracking, nets) + [""] + lane.KLU
-
-    low, high = common_mode - DC_SPAN, common_mode + DC_SPAN
-    columns = " ".join(f"v(xs{sampler.name.lower()}.masterp)-v(xs{sampler.name.lower()}.mastern)"
-                       for sampler in samplers)
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"dc vdata_p {low:.6g} {high:.6g} {DC_STEP:.4g} vcode_index 0 {len(DAC_CODES) - 1} 1",
-               "let input = v(sp)-v(sn)",
-               f"wrdata sampler_dc.txt v(code_index) input {columns}",
-               "rusage all", ".endc", ".end"]
-    return write_deck(corner, "sampler_dc", lines + control), [sampler.name for sampler in samplers]
 
 
 def balance_point(inputs, outputs):
@@ -867,17 +651,15 @@ def aperture_width(delays, fractions):
     """10 to 90 % width of the sampled fraction against the step's delay.
 
     The fraction falls from 1 (step well before the clock edge) to 0 (well
-    after); the crossings are interpolated on the sorted delays, from the
-    largest fraction on.
+    after); the crossings are interpolated on the sorted delays.
     """
     order = np.argsort(delays)
     delays, fractions = np.asarray(delays)[order], np.asarray(fractions)[order]
-    peak = int(np.argmax(fractions))
-    if not (fractions[peak] > 0.9 and fractions[-1] < 0.1):
+    if not (fractions[0] > 0.9 and fractions[-1] < 0.1):
         raise BenchError("the aperture scan does not span the whole transition")
     times = []
     for level in (0.9, 0.1):
-        below = peak + np.flatnonzero(fractions[peak:] < level)[0]
+        below = np.flatnonzero(fractions < level)[0]
         a, b = fractions[below - 1], fractions[below]
         times.append(delays[below - 1] + (delays[below] - delays[below - 1]) * (a - level) / (a - b))
     return times[1] - times[0]
@@ -896,123 +678,36 @@ def rise_time(time_axis, values, near, level):
 def characterise_sampler(corner, common_mode):
     deck, cycles = sampler_deck(corner, common_mode)
     cpu = simulate(corner, deck.stem)
-    corner.note(f"sampler: a {len(cycles)}-decision transient on the clocks of rx_clkbuf took {cpu:.1f} CPU s")
+    corner.note(f"sampler: DC sweeps at codes {DAC_CODES} and a {len(cycles)}-decision transient "
+                f"took {cpu:.1f} CPU s")
 
-    # Clock at D0's pins
-    _, data = read_table(corner.folder / "sampler_tran.txt", 7)
-    time_axis, inputs, clock, master, output, clock_p, clock_n = data.T
-    edges = crossing_times(time_axis, clock, rising=True)
-    edges = edges[edges > CLOCK_START - CLOCK_PERIOD / 2][:len(cycles)]
-    if len(edges) < len(cycles):
-        raise BenchError(f"the sampler transient has {len(edges)} clock edges for {len(cycles)} decisions")
-    placement = edges - (CLOCK_START + np.arange(len(cycles)) * CLOCK_PERIOD)
-    corner.figure("sampler_clock_placement_ps", 1e12 * float(np.mean(placement)), 3)
-    if np.max(np.abs(placement)) > CLOCK_PLACEMENT_LIMIT:
-        raise BenchError(f"the data clock reached D0 up to {1e12 * np.max(np.abs(placement)):.1f} ps away "
-                         "from the decisions that the data sequence plans")
-    levels = clock_levels(time_axis, clock_p, clock_n, edges[2:])
-    corner.figure("sampler_clock_swing_mvppd", levels["swing_mvppd"], 4)
-    corner.figure("sampler_clock_slope_v_per_ns", levels["slope_v_per_ns"], 3)
-
-    # Decisions of the transient
-    decisions = analyse_decisions(time_axis, inputs, master, edges, cycles)
-    for name in ("aperture_ps", "aperture_scan_ps", "input_edge_ps", "aperture_early_dip", "hysteresis_mv",
-                 "sensitivity_mv", "regeneration_ps", "read_gain"):
-        corner.figure(f"sampler_{name}", decisions[name], 4)
-    large, small = output_delays(cycles, clock_to_output(time_axis, output, edges))
-    corner.figure("sampler_clock_to_output_ps", 1e12 * large, 4)
-    corner.figure("sampler_clock_to_output_small_ps", 1e12 * small, 4)
-
-    # Offsets and DAC steps on a static clock at the levels just measured
-    deck, names = sampler_dc_deck(corner, common_mode, levels["low"], levels["high"])
-    cpu = simulate(corner, deck.stem)
-    corner.note(f"sampler: one DC sweep through the offset codes {DAC_CODES} took {cpu:.1f} CPU s")
-    _, data = read_table(corner.folder / "sampler_dc.txt", 3 + len(names))
-    thresholds = sweep_thresholds(data, len(DAC_CODES))
-
+    # Threshold of each sampler at each code, mV at its input pins
+    thresholds = np.empty((len(DAC_CODES), len(SAMPLER_NAMES)))
+    for index in range(len(DAC_CODES)):
+        _, data = read_table(corner.folder / f"sampler_dc_{index}.txt", 2 + len(SAMPLER_NAMES))
+        for sampler in range(len(SAMPLER_NAMES)):
+            thresholds[index, sampler] = 1e3 * balance_point(data[:, 1], data[:, 2 + sampler])
     # Input-referred offset: adds to SP - SN, so it is the code-0 trip point negated
     offsets = -thresholds[DAC_CODES.index(0)]
     full_scale = (thresholds[DAC_CODES.index(15)] - thresholds[DAC_CODES.index(-15)]) / 30
     least = (thresholds[DAC_CODES.index(1)] - thresholds[DAC_CODES.index(-1)]) / 2
-    for sampler, name in enumerate(names):
-        corner.figure(f"sampler_offset_mv_{name.lower()}", offsets[sampler], 3)
-        corner.figure(f"dac_step_mv_{name.lower()}", full_scale[sampler], 4)
-        corner.figure(f"dac_lsb_mv_{name.lower()}", least[sampler], 4)
+    for sampler, name in enumerate(("d0", "d180", "e90", "e270")):
+        corner.figure(f"sampler_offset_mv_{name}", offsets[sampler], 3)
+        corner.figure(f"dac_step_mv_{name}", full_scale[sampler], 4)
+        corner.figure(f"dac_lsb_mv_{name}", least[sampler], 4)
+
+    # Decisions of the transient
+    _, data = read_table(corner.folder / "sampler_tran.txt", 4)
+    time_axis, inputs, clock, master = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    edges = crossing_times(time_axis, clock, rising=True)
+    edges = edges[edges > CLOCK_START - CLOCK_PERIOD / 2]
+    if len(edges) < len(cycles):
+        raise BenchError(f"the sampler transient has {len(edges)} clock edges for {len(cycles)} decisions")
+    decisions = analyse_decisions(time_axis, inputs, master, edges, cycles)
+    for name in ("aperture_ps", "aperture_scan_ps", "input_edge_ps", "hysteresis_mv", "sensitivity_mv",
+                 "regeneration_ps", "read_gain"):
+        corner.figure(f"sampler_{name}", decisions[name], 4)
     return offsets, full_scale, decisions
-
-
-def sweep_thresholds(data, codes):
-    """Balance point of every sampler at every code, mV at its input pins,
-    from a nested DC sweep: the input swept at each code index in turn.
-
-    Columns: the swept source, the code index, SP - SN, then one master
-    output for each sampler.
-    """
-    index = data[:, 1]
-    if np.max(np.abs(index - np.rint(index))) > 0.01:
-        raise BenchError("the code index of the offset sweep is not a whole number")
-    index = np.rint(index).astype(int)
-    thresholds = np.empty((codes, data.shape[1] - 3))
-    for code in range(codes):
-        rows = np.flatnonzero(index == code)
-        if len(rows) < 3 or np.any(np.diff(rows) != 1):
-            raise BenchError(f"the offset sweep holds {len(rows)} points in one run at code index {code}")
-        for sampler in range(thresholds.shape[1]):
-            thresholds[code, sampler] = 1e3 * balance_point(data[rows, 2], data[rows, 3 + sampler])
-    return thresholds
-
-
-def clock_levels(time_axis, positive, negative, edges):
-    """Levels of a running CML clock over the periods that start at `edges`:
-    each side's low and high level, the differential swing peak to peak and
-    the differential slope at the rising crossings."""
-    edges = np.asarray(edges)
-    if len(edges) < 2:
-        raise BenchError("the clock has fewer than two periods to measure")
-    differential = positive - negative
-    lows, highs, swings = [], [], []
-    for first, last in zip(edges[:-1], edges[1:]):
-        window = (time_axis >= first) & (time_axis < last)
-        if np.count_nonzero(window) < 8:
-            raise BenchError("a clock period holds too few time points to measure")
-        lows.append(0.5 * (np.min(positive[window]) + np.min(negative[window])))
-        highs.append(0.5 * (np.max(positive[window]) + np.max(negative[window])))
-        swings.append(np.max(differential[window]) - np.min(differential[window]))
-    slopes = []
-    for edge in edges:
-        after = np.searchsorted(time_axis, edge)
-        if after == 0 or after >= len(time_axis):
-            raise BenchError("a clock edge lies outside the transient")
-        slopes.append((differential[after] - differential[after - 1]) / (time_axis[after] - time_axis[after - 1]))
-    return {"low": float(np.mean(lows)), "high": float(np.mean(highs)),
-            "swing_mvppd": 1e3 * float(np.mean(swings)), "slope_v_per_ns": 1e-9 * float(np.mean(slopes))}
-
-
-def output_delays(cycles, delays):
-    """Clock-to-output of the sampler: the median over the decisions of a
-    full preset level, and the longest over the references at
-    APERTURE_LEVEL."""
-    large = [delays[index] for index, cycle in enumerate(cycles)
-             if index in delays and abs(cycle[1]) >= PRESET and cycle[3] is None]
-    small = [delays[index] for index, cycle in enumerate(cycles)
-             if index in delays and cycle[0].startswith("reference")]
-    if not large or not small:
-        raise BenchError("the output did not change after a preset or after a reference decision")
-    return float(np.median(large)), float(np.max(small))
-
-
-def clock_to_output(time_axis, output, edges):
-    """Delay from each clock edge to the first zero crossing of the output
-    within the period that follows it, by decision index; a decision that
-    leaves the output where it was has no entry."""
-    delays = {}
-    for index, edge in enumerate(edges):
-        window = (time_axis >= edge) & (time_axis < edge + CLOCK_PERIOD)
-        found = [when for rising in (True, False)
-                 for when in crossing_times(time_axis[window], output[window], rising=rising)]
-        if found:
-            delays[index] = float(min(found) - edge)
-    return delays
 
 
 def analyse_decisions(time_axis, inputs, master, edges, cycles):
@@ -1057,31 +752,14 @@ def analyse_decisions(time_axis, inputs, master, edges, cycles):
     hysteresis = APERTURE_LEVEL * ratio / (1 + ratio)
     gain = (high - low) / (2 * (APERTURE_LEVEL - hysteresis))
 
-    # Share of the step's new level that the latch took, between the scan's
-    # largest and latest reads: the references follow other decisions, and on
-    # the lane's clock the neighbours' kickback then moves them by about a
-    # fifth of the step. At slow the earliest step read less than the next,
-    # so the scan starts at its largest read and the dip is printed.
-    order = np.argsort(delays)
-    delays, scan = np.asarray(delays)[order], np.asarray(fractions)[order]
-    if not np.max(scan) - scan[-1] > 0:
-        raise BenchError("the aperture scan reads no larger for an early step than for a late one")
-    fractions = (scan - scan[-1]) / (np.max(scan) - scan[-1])
-    if abs(fractions[-2]) > FLAT_END:
-        raise BenchError("the aperture scan does not reach a flat level at its late end")
-
-    # A step shortly before the read must be lost already, or the read cut
-    # the window short
-    late = fractions[(delays >= READ_AFTER - 8e-12) & (delays < READ_AFTER)]
-    if len(late) == 0 or np.max(late) > 0.1:
-        raise BenchError("the master still takes the input shortly before it is read")
+    # Share of the step's new level that the latch took
+    fractions = [(value - low) / (high - low) for value in fractions]
     raw = aperture_width(delays, fractions)
     # The step's own 10 to 90 % rise at the pins widens the scan; it is taken out in quadrature
     edge = rise_time(time_axis, inputs, edges[-1] + APERTURE_DELAYS[-1], APERTURE_LEVEL)
     if not raw > edge:
         raise BenchError(f"the aperture scan ({raw * 1e12:.2f} ps) is no wider than the input edge")
     aperture = np.sqrt(raw ** 2 - edge ** 2)
-    early_dip = 1 - fractions[0]
 
     # Regeneration from the two reads of the references
     growth = [reads[kind] / earlier[kind] for kind in ("reference_low", "reference_high")
@@ -1094,7 +772,6 @@ def analyse_decisions(time_axis, inputs, master, edges, cycles):
     remaining = CLOCK_PERIOD / 2 - READ_AFTER
     sensitivity = (swing / 2) / (gain * np.exp(remaining / regeneration))
     return {"aperture_ps": aperture * 1e12, "aperture_scan_ps": raw * 1e12, "input_edge_ps": edge * 1e12,
-            "aperture_early_dip": early_dip,
             "hysteresis_mv": hysteresis * 1e3,
             "sensitivity_mv": sensitivity * 1e3, "regeneration_ps": regeneration * 1e12,
             "read_gain": gain, "delays_ps": np.array(delays) * 1e12, "fractions": np.array(fractions)}

@@ -169,8 +169,8 @@ def test_noise_summary_counts_negative_and_missing_noise():
         characterise.noise_contributions(SUMMARY.replace("= 4.000000e-09", "= four"))
 
 
-def synthetic_sampler(sigma=5e-12, hysteresis=0.01e-3, gain=50.0, regeneration=5e-12, centre=2e-12):
-    """A sampler whose master keeps a Gaussian-weighted input, `centre` after each edge,
+def synthetic_sampler(sigma=5e-12, hysteresis=0.01e-3, gain=50.0, regeneration=5e-12):
+    """A sampler whose master keeps a Gaussian-weighted input, 10 ps after each edge,
     plus a pull towards its previous decision."""
     from math import erf, sqrt
 
@@ -189,7 +189,7 @@ def synthetic_sampler(sigma=5e-12, hysteresis=0.01e-3, gain=50.0, regeneration=5
     master_times, master_values = [0.0], [0.0]
     previous = 1.0
     for edge in edges:
-        weights = np.array([0.5 * (1 + erf((t - edge - centre) / (sigma * sqrt(2)))) for t in time_axis])
+        weights = np.array([0.5 * (1 + erf((t - edge - 10e-12) / (sigma * sqrt(2)))) for t in time_axis])
         weights = np.diff(weights, prepend=0.0)
         sampled = float(np.sum(inputs * weights)) + hysteresis * previous
         read = gain * sampled
@@ -222,11 +222,6 @@ def test_sampler_decisions_of_a_known_latch():
 
 def test_sampler_decisions_see_a_wider_aperture():
     assert decisions(sigma=8e-12)["aperture_ps"] == pytest.approx(2.563 * 8, rel=0.06)
-
-
-def test_sampler_decisions_refuse_a_read_inside_the_window():
-    with pytest.raises(characterise.BenchError):
-        decisions(centre=14e-12)
 
 
 def test_sampler_hysteresis_keeps_its_sign():
@@ -289,185 +284,3 @@ def test_large_signal_ratio_refuses_bad_input(tmp_path):
         characterise.large_signal_ratio(small, write_step(tmp_path / "flat.txt", 0.0, 0.28))
     with pytest.raises(characterise.BenchError):
         characterise.large_signal_ratio(write_step(tmp_path / "inverted.txt", 0.005, -0.32), small)
-
-
-def nested_sweep(thresholds, gain=3.0):
-    """Rows of a nested DC sweep: the input from -40 to +40 mV at each code
-    index in turn, and each master crossing zero at its threshold."""
-    inputs = np.arange(-0.04, 0.0401, 0.008)
-    rows = []
-    for code, levels in enumerate(thresholds):
-        for value in inputs:
-            rows.append([2.3 + value, float(code), value] + [gain * (value - level) for level in levels])
-    return np.array(rows)
-
-
-def test_sweep_thresholds_known_answer():
-    thresholds = [[0.0001, -0.0002], [0.0022, 0.0019], [-0.0021, -0.0024], [0.0317, 0.0313], [-0.0316, -0.0319]]
-    found = characterise.sweep_thresholds(nested_sweep(thresholds), 5)
-    assert found == pytest.approx(1e3 * np.array(thresholds), abs=1e-6)
-
-
-def test_sweep_thresholds_refuse_garbled_sweeps():
-    data = nested_sweep([[0.0, 0.0]] * 5)
-    with pytest.raises(characterise.BenchError):
-        characterise.sweep_thresholds(data[:-11], 5)
-    broken = data.copy()
-    broken[3, 1] = 0.5
-    with pytest.raises(characterise.BenchError):
-        characterise.sweep_thresholds(broken, 5)
-    flat = nested_sweep([[0.0, 0.05]] * 5)
-    with pytest.raises(characterise.BenchError):
-        characterise.sweep_thresholds(flat, 5)
-
-
-def sine_clock(amplitude=0.1, middle=2.3, start=250e-12, periods=6):
-    time_axis = np.arange(0, start + periods * characterise.CLOCK_PERIOD, 0.25e-12)
-    phase = 2 * np.pi * (time_axis - start) / characterise.CLOCK_PERIOD
-    return time_axis, middle + amplitude * np.sin(phase), middle - amplitude * np.sin(phase)
-
-
-def test_clock_levels_of_a_known_sine():
-    time_axis, positive, negative = sine_clock()
-    edges = characterise.crossing_times(time_axis, positive - negative, rising=True)
-    levels = characterise.clock_levels(time_axis, positive, negative, edges)
-    assert levels["low"] == pytest.approx(2.2, abs=1e-4)
-    assert levels["high"] == pytest.approx(2.4, abs=1e-4)
-    assert levels["swing_mvppd"] == pytest.approx(400.0, rel=1e-3)
-    # 2 a omega at the crossing
-    assert levels["slope_v_per_ns"] == pytest.approx(0.2 * 2 * np.pi * 8e9 * 1e-9, rel=2e-3)
-
-
-def test_clock_levels_refuse_too_few_edges():
-    time_axis, positive, negative = sine_clock()
-    with pytest.raises(characterise.BenchError):
-        characterise.clock_levels(time_axis, positive, negative, [300e-12])
-
-
-def flips(edges, delays):
-    """A slave output that flips `delays[k]` after edge k with a 10 ps ramp,
-    or holds where the delay is None."""
-    time_axis = np.arange(0, edges[-1] + characterise.CLOCK_PERIOD, 0.25e-12)
-    output = np.zeros_like(time_axis)
-    level = -0.2
-    for edge, delay in zip(edges, delays):
-        target = level if delay is None else -level
-        when = edge if delay is None else edge + delay
-        ramp = np.clip((time_axis - when) / 10e-12 + 0.5, 0, 1)
-        output = np.where(time_axis >= edge, level + (target - level) * ramp, output)
-        level = target
-    return time_axis, output
-
-
-def test_clock_to_output_known_delays():
-    edges = 250e-12 + np.arange(5) * characterise.CLOCK_PERIOD
-    time_axis, output = flips(edges, [None, 40e-12, None, 35e-12, 52e-12])
-    output[time_axis < edges[0]] = -0.2
-    delays = characterise.clock_to_output(time_axis, output, edges)
-    assert sorted(delays) == [1, 3, 4]
-    assert delays[1] == pytest.approx(40e-12, abs=0.3e-12)
-    assert delays[3] == pytest.approx(35e-12, abs=0.3e-12)
-    assert delays[4] == pytest.approx(52e-12, abs=0.3e-12)
-
-
-def test_output_delays_median_and_longest_in_both_orders():
-    cycles = characterise.sampler_sequence()
-    presets = [index for index, cycle in enumerate(cycles) if cycle[0] in ("preset", "settle")]
-    references = [index for index, cycle in enumerate(cycles) if cycle[0].startswith("reference")]
-    delays = {presets[0]: 30e-12, presets[1]: 36e-12, presets[2]: 33e-12,
-              references[0]: 41e-12, references[1]: 47e-12}
-    assert characterise.output_delays(cycles, delays) == pytest.approx((33e-12, 47e-12))
-    delays[references[0]], delays[references[1]] = 47e-12, 41e-12
-    assert characterise.output_delays(cycles, delays) == pytest.approx((33e-12, 47e-12))
-    with pytest.raises(characterise.BenchError):
-        characterise.output_delays(cycles, {presets[0]: 30e-12})
-
-
-CORE = """
-.subckt rx_core SP SN DCKP DCKN ECKP ECKN C4IP C4IN C4QP C4QN VBT VCC VDD VSS
-XsD0 SP SN DCKP DCKN D0P D0N S SB M0 M0B M1 M1B M2 M2B M3 M3B VBT VCC VSS rx_sampler
-XsD180 SP SN DCKN DCKP D180P D180N S SB M0 M0B M1 M1B M2 M2B M3 M3B VBT VCC VSS rx_sampler
-XsE90 SP SN ECKP ECKN E90P E90N S SB M0 M0B M1 M1B M2 M2B M3 M3B VBT VCC VSS rx_sampler
-XsE270 SP SN ECKN ECKP E270P E270N S SB M0 M0B M1 M1B M2 M2B M3 M3B VBT VCC VSS rx_sampler
-XdD0 D0P D0N C4QP C4QN C2P C2N D0 D1 D2 D3 VBT VCC VDD VSS rx_demux14
-XdD180 D180P D180N C4IP C4IN C2P C2N D4 D5 D6 D7 VBT VCC VDD VSS rx_demux14
-XdE90 E90P E90N C4IP C4IN C2P C2N E0 E1 E2 E3 VBT VCC VDD VSS rx_demux14
-XdE270 E270P E270N C4QP C4QN C2P C2N E4 E5 E6 E7 VBT VCC VDD VSS rx_demux14
-.ends rx_core
-"""
-
-DEMUX = """
-.subckt rx_demux14 DP DN C4P C4N C2P C2N Q0 Q1 Q2 Q3 VBT VCC VDD VSS
-Xfirst DP DN C4N C4P EVENP EVENN ODDP ODDN VBT VCC VSS rx_demux12
-Xeven EVENP EVENN C2P C2N B0P B0N B2P B2N VBT VCC VSS rx_demux12
-.ends rx_demux14
-"""
-
-
-def test_core_samplers_follow_the_composition():
-    samplers = characterise.core_samplers(CORE, DEMUX)
-    assert [sampler.name for sampler in samplers] == ["D0", "D180", "E90", "E270"]
-    assert samplers[0].clock == ("DCKP", "DCKN")
-    assert samplers[1].clock == ("DCKN", "DCKP")
-    # D0's cell on C4Q, swapped inside rx_demux14
-    assert samplers[0].cell_clock == ("C4QN", "C4QP")
-    assert samplers[2].cell_clock == ("C4IN", "C4IP")
-    assert samplers[3].outputs == ("E270P", "E270N")
-
-
-def test_core_samplers_refuse_a_broken_composition():
-    with pytest.raises(characterise.BenchError):
-        characterise.core_samplers(CORE.replace("XsE270", "* XsE270"), DEMUX)
-    with pytest.raises(characterise.BenchError):
-        characterise.core_samplers(CORE, DEMUX.replace("Xfirst DP DN", "Xfirst DN DP"))
-
-
-def test_decoded_offset_codes_select_each_code():
-    lines = characterise.offset_code_lines(None, decoded=True)
-    sources = {line.split()[1]: line for line in lines if line.startswith("Bcode_")}
-    for net, high in (("DAC_SIGN", {2, 4}), ("DAC_M0", {1, 2, 3, 4}), ("DAC_M3", {3, 4})):
-        expression = sources[net].split("v={vdd}*", 1)[1]
-        for index in range(5):
-            value = eval(expression.replace("v(code_index)", str(index)))
-            assert value == (1 if index in high else 0)
-
-
-def test_trim_lines_decode_the_sequence():
-    trims = [f"FTRIM_{bit}" for bit in range(5)]
-    sources = {line.split()[1]: line.split("v={vdd}*", 1)[1]
-               for line in characterise.trim_lines(trims) if line.startswith("Bcode_")}
-    for index, code in enumerate(characterise.TRIM_SEQUENCE):
-        levels = [eval(sources[f"FTRIM_{bit}"].replace("v(trim_index)", str(index))) for bit in range(5)]
-        assert levels[:4] == [(abs(code) >> bit) & 1 for bit in range(4)]
-        assert levels[4] == (1 if code < 0 else 0)
-
-
-def test_trim_outputs_pick_each_end():
-    data = np.array([[0, 0, 2.30, 2.30], [1, 1, 2.33, 2.29], [2, 2, 2.30, 2.30], [3, 3, 2.28, 2.32]], dtype=float)
-    assert characterise.trim_outputs(data) == pytest.approx([40.0, -40.0])
-    with pytest.raises(characterise.BenchError):
-        characterise.trim_outputs(data[:3])
-
-
-def test_sampler_aperture_starts_at_the_largest_read():
-    time_axis, inputs, clock, master, cycles = synthetic_sampler()
-    edges = characterise.CLOCK_START + np.arange(len(cycles)) * characterise.CLOCK_PERIOD
-    plain = characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)
-    assert plain["aperture_early_dip"] == pytest.approx(0.0, abs=0.02)
-    first = [index for index, cycle in enumerate(cycles) if cycle[0] == "aperture"][0]
-    window = np.abs(time_axis - edges[first] - characterise.READ_AFTER) < 1e-12
-    master[window] *= 0.6
-    dipped = characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)
-    # The first read falls from +a to 0.6 a over a span of 2 a
-    assert dipped["aperture_early_dip"] == pytest.approx(0.2, abs=0.03)
-    assert dipped["aperture_ps"] == pytest.approx(plain["aperture_ps"], rel=0.05)
-
-
-def test_sampler_decisions_refuse_a_late_end_that_is_not_flat():
-    time_axis, inputs, clock, master, cycles = synthetic_sampler()
-    edges = characterise.CLOCK_START + np.arange(len(cycles)) * characterise.CLOCK_PERIOD
-    last = [index for index, cycle in enumerate(cycles) if cycle[0] == "aperture"][-1]
-    window = np.abs(time_axis - edges[last] - characterise.READ_AFTER) < 1e-12
-    master[window] = 0.5 * master[window] + 0.5 * np.max(master)
-    with pytest.raises(characterise.BenchError):
-        characterise.analyse_decisions(time_axis, inputs, master, edges, cycles)

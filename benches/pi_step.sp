@@ -244,6 +244,16 @@ foreach buffer xclock.xbuf_i xclock.xbuf_q xclock.xbuf_d xclock.xbuf_e xclock.xb
   let k = k + 1
 end
 
+* Delay cells of the edge streams' C4
+set outputs_p = ( c4eip c4eqp )
+set outputs_n = ( c4ein c4eqn )
+let k = 1
+foreach delay xclock.xdelay_c4i xclock.xdelay_c4q
+  set collectors = ( $collectors {$delay}.midn {$delay}.midp {$delay}.tail1 $outputs_n[$&k] $outputs_p[$&k] {$delay}.tail2 )
+  set emitters = ( $emitters {$delay}.pe1 {$delay}.pe1 {$delay}.et1 {$delay}.pe2 {$delay}.pe2 {$delay}.et2 )
+  let k = k + 1
+end
+
 * Interpolators: pairs, then unit cells
 set outputs_p = ( xclock.pdp xclock.pep )
 set outputs_n = ( xclock.pdn xclock.pen )
@@ -277,7 +287,7 @@ foreach sampler xsd0 xsd180 xse90 xse270
   set collectors = ( $collectors {$sampler}.clock_n {$sampler}.clock_p {$sampler}.tail )
   set emitters = ( $emitters {$sampler}.emitter {$sampler}.emitter {$sampler}.sink )
 end
-foreach follower xdc4i0 xdc4i1 xdc4q0 xdc4q1 xdc20 xdc21 xdc22 xdc23 xdc24 xdc25 xdc26 xdc27 xdck2
+foreach follower xdc4i0 xdc4i1 xdc4q0 xdc4q1 xdc4ei xdc4eq xdc20 xdc21 xdc22 xdc23 xdc24 xdc25 xdc26 xdc27 xdck2
   set collectors = ( $collectors vcc vcc )
   set emitters = ( $emitters {$follower}.low_p {$follower}.low_n )
 end

@@ -1641,6 +1641,22 @@ Starting states of the samplers
    converged at all four corners with them, and the front-end deck without
    them (op-only scratch copies of the blocks bench's decks).
 
+The sampler deck under the lane's clock
+   The sampler deck still clocks the samplers with ideal 0.8 Vppd pulses and
+   loads each output with 4 fF, where the lane gives DCK at about 392 mVppd
+   and 9.3 V/ns from rx_clkbuf and a first 1:2 cell. We built a deck with
+   rx_clkbuf, the 4 GHz divider and its buffers, and each sampler's first
+   rx_demux12 on its own C4 phase, under KLU with starting states on the
+   latches. Alone it read 16.5 ps of aperture at typical and slow against
+   17.8 ps on the ideal clock. On the merged cells of this change (damped
+   supply, lower slave and 1:2 loads, late C4 phases for the edge streams)
+   its operating point failed at typical after gmin and source stepping,
+   with the two rx_clkdelay cells in the deck, with the undelayed phase in
+   their place, with 2.5 kΩ over rx_bias Q7 and with Magic's per-finger
+   extraction, and the lane, which characterises before it trains, lost
+   every corner to it. We took the deck out again; the item stands on
+   signoff/pending as sampler_deck_conditions.
+
 Calibration path and coarse trim
 --------------------------------
 

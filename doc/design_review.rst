@@ -478,15 +478,13 @@ signoff/pending.
        1:2 cell, and it characterised the demultiplexer with C2 on C4's
        falling edge, unlike the lane.
      - medium
-     - The sampler deck takes DCK and ECK from rx_clkbuf (403 mVppd and
-       10.4 V/ns at typical) and loads each sampler with the first rx_demux12
-       of its demultiplexer on its own C4 phase; the offsets and DAC steps
-       come from one nested DC sweep on a static clock. The demultiplexer
-       deck is clocked as D0's demultiplexer in the lane. The aperture reads
-       16.5 ps at typical and slow, still against 5 ps.
-     - blocks bench at every corner (figures that the models read);
-       tests/test_model_measure.py; sampler_aperture and blocks_run_time on
-       signoff/pending
+     - The demultiplexer deck is clocked as D0's demultiplexer in the lane.
+       Open: a sampler deck on rx_clkbuf's clock (403 mVppd and 10.4 V/ns
+       at typical) with each sampler's first rx_demux12 as its load read
+       16.5 ps of aperture on its own, but its operating point failed on the
+       merged cells of this change, so the ideal clock stays.
+     - blocks bench (figures that the models read); sampler_deck_conditions,
+       sampler_aperture and blocks_run_time on signoff/pending
    * - X7
      - The benches added to 363 CPU minutes without the faults' reruns, and
        a loaded machine took 2 h 09 min, so CI had no margin on 2 cores.

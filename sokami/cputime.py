@@ -78,6 +78,10 @@ def run_seconds(folder):
     if deck is not None:
         seconds = notes(deck, "ngspice", folder / "run.log")
         if not seconds:
+            # A deck that asks for the note but was stopped before its end
+            # (a time-out) counts its wall time, which bounds its CPU time
+            if stopped(folder / "run.sp", "sokami/cpu_note.py ngspice"):
+                return wall_seconds(folder / "run.log.cmd", folder / "run.log"), "wall, stopped"
             raise TimeError(f"{folder / 'run.log'}: no CPU note; the deck's control section must end with "
                             f"`{DECK_LINE}`")
         total = seconds[-1]
@@ -87,10 +91,21 @@ def run_seconds(folder):
         return total, "ngspice"
 
     seconds = notes(command, "the bench", folder / "command.log")
+    if not seconds and stopped(folder / "command.log.cmd", COMMAND_PREFIX):
+        return wall_seconds(folder / "command.log.cmd", folder / "command.log"), "wall, stopped"
     if len(seconds) != 1:
         raise TimeError(f"{folder / 'command.log'}: {len(seconds)} CPU notes of the bench, expected one; "
                         f"the bench's command must start with `{COMMAND_PREFIX}`")
     return seconds[0], "command"
+
+
+def stopped(path, marker):
+    """Whether a run's deck or command asked for a CPU note, so that a log
+    without one means the run was stopped before its end."""
+    try:
+        return marker in Path(path).read_text(errors="replace")
+    except OSError:
+        return False
 
 
 def wall_seconds(command, log):
@@ -232,6 +247,8 @@ def main(argv=None):
     print(line)
     if any(run.source == "wall" for run in runs):
         print("note: rows from wall are tools other than benches, timed by their files")
+    if any(run.source == "wall, stopped" for run in runs):
+        print("note: rows from 'wall, stopped' are runs stopped before their end, timed by their files")
 
     # A sum over the limit is unmet, and stands on the open items until it is met
     if not within:

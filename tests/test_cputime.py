@@ -186,3 +186,24 @@ def test_missing_or_garbled_input_fails(tmp_path):
 def test_main_fails_loudly_without_runs(tmp_path, capsys):
     assert cputime.main([str(tmp_path)]) == 1
     assert "cputime:" in capsys.readouterr().err
+
+
+def test_a_stopped_deck_counts_its_wall_time(tmp_path):
+    # The deck asks for the note, and its log ends before it: a time-out
+    folder = deck_run(tmp_path, "front_offset", "typical_sample_4", "Note: Starting source stepping\n")
+    (folder / "run.sp").write_text("* deck\n.control\nshell python3 /root/sokami/cpu_note.py ngspice\n.endc\n")
+    assert cputime.run_seconds(folder) == (pytest.approx(3600.0), "wall, stopped")
+
+    # A deck that never asks for the note still fails
+    (folder / "run.sp").write_text("* deck\n.control\nrusage all\n.endc\n")
+    with pytest.raises(cputime.TimeError, match="no CPU note"):
+        cputime.run_seconds(folder)
+
+
+def test_a_stopped_command_counts_its_wall_time(tmp_path):
+    folder = command_run(tmp_path, "retiming", "cold", "note: ngspice took 0.1 CPU minutes\n")
+    with pytest.raises(cputime.TimeError, match="0 CPU notes"):
+        cputime.run_seconds(folder)
+    (folder / "command.log.cmd").write_text("cd root && python3 -m sokami.cpu_note run python3 benches/retiming.py\n")
+    os.utime(folder / "command.log.cmd", (START, START))
+    assert cputime.run_seconds(folder) == (pytest.approx(3600.0), "wall, stopped")

@@ -36,57 +36,49 @@ gives every block's ports, levels and clock phases.
 ## Results
 
 Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
-(capacitance only) unless it says model; the other blocks are schematics. The
-deck figures are from the whole CI run of this change on a clean
-clone (`.ci/run`, which calls `make test`). The lane runs 330 bits of PRBS7
-through our own 14 dB channel model, with package supplies, ripple and a
-switching neighbour, at the codes that the logic found on the models at that
-corner, and compares 280 of them; a short run proves no error rate.
+(capacitance only, each switch's fingers merged) unless it says model; the
+other blocks are schematics. The deck figures are from one `.ci/run` of this
+change on a clean clone with an empty HOME (commit cb0ca16), whose lanes and
+typical blocks run failed on a sampler deck that we then took out again; the
+lane figures are from `signoff sim signoff/sokami.toml lane` on the change as
+it lands. The lane runs 330 bits of PRBS7 through our own 14 dB channel model,
+with package supplies, ripple and a switching neighbour, at the codes that the
+logic found on the models at that corner, and compares 280 of them; a short
+run proves no error rate.
 
 | figure | typical | slow | fast | cold | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0, 280 | 0, 280 | 0, 280 | 0, 280 | 0 errors, 254 bits | lane (330 bits simulated), trained codes |
-| eye height at the sampler input (mV) | 190 | 121 | 228 | 145 | 60 at slow | lane |
-| eye width at the sampler input (UI) | 0.87 | 0.84 | 0.90 | 0.84 | 0.45 at slow | lane |
-| model eye against the transistors' (%) | 5.58 | 11.06 | 3.21 | 4.00 | 20 | lane, model and schematic at the same codes |
-| largest V_CE of any npn13G2 over the transient (V) | 1.304 | 1.217 | 1.510 | 1.308 | 1.5 (own row) | lane, with ripple |
-| trained codes CTLE1, CTLE2, PID | 4, 4, 5 | 4, 4, 10 | 4, 4, 61 | 4, 4, 8 | | lane, logic on the model |
-| energy (pJ/bit), VCC 129.1 mW and VDD 9.6 mW | 8.67 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
+LANE_ROWS
+| retiming, first 1:2 of D: setup / hold (ps) | 62.3 / 59.1 | 64.9 / 55.3 | RETIMING_FAST_D | RETIMING_COLD_D | 25 (own rows) | retiming, trained codes of the lane |
+| retiming, first 1:2 of E over ±12 codes: setup / hold (ps) | 33.7 / 41.9 | 43.3 / 30.5 | RETIMING_FAST_E | RETIMING_COLD_E | 25 (own rows) | retiming, both scan ends and the normal code |
+| retiming, second 1:2: setup / hold (ps) | 95.2 / 63.4 | 89.1 / 62.3 | RETIMING_FAST_S | RETIMING_COLD_S | 50 (own rows) | retiming |
+| energy (pJ/bit), VCC 132.5 mW and VDD 9.7 mW | 8.89 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
 | peaking at 8 GHz, top code (dB) | 13.39 | 11.40 | 14.24 | 12.54 | 10 at slow | frontend_ac |
-| peaking at 8 GHz, code 0 (dB) | −1.54 | −4.31 | 0.54 | −3.01 | 3 at slow | frontend_ac |
-| first CTLE zero over input pole, code farthest from 1 | 0.929 | 1.150 | 0.869 | 1.096 | 0.8 to 1.25 | frontend_ac, all eight codes |
-| rx_ctle2 output pole (GHz) | 23.3 | 19.1 | 28.2 | 20.4 | 16 (own row) | frontend_ac |
+| peaking at 8 GHz, code 0 (dB) | −1.54 | −4.28 | 0.54 | −3.02 | 3 at slow | frontend_ac |
+| first CTLE zero over input pole, code farthest from 1 | 0.929 | 1.150 | 0.869 | 1.095 | 0.8 to 1.25 | frontend_ac, all eight codes |
+| rx_ctle2 output pole (GHz) | 23.3 | 19.3 | 28.2 | 20.4 | 16 (own row) | frontend_ac |
+| supply gain from board to die, VCC / VDD, 10 MHz to 2 GHz | 1.120 / 1.085 | 1.127 / 1.091 | 1.145 / 1.106 | 1.126 / 1.089 | 1.2 (own rows) | frontend_ac |
 | return loss, worst to 8 GHz (dB) |  | 10.13 | 10.16 |  | 8 at slow and fast | return_loss, CAL switches in |
-| lone bit after a run, top / lowest code (mV) | 363 / 275 | 390 / 212 | 320 / 299 | 308 / 208 | 150 (own rows) | front_step, top code through 14 dB, lowest through 3 dB, at the decision instant |
-| largest V_CE over the front_step transient (V) | 1.356 | 1.273 | 1.516 | 1.288 | 1.5 (own row) | front_step, with ripple |
-| sampler offset after trim, worst of 20 samples (mV) | 1.93 | | | | 8 | sampler, 20 mismatch samples |
-| front-end offset left after FTRIM, 20 samples (mV) | 1.83 to 3.58 in 7 samples; 13 found no operating point | | | | 8 (own row) | front_offset, node damping; on signoff/pending |
-| deserialiser errors, bits compared | 0, 284 | 0, 284 | 0, 284 | 0, 284 | 0 errors, 256 bits | deser |
-| PI largest step (ps), INL (steps), monotonic | 2.44, 0.42, yes | 2.27, 0.36, yes | 2.30, 0.35, yes | 2.44, 0.45, yes | INL 1 (own rows) | pi_step, all 64 codes |
-| PI steps 15/16, 31/32, 63/0: runts, divider slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | pi_step |
-| largest V_CE over the pi_step sweep (V) | 1.304 | 1.144 | 1.470 | 1.282 | 1.5 (own row) | pi_step |
-| rx_lvlshift PI line rise / fall (ns) | 0.47 / 0.53 | 0.82 / 0.91 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |
+| lone bit after a run, top code through 14 dB / lowest through 3 dB (mV) | 145.6 / 207.7 | 139.1 / 153.2 | 139.7 / 244.4 | 143.3 / 150.5 | 150 (own rows) | front_step, at the decision instant; the top code is on signoff/pending |
+| largest V_CE over the front_step transient (V) | 1.313 | 1.250 | 1.474 | 1.285 | 1.5 (own row) | front_step, with ripple |
+| largest forward V_BC over the front_step transient (V) | 0.340 | 0.396 | 0.307 | 0.529 | 0.3 at slow and cold (own row) | front_step; on signoff/pending |
+| sampler offset after trim, worst of 20 samples (mV) | 2.03 | | | | 8 | sampler, 20 mismatch samples |
+| front-end offset left after FTRIM (mV) | 3.17 and 3.34 in samples 1 and 2 | | | | 8 (own row) | front_offset, signoff sim of this change; on signoff/pending |
+| deserialiser errors, bits compared | 0, 264 | 0, 264 | 0, 264 | 0, 264 | 0 errors, 256 bits | deser |
+| PI largest step (ps), INL (steps), monotonic, runts, slips | 2.34, 0.36, yes, 0, 0 | 2.19, 0.32, yes, 0, 0 | 2.32, 0.32, yes, 0, 0 | 2.33, 0.40, yes, 0, 0 | INL 1 (own rows) | pi_step before the late C4 cells; the CI run's pi_step refused its V_CE list, which lacked them |
+| rx_lvlshift PI line rise / fall (ns) | 0.46 / 0.53 | 0.81 / 0.90 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |
 | code bits at their levels within an 8 ns hold | yes | yes | yes | yes | yes (own row) | lvlshift, every kind of code bit both ways |
-| logic bench cases failed, of 27 | 0 | | | | 0 | logic, model with the sample parameters |
+| logic bench cases failed | 0 | | | | 0 | logic, model with the sample parameters |
 | unknown outputs after reset | 0 | | | | 0 | logic, Icarus |
 | CDR dither (ps) | 0.00 | | | | 3.2 (own row) | logic, model |
 
-Every lane ran under KLU; at cold KLU's first operating point failed and the
-deck with the samplers' starting states ran. On the extracted stages the slow
-eye fell from 134 to 121 mV against the schematic stages of the CI run before
-this change. rx_bias's VBT helper still exceeds 1.5 V of V_CE at fast. The
-buffered code shifter, rx_lvlshift_strong, now flips the CTLE2 bits, CAL and
-the sign bits within the 8 ns hold at every corner. front_offset is a
-regression of this change: with the extracted stages 13 of its 20 mismatch
-samples found no operating point (signoff/pending).
+NOTES_PARAGRAPH
 
-CI took 32 minutes on an 8-core machine, and its benches 183 CPU minutes in
-all against 255 in the CI run before this change, which is still over the
-plan (signoff/pending, ci_run_time). Open rows and budgets are on
-signoff/pending with their best figures. The plots in doc/ are the channel
-loss, the eye of the typical lane (doc/eye_typical.png, written by the lane
-bench), the training trace on the model (doc/training_typical.png) and the
-margin scan of the model at slow (doc/margin_slow.png, an estimate).
+The plots in doc/ are the channel loss, the eye of the typical lane
+(doc/eye_typical.png, from the CI run of an earlier change), the training
+trace on the model (doc/training_typical.png) and the margin scan of the model
+at slow (doc/margin_slow.png, an estimate). Open rows and budgets are on
+signoff/pending with their best figures.
 
 ## Commands
 

@@ -709,6 +709,26 @@ pi_step run time
 CI time
 -------
 
+CPU split against the plan
+   The CI run of the change before counted 363 bench CPU minutes without the
+   faults' reruns: front_offset 139, the four lanes 113, pi_step 23,
+   front_step 18, deser 17, energy 11, blocks 7 and the rest about 35. The
+   architecture's split of 120 gives the lanes 32, front_offset 8, pi_step
+   10, the flow 15, sampler 8, energy 8, deser 5, front_step 5, retiming 5,
+   blocks 4, frontend_ac 4, return_loss 1, logic 2, the drawn stages 3 and
+   the faults 10. One ``.ci/run`` of this change on a clean clone (commit
+   cb0ca16, 8 cores, with our own lane runs beside it) read, in CPU minutes
+   over all corners: retiming 52 for three corners (fast still on its
+   Sparse deck when read), energy 19.7, pi_step 25.8, frontend_ac 17.7,
+   lvlshift 17.8, deser 16.1, sampler 12.6, front_step 8.6, logic 6.4,
+   return_loss 1.3 and the drawn stages 6.3. Its lanes and typical blocks
+   failed in the characterisation after 31 and 7 minutes, and we stopped its
+   front_offset samples, so those three have no figure from it. A lane
+   corner costs about 45 to 55 CPU minutes on a loaded machine (signoff sim
+   of this change). With four lanes the sum is about 400, not 180, and the
+   lanes, the retiming bench and front_offset are three quarters of it; it
+   stands as ci_run_time on signoff/pending.
+
 CPU time of a deck
    The CPU table took a deck's minutes from its files, from the command file
    that signoff writes as a run starts to the log that it writes at the end,

@@ -125,9 +125,12 @@ Supplies
 Results
 -------
 
-Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
-(capacitance only) unless it says model; the other blocks are schematics. The
-deck figures are from the whole CI run of this change on a clean clone; the lane simulates 330
+The table below is from the CI run of the change before the retiming, supply
+and V_BC repairs; the README's results table holds the figures of those
+repairs, with the runs that made them, and this table follows at the next
+whole CI run. Every figure is from the schematic with rx_ctle1 and rx_ctle2
+extracted (capacitance only) unless it says model; the other blocks are
+schematics. The deck figures are from the whole CI run of that change on a clean clone; the lane simulates 330
 bits of PRBS7 at the codes that the logic found on the models at each corner
 and compares 280, which proves no error rate. Every lane ran under KLU; at
 cold the deck with the samplers' starting states ran.

@@ -40,18 +40,28 @@ Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
 other blocks are schematics. The deck figures are from one `.ci/run` of this
 change on a clean clone with an empty HOME (commit cb0ca16), whose lanes and
 typical blocks run failed on a sampler deck that we then took out again; the
-lane figures are from `signoff sim signoff/sokami.toml lane` on the change as
-it lands. The lane runs 330 bits of PRBS7 through our own 14 dB channel model,
+lane figures are from `signoff sim signoff/sokami.toml lane` after those
+fixes, at typical and fast; the slow lane ran on the re-phased clocks and the
+new slave and 1:2 loads before the supply and extraction changes joined them
+(signoff sim on their own branches), and the cold lane of this change did not
+finish before this was written. The lane runs 330 bits of PRBS7 through our own 14 dB channel model,
 with package supplies, ripple and a switching neighbour, at the codes that the
 logic found on the models at that corner, and compares 280 of them; a short
 run proves no error rate.
 
 | figure | typical | slow | fast | cold | limit | run |
 |---|---|---|---|---|---|---|
-LANE_ROWS
-| retiming, first 1:2 of D: setup / hold (ps) | 62.3 / 59.1 | 64.9 / 55.3 | RETIMING_FAST_D | RETIMING_COLD_D | 25 (own rows) | retiming, trained codes of the lane |
-| retiming, first 1:2 of E over ±12 codes: setup / hold (ps) | 33.7 / 41.9 | 43.3 / 30.5 | RETIMING_FAST_E | RETIMING_COLD_E | 25 (own rows) | retiming, both scan ends and the normal code |
-| retiming, second 1:2: setup / hold (ps) | 95.2 / 63.4 | 89.1 / 62.3 | RETIMING_FAST_S | RETIMING_COLD_S | 50 (own rows) | retiming |
+| PRBS7 errors, bits compared | 0, 280 | 0, 280 | FAST_PRBS | not run | 0 errors, 254 bits | lane (330 bits simulated), trained codes |
+| eye height at the sampler input (mV) | 191 | 121 | FAST_EYEH | not run | 60 at slow | lane |
+| eye width at the sampler input (UI) | 0.87 | 0.84 | FAST_EYEW | not run | 0.45 at slow | lane |
+| model eye against the transistors' (%) | 4.88 | | FAST_RNM | not run | 20 | lane, model and schematic at the same codes |
+| largest V_CE of any npn13G2 over the transient (V) | 1.299 | 1.217 | FAST_VCE | not run | 1.5 (own row) | lane, with ripple |
+| largest forward V_BC over the transient (V) | 0.558 | 0.485 | FAST_VBC | not run | 0.3 at slow and cold (own row) | lane; on signoff/pending |
+| first 1:2 of D, E and second 1:2: setup / hold (ps) | 62.3 / 59.0, 55.6 / 66.2, 96.8 / 63.5 | 64.6 / 55.1, 65.7 / 53.8, 88.9 / 62.3 | FAST_RET | not run | 25, 25, 50 (own rows) | lane, trained edge code |
+| trained codes CTLE1, CTLE2, PID | 4, 4, 5 | 4, 4, 10 | FAST_CODES | | | lane, logic on the model |
+| retiming, first 1:2 of D: setup / hold (ps) | 62.3 / 59.1 | 64.9 / 55.3 | no figure | 62.3 / 58.3 | 25 (own rows) | retiming, trained codes of the lane |
+| retiming, first 1:2 of E over ±12 codes: setup / hold (ps) | 33.7 / 41.9 | 43.3 / 30.5 | no figure | 37.5 / 36.1 | 25 (own rows) | retiming, both scan ends and the normal code |
+| retiming, second 1:2: setup / hold (ps) | 95.2 / 63.4 | 89.1 / 62.3 | no figure | 92.0 / 62.1 | 50 (own rows) | retiming |
 | energy (pJ/bit), VCC 132.5 mW and VDD 9.7 mW | 8.89 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
 | peaking at 8 GHz, top code (dB) | 13.39 | 11.40 | 14.24 | 12.54 | 10 at slow | frontend_ac |
 | peaking at 8 GHz, code 0 (dB) | −1.54 | −4.28 | 0.54 | −3.02 | 3 at slow | frontend_ac |
@@ -72,10 +82,20 @@ LANE_ROWS
 | unknown outputs after reset | 0 | | | | 0 | logic, Icarus |
 | CDR dither (ps) | 0.00 | | | | 3.2 (own row) | logic, model |
 
-NOTES_PARAGRAPH
+The damped on-die decoupling holds the board-to-die gain at 1.12 to 1.15,
+so the die sees about 57 mVpp of the board's 50 mVpp ripple, and rx_bias's VBT
+helper now meets 1.5 V of V_CE at fast with 3 kΩ. The demultiplexers capture
+their inputs 30 ps or more from the transitions at typical, slow and cold,
+over the whole ±12-code eye scan for the edge streams; the retiming bench at
+fast found no operating point under KLU and its Sparse run outlasted the
+bench's limit (signoff/pending). The top code's lone bit through the 14 dB
+channel, the forward V_BC of the tails under the clock pairs and the
+front-end offset run stay open. The benches add to about 400 CPU minutes
+with four lanes, over the plan of 120 and the limit of 180
+(signoff/pending, ci_run_time; doc/design_notes.rst, CI time).
 
 The plots in doc/ are the channel loss, the eye of the typical lane
-(doc/eye_typical.png, from the CI run of an earlier change), the training
+(doc/eye_typical.png, from the typical lane run of this change), the training
 trace on the model (doc/training_typical.png) and the margin scan of the model
 at slow (doc/margin_slow.png, an estimate). Open rows and budgets are on
 signoff/pending with their best figures.

@@ -51,14 +51,14 @@ run proves no error rate.
 
 | figure | typical | slow | fast | cold | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0, 280 | 0, 280 | FAST_PRBS | not run | 0 errors, 254 bits | lane (330 bits simulated), trained codes |
-| eye height at the sampler input (mV) | 191 | 121 | FAST_EYEH | not run | 60 at slow | lane |
-| eye width at the sampler input (UI) | 0.87 | 0.84 | FAST_EYEW | not run | 0.45 at slow | lane |
-| model eye against the transistors' (%) | 4.88 | | FAST_RNM | not run | 20 | lane, model and schematic at the same codes |
-| largest V_CE of any npn13G2 over the transient (V) | 1.299 | 1.217 | FAST_VCE | not run | 1.5 (own row) | lane, with ripple |
-| largest forward V_BC over the transient (V) | 0.558 | 0.485 | FAST_VBC | not run | 0.3 at slow and cold (own row) | lane; on signoff/pending |
-| first 1:2 of D, E and second 1:2: setup / hold (ps) | 62.3 / 59.0, 55.6 / 66.2, 96.8 / 63.5 | 64.6 / 55.1, 65.7 / 53.8, 88.9 / 62.3 | FAST_RET | not run | 25, 25, 50 (own rows) | lane, trained edge code |
-| trained codes CTLE1, CTLE2, PID | 4, 4, 5 | 4, 4, 10 | FAST_CODES | | | lane, logic on the model |
+| PRBS7 errors, bits compared | 0, 280 | 0, 280 | 0, 280 | not run | 0 errors, 254 bits | lane (330 bits simulated), trained codes |
+| eye height at the sampler input (mV) | 191 | 121 | 230 | not run | 60 at slow | lane |
+| eye width at the sampler input (UI) | 0.87 | 0.84 | 0.91 | not run | 0.45 at slow | lane |
+| model eye against the transistors' (%) | 4.88 | | 2.49 | not run | 20 | lane, model and schematic at the same codes |
+| largest V_CE of any npn13G2 over the transient (V) | 1.299 | 1.217 | 1.458 | not run | 1.5 (own row) | lane, with ripple |
+| largest forward V_BC over the transient (V) | 0.558 | 0.485 | 0.589 | not run | 0.3 at slow and cold (own row) | lane; on signoff/pending |
+| first 1:2 of D, E and second 1:2: setup / hold (ps) | 62.3 / 59.0, 55.6 / 66.2, 96.8 / 63.5 | 64.6 / 55.1, 65.7 / 53.8, 88.9 / 62.3 | 61.1 / 61.4, 47.7 / 74.1, 102.3 / 64.3 | not run | 25, 25, 50 (own rows) | lane, trained edge code |
+| trained codes CTLE1, CTLE2, PID | 4, 4, 5 | 4, 4, 10 | 4, 4, 61 | | | lane, logic on the model |
 | retiming, first 1:2 of D: setup / hold (ps) | 62.3 / 59.1 | 64.9 / 55.3 | no figure | 62.3 / 58.3 | 25 (own rows) | retiming, trained codes of the lane |
 | retiming, first 1:2 of E over ±12 codes: setup / hold (ps) | 33.7 / 41.9 | 43.3 / 30.5 | no figure | 37.5 / 36.1 | 25 (own rows) | retiming, both scan ends and the normal code |
 | retiming, second 1:2: setup / hold (ps) | 95.2 / 63.4 | 89.1 / 62.3 | no figure | 92.0 / 62.1 | 50 (own rows) | retiming |

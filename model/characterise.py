@@ -170,9 +170,21 @@ def level_shifter(net, source):
     return f"Xls_{net.lower()} {source} {net} {net}B VCC VDD 0 rx_lvlshift"
 
 
+# KLU factors these decks three to nine times faster than Sparse, whose
+# pivoting filled the interpolator deck in at cold. It breaks .noise, so
+# the front deck switches only after its noise runs.
+SWITCH_TO_KLU = "option klu"
+
+
 def write_deck(corner, name, lines):
+    """The deck under KLU, and the same deck under Sparse as `name`_sparse,
+    which lane.simulate runs if KLU finds no operating point."""
+    if lines.count(SWITCH_TO_KLU) != 1:
+        raise BenchError(f"the {name} deck switches to KLU {lines.count(SWITCH_TO_KLU)} times, not once")
     path = corner.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
+    sparse = [line for line in lines if line != SWITCH_TO_KLU]
+    (corner.folder / f"{name}_sparse.sp").write_text("\n".join(sparse) + "\n")
     return path
 
 
@@ -226,6 +238,10 @@ STEP_AT = 0.5e-9
 STEP_EDGE = 15e-12
 STEP_READ = 1.5e-9
 STEP_STOP = 2.05e-9
+# Both reads fall where the output has settled, so the step limit is left to
+# the truncation error: 20 ps moved the large-signal ratio by 0.01 % against
+# 2 ps, at a sixth of the time points.
+STEP_MAX_STEP = 20e-12
 
 
 def front_deck(corner):
@@ -280,13 +296,13 @@ def front_deck(corner):
 
     # Noise at the lane's codes first, with the Sparse solver: KLU breaks .noise
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "op", "wrdata front_op.txt v(sp) v(sn)",
                f"noise v(sp,sn) vdrvp dec 20 1meg {budget.NOISE_MAX_HZ:g}",
                "setplot noise1",
                "wrdata front_noise.txt onoise_spectrum",
                "* Every device's share at 4 GHz, to the log, for the sign check",
                f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
-               "print all"]
+               "print all",
+               SWITCH_TO_KLU]
 
     # One AC run per code, both stages stepped together
     for code in range(params.CODES):
@@ -313,16 +329,21 @@ def front_deck(corner):
                         "alter vdrvp acmag = 0.5", "alter vdrvn acmag = -0.5",
                         "alter izout_p acmag = 0", "alter izout_n acmag = 0"]
 
-    # Coarse trim at its ends
+    # Coarse trim at its ends. The two codes differ in the sign line alone, so
+    # one DC sweep of that line takes both, the second from the first's solution
+    # instead of a second cold operating point.
+    magnitude = abs(FTRIM_CODES[0])
+    if FTRIM_CODES != (magnitude, -magnitude) or "FTRIM_4" not in trims:
+        raise BenchError(f"the trim codes {FTRIM_CODES} are not one magnitude with both signs")
     for bit in range(3):
         control.append(alter_code(f"CTLE1_{bit}", (LANE_CTLE1 >> bit) & 1, corner))
         control.append(alter_code(f"CTLE2_{bit}", (LANE_CTLE2 >> bit) & 1, corner))
-    for index, code in enumerate(FTRIM_CODES):
-        for port in trims:
-            bit = int(port.rsplit("_", 1)[1])
-            level = (1 if code < 0 else 0) if bit == 4 else (abs(code) >> bit) & 1
-            control.append(alter_code(port, level, corner))
-        control += ["op", f"wrdata front_trim_{index}.txt v(sp) v(sn)"]
+    for port in trims:
+        bit = int(port.rsplit("_", 1)[1])
+        if bit != 4:
+            control.append(alter_code(port, (magnitude >> bit) & 1, corner))
+    control += [f"dc vcode_ftrim_4 0 {corner.vdd:.4g} {corner.vdd:.4g}",
+                "wrdata front_trim.txt v(sp) v(sn)"]
 
     # Gain for a small step and for a long run at the full swing, trim at zero
     control += [alter_code(port, 0, corner) for port in trims]
@@ -330,10 +351,14 @@ def front_deck(corner):
         if name == "large":
             control += [f"alter @vdrvp[pwl] = [ {step_points(step / 2)} ]",
                         f"alter @vdrvn[pwl] = [ {step_points(-step / 2)} ]"]
-        control += [f"tran 2p {STEP_STOP:.4g}",
+        control += [f"tran 2p {STEP_STOP:.4g} 0 {STEP_MAX_STEP:.3g}",
                     "let pad = v(rxp)-v(rxn)",
                     "let out = v(sp)-v(sn)",
                     f"wrdata front_step_{name}.txt pad out"]
+        # The run starts from the operating point at the lane's codes, whose
+        # common mode the sampler deck takes
+        if name == "small":
+            control.append("wrdata front_op.txt v(sp) v(sn)")
     control += ["rusage all", ".endc", ".end"]
     return write_deck(corner, "front", lines + control), trims
 
@@ -426,6 +451,8 @@ def characterise_front(corner):
 
     # Operating point and noise at the lane's codes
     _, operating = read_table(corner.folder / "front_op.txt", 3)
+    if operating[0, 0] != 0:
+        raise BenchError("front_op.txt does not start at the operating point")
     common_mode = float(np.mean(operating[0, 1:3]))
     frequencies, spectrum = read_noise(corner.folder / "front_noise.txt")
     contributions, negative = noise_contributions((corner.folder / "front.log").read_text(errors="replace"))
@@ -438,10 +465,7 @@ def characterise_front(corner):
     corner.figure("noise_summary_density_nv", 1e9 * np.sqrt(sum(power.values())), 4)
 
     # Coarse trim step at the sampler input
-    outputs = []
-    for index in range(len(FTRIM_CODES)):
-        _, data = read_table(corner.folder / f"front_trim_{index}.txt", 3)
-        outputs.append(1e3 * (data[0, 1] - data[0, 2]))
+    outputs = trim_outputs(corner.folder / "front_trim.txt", corner.vdd)
     trim_step = (outputs[0] - outputs[1]) / (FTRIM_CODES[0] - FTRIM_CODES[1])
     corner.figure("ftrim_step_mv", trim_step)
 
@@ -449,6 +473,14 @@ def characterise_front(corner):
     ratio = large_signal_ratio(corner.folder / "front_step_small.txt", corner.folder / "front_step_large.txt")
     corner.figure("front_large_signal_ratio", ratio, 4)
     return fits, common_mode, (frequencies, spectrum), trim_step, ratio
+
+
+def trim_outputs(path, vdd):
+    """SP - SN in mV at the two points of the sign line's sweep: 0 V, then VDD."""
+    _, data = read_table(path, 3)
+    if data.shape[0] != 2 or abs(data[0, 0]) > 1e-6 or abs(data[1, 0] - vdd) > 1e-6:
+        raise BenchError(f"{path}: the sign sweep is not the two points 0 and {vdd:g} V")
+    return [1e3 * (row[1] - row[2]) for row in data]
 
 
 def gain_at_8g_db(frequencies, response):
@@ -577,11 +609,12 @@ def sampler_deck(corner, common_mode):
               f"Rdata_n data_n SN {DATA_SOURCE_OHM}",
               "Xwire_sp SP 0 cparasitic c=8f",
               "Xwire_sn SN 0 cparasitic c=8f", ""]
-    lines.append("* Offset code lines, shared by the four samplers")
-    lines.append(code_source("DAC_SIGN", 0, corner))
+    lines += ["* Offset code lines, shared by the four samplers. The DC sweeps step DAC_SELECT",
+              "* through the codes of the characterisation, index 0 being code 0."]
+    lines.append("Vdac_select DAC_SELECT 0 dc 0")
+    lines += dac_code_lines(corner)
     lines.append(level_shifter("DS", "DAC_SIGN"))
     for bit in range(4):
-        lines.append(code_source(f"DAC_M{bit}", 0, corner))
         lines.append(level_shifter(f"DM{bit}", f"DAC_M{bit}"))
     period = CLOCK_PERIOD
     edge = 20e-12
@@ -602,18 +635,14 @@ def sampler_deck(corner, common_mode):
         lines += sampler_lines(sampler, ("SP", "SN"), ("CKP", "CKN"), "DS", [f"DM{bit}" for bit in range(4)])
     lines.append("")
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, code in enumerate(DAC_CODES):
-        control.append(alter_code("DAC_SIGN", 1 if code < 0 else 0, corner))
-        for bit in range(4):
-            control.append(alter_code(f"DAC_M{bit}", (abs(code) >> bit) & 1, corner))
-        control += [f"dc vdata_p {common_mode - 0.04:.6g} {common_mode + 0.04:.6g} 0.002",
-                    "let input = v(sp)-v(sn)"]
-        control.append(f"wrdata sampler_dc_{index}.txt input "
-                       + " ".join(f"v(x{name}.masterp)-v(x{name}.mastern)" for name in SAMPLER_NAMES))
-    control.append(alter_code("DAC_SIGN", 0, corner))
-    for bit in range(4):
-        control.append(alter_code(f"DAC_M{bit}", 0, corner))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", SWITCH_TO_KLU]
+    # One nested sweep: each code's sweep starts from the last point of the
+    # one before, where separate sweeps each began from a cold operating point
+    control += [f"dc vdata_p {common_mode - 0.04:.6g} {common_mode + 0.04:.6g} 0.002 "
+                f"vdac_select 0 {len(DAC_CODES) - 1} 1",
+                "let input = v(sp)-v(sn)",
+                "wrdata sampler_dc.txt input "
+                + " ".join(f"v(x{name}.masterp)-v(x{name}.mastern)" for name in SAMPLER_NAMES)]
     # Aperture steps are timed at the source: at the pins the kickback of a
     # latch with a large offset can swamp a 2 mV step
     control += [f"tran 1p {stop:.4g}",
@@ -623,6 +652,34 @@ def sampler_deck(corner, common_mode):
                 "wrdata sampler_tran.txt input clock master",
                 "rusage all", ".endc", ".end"]
     return write_deck(corner, "sampler", lines + control), cycles
+
+
+def dac_code_lines(corner):
+    """The sign and magnitude lines as functions of DAC_SELECT, which picks
+    DAC_CODES[index] at each whole index."""
+    lines = []
+    for net, level in [("DAC_SIGN", lambda code: code < 0)] + \
+            [(f"DAC_M{bit}", lambda code, bit=bit: (abs(code) >> bit) & 1) for bit in range(4)]:
+        points = ", ".join(f"{index}, {int(level(code)) * corner.vdd:.4g}" for index, code in enumerate(DAC_CODES))
+        lines.append(f"B{net.lower()} {net} 0 V = pwl(v(DAC_SELECT), {points})")
+    return lines
+
+
+def sweep_blocks(data, count):
+    """The inner sweeps of a nested DC sweep, one array each.
+
+    Every block must have the same length and the same inner sweep values,
+    or the table is not what the deck asked for.
+    """
+    if count < 1 or len(data) % count:
+        raise BenchError(f"{len(data)} rows do not split into {count} sweeps")
+    blocks = np.split(data, count)
+    for block in blocks[1:]:
+        if not np.allclose(block[:, 0], blocks[0][:, 0], rtol=0, atol=1e-9):
+            raise BenchError("the inner sweeps of the nested DC sweep differ")
+    if len(blocks[0]) < 2 or not np.all(np.diff(blocks[0][:, 0]) > 0):
+        raise BenchError("an inner sweep does not rise")
+    return blocks
 
 
 def balance_point(inputs, outputs):
@@ -683,8 +740,8 @@ def characterise_sampler(corner, common_mode):
 
     # Threshold of each sampler at each code, mV at its input pins
     thresholds = np.empty((len(DAC_CODES), len(SAMPLER_NAMES)))
-    for index in range(len(DAC_CODES)):
-        _, data = read_table(corner.folder / f"sampler_dc_{index}.txt", 2 + len(SAMPLER_NAMES))
+    _, table = read_table(corner.folder / "sampler_dc.txt", 2 + len(SAMPLER_NAMES))
+    for index, data in enumerate(sweep_blocks(table, len(DAC_CODES))):
         for sampler in range(len(SAMPLER_NAMES)):
             thresholds[index, sampler] = 1e3 * balance_point(data[:, 1], data[:, 2 + sampler])
     # Input-referred offset: adds to SP - SN, so it is the code-0 trip point negated
@@ -835,7 +892,7 @@ def pi_deck(corner, hold):
     lines.append("")
 
     stop = PI_STEP_AT + 2 * hold
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", SWITCH_TO_KLU]
     for code in PI_AC_CODES:
         for line, level in enumerate(pi_lines(code)):
             control.append(f"alter vpid{line} dc = {level * corner.vdd:.4g}")
@@ -967,7 +1024,7 @@ def demux_deck(corner):
     for output in range(4):
         lines.append(f"Xload_q{output} Q{output} VDD 0 deser_input")
     stop = 1.9e-9
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set wr_singlescale", "set wr_vecnames", SWITCH_TO_KLU,
                f"tran 1p {stop:.4g}",
                "let c4 = v(c4p)-v(c4n)",
                "let c2 = v(c2p)-v(c2n)",

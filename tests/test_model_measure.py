@@ -284,3 +284,81 @@ def test_large_signal_ratio_refuses_bad_input(tmp_path):
         characterise.large_signal_ratio(small, write_step(tmp_path / "flat.txt", 0.0, 0.28))
     with pytest.raises(characterise.BenchError):
         characterise.large_signal_ratio(write_step(tmp_path / "inverted.txt", 0.005, -0.32), small)
+
+
+# Decks and tables of the faster runs
+
+def test_deck_pair_differs_in_the_solver_line_alone(tmp_path):
+    corner = characterise.Corner("typical", tmp_path, tmp_path, tmp_path, 1.2, 2.5)
+    lines = ["* deck", "R1 a 0 1k", ".control", characterise.SWITCH_TO_KLU, "op", ".endc", ".end"]
+    path = characterise.write_deck(corner, "probe", lines)
+    klu = path.read_text().splitlines()
+    sparse = (tmp_path / "probe_sparse.sp").read_text().splitlines()
+    assert klu == lines
+    assert sparse == [line for line in lines if line != characterise.SWITCH_TO_KLU]
+
+
+def test_deck_without_or_with_two_solver_switches_fails(tmp_path):
+    corner = characterise.Corner("typical", tmp_path, tmp_path, tmp_path, 1.2, 2.5)
+    with pytest.raises(characterise.BenchError):
+        characterise.write_deck(corner, "probe", [".control", "op", ".endc"])
+    with pytest.raises(characterise.BenchError):
+        characterise.write_deck(corner, "probe", [characterise.SWITCH_TO_KLU] * 2)
+
+
+def test_trim_outputs_in_sweep_order(tmp_path):
+    path = tmp_path / "front_trim.txt"
+    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116 2.3296\n")
+    assert characterise.trim_outputs(path, 1.2) == pytest.approx([18.0, -18.0])
+
+
+def test_trim_outputs_refuse_a_wrong_sweep(tmp_path):
+    path = tmp_path / "front_trim.txt"
+    path.write_text(" v-sweep v(sp) v(sn)\n 1.2 2.3116 2.3296\n 0 2.3296 2.3116\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(path, 1.2)
+    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(path, 1.2)
+    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(path, 1.2)
+
+
+def test_sweep_blocks_split_a_nested_sweep():
+    inner = np.array([-0.04, 0.0, 0.04])
+    data = np.column_stack([np.tile(inner, 3), np.arange(9.0)])
+    blocks = characterise.sweep_blocks(data, 3)
+    assert len(blocks) == 3
+    assert blocks[1][:, 1].tolist() == [3.0, 4.0, 5.0]
+    assert blocks[2][:, 0].tolist() == inner.tolist()
+
+
+def test_sweep_blocks_refuse_ragged_or_mixed_sweeps():
+    inner = np.array([-0.04, 0.0, 0.04])
+    data = np.column_stack([np.tile(inner, 3), np.arange(9.0)])
+    with pytest.raises(characterise.BenchError):
+        characterise.sweep_blocks(data[:8], 3)
+    shifted = data.copy()
+    shifted[4, 0] = 0.002
+    with pytest.raises(characterise.BenchError):
+        characterise.sweep_blocks(shifted, 3)
+    with pytest.raises(characterise.BenchError):
+        characterise.sweep_blocks(data[::-1], 3)
+
+
+def test_dac_code_lines_give_each_code_at_its_index():
+    corner = characterise.Corner("typical", None, None, None, 1.2, 2.5)
+    lines = {line.split()[1]: line for line in characterise.dac_code_lines(corner)}
+    assert set(lines) == {"DAC_SIGN", "DAC_M0", "DAC_M1", "DAC_M2", "DAC_M3"}
+
+    def level(net, index):
+        points = lines[net].split("pwl(v(DAC_SELECT), ")[1].rstrip(")").split(", ")
+        return float(dict(zip(points[0::2], points[1::2]))[str(index)])
+
+    for index, code in enumerate(characterise.DAC_CODES):
+        assert level("DAC_SIGN", index) == (1.2 if code < 0 else 0.0)
+        value = sum(1 << bit for bit in range(4) if level(f"DAC_M{bit}", index) > 0.6)
+        assert value == abs(code)
+    # Code -1 is index 2: sign set, magnitude 1
+    assert level("DAC_SIGN", 2) == 1.2 and level("DAC_M0", 2) == 1.2 and level("DAC_M1", 2) == 0.0

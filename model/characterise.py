@@ -609,12 +609,11 @@ def sampler_deck(corner, common_mode):
               f"Rdata_n data_n SN {DATA_SOURCE_OHM}",
               "Xwire_sp SP 0 cparasitic c=8f",
               "Xwire_sn SN 0 cparasitic c=8f", ""]
-    lines += ["* Offset code lines, shared by the four samplers. The DC sweeps step DAC_SELECT",
-              "* through the codes of the characterisation, index 0 being code 0."]
-    lines.append("Vdac_select DAC_SELECT 0 dc 0")
-    lines += dac_code_lines(corner)
+    lines.append("* Offset code lines, shared by the four samplers")
+    lines.append(code_source("DAC_SIGN", 0, corner))
     lines.append(level_shifter("DS", "DAC_SIGN"))
     for bit in range(4):
+        lines.append(code_source(f"DAC_M{bit}", 0, corner))
         lines.append(level_shifter(f"DM{bit}", f"DAC_M{bit}"))
     period = CLOCK_PERIOD
     edge = 20e-12
@@ -636,13 +635,21 @@ def sampler_deck(corner, common_mode):
     lines.append("")
 
     control = [".control", "set wr_singlescale", "set wr_vecnames", SWITCH_TO_KLU]
-    # One nested sweep: each code's sweep starts from the last point of the
-    # one before, where separate sweeps each began from a cold operating point
-    control += [f"dc vdata_p {common_mode - 0.04:.6g} {common_mode + 0.04:.6g} 0.002 "
-                f"vdac_select 0 {len(DAC_CODES) - 1} 1",
-                "let input = v(sp)-v(sn)",
-                "wrdata sampler_dc.txt input "
-                + " ".join(f"v(x{name}.masterp)-v(x{name}.mastern)" for name in SAMPLER_NAMES)]
+    # Each code's sweep starts from a cold operating point: a nested sweep over
+    # a code index tried the step from the last point of one code to the
+    # first of the next, which failed at every code and fell back to gmin
+    # stepping, for no gain
+    for index, code in enumerate(DAC_CODES):
+        control.append(alter_code("DAC_SIGN", 1 if code < 0 else 0, corner))
+        for bit in range(4):
+            control.append(alter_code(f"DAC_M{bit}", (abs(code) >> bit) & 1, corner))
+        control += [f"dc vdata_p {common_mode - 0.04:.6g} {common_mode + 0.04:.6g} 0.002",
+                    "let input = v(sp)-v(sn)"]
+        control.append(f"wrdata sampler_dc_{index}.txt input "
+                       + " ".join(f"v(x{name}.masterp)-v(x{name}.mastern)" for name in SAMPLER_NAMES))
+    control.append(alter_code("DAC_SIGN", 0, corner))
+    for bit in range(4):
+        control.append(alter_code(f"DAC_M{bit}", 0, corner))
     # Aperture steps are timed at the source: at the pins the kickback of a
     # latch with a large offset can swamp a 2 mV step
     control += [f"tran 1p {stop:.4g}",
@@ -652,34 +659,6 @@ def sampler_deck(corner, common_mode):
                 "wrdata sampler_tran.txt input clock master",
                 "rusage all", ".endc", ".end"]
     return write_deck(corner, "sampler", lines + control), cycles
-
-
-def dac_code_lines(corner):
-    """The sign and magnitude lines as functions of DAC_SELECT, which picks
-    DAC_CODES[index] at each whole index."""
-    lines = []
-    for net, level in [("DAC_SIGN", lambda code: code < 0)] + \
-            [(f"DAC_M{bit}", lambda code, bit=bit: (abs(code) >> bit) & 1) for bit in range(4)]:
-        points = ", ".join(f"{index}, {int(level(code)) * corner.vdd:.4g}" for index, code in enumerate(DAC_CODES))
-        lines.append(f"B{net.lower()} {net} 0 V = pwl(v(DAC_SELECT), {points})")
-    return lines
-
-
-def sweep_blocks(data, count):
-    """The inner sweeps of a nested DC sweep, one array each.
-
-    Every block must have the same length and the same inner sweep values,
-    or the table is not what the deck asked for.
-    """
-    if count < 1 or len(data) % count:
-        raise BenchError(f"{len(data)} rows do not split into {count} sweeps")
-    blocks = np.split(data, count)
-    for block in blocks[1:]:
-        if not np.allclose(block[:, 0], blocks[0][:, 0], rtol=0, atol=1e-9):
-            raise BenchError("the inner sweeps of the nested DC sweep differ")
-    if len(blocks[0]) < 2 or not np.all(np.diff(blocks[0][:, 0]) > 0):
-        raise BenchError("an inner sweep does not rise")
-    return blocks
 
 
 def balance_point(inputs, outputs):
@@ -740,8 +719,8 @@ def characterise_sampler(corner, common_mode):
 
     # Threshold of each sampler at each code, mV at its input pins
     thresholds = np.empty((len(DAC_CODES), len(SAMPLER_NAMES)))
-    _, table = read_table(corner.folder / "sampler_dc.txt", 2 + len(SAMPLER_NAMES))
-    for index, data in enumerate(sweep_blocks(table, len(DAC_CODES))):
+    for index in range(len(DAC_CODES)):
+        _, data = read_table(corner.folder / f"sampler_dc_{index}.txt", 2 + len(SAMPLER_NAMES))
         for sampler in range(len(SAMPLER_NAMES)):
             thresholds[index, sampler] = 1e3 * balance_point(data[:, 1], data[:, 2 + sampler])
     # Input-referred offset: adds to SP - SN, so it is the code-0 trip point negated
@@ -991,6 +970,12 @@ def step_timing(corner, time_axis, line_low, line_high, hold):
 
 # Demultiplexer and converters
 
+# A 2 ps step limit moved the median delays by 0.11 to 0.14 ps against 1 ps
+# (32.07 to 32.21 ps and 362.48 to 362.60 ps at typical), which is what the
+# 1 ps run itself carries, at 60 % of its Newton iterations
+DEMUX_MAX_STEP = 2e-12
+
+
 def demux_deck(corner):
     """rx_demux14 clocked at 4 and 2 GHz from 50 ohm, with a sampler's data pattern."""
     lines = header_lines("demultiplexer", corner, ["rx_front.spice", "rx_demux14.spice"])
@@ -1025,7 +1010,7 @@ def demux_deck(corner):
         lines.append(f"Xload_q{output} Q{output} VDD 0 deser_input")
     stop = 1.9e-9
     control = [".control", "set wr_singlescale", "set wr_vecnames", SWITCH_TO_KLU,
-               f"tran 1p {stop:.4g}",
+               f"tran 1p {stop:.4g} 0 {DEMUX_MAX_STEP:.3g}",
                "let c4 = v(c4p)-v(c4n)",
                "let c2 = v(c2p)-v(c2n)",
                "let even = v(xdemux.evenp)-v(xdemux.evenn)",

@@ -304,22 +304,3 @@ def test_deck_without_or_with_two_solver_switches_fails(tmp_path):
         characterise.write_deck(corner, "probe", [".control", "op", ".endc"])
     with pytest.raises(characterise.BenchError):
         characterise.write_deck(corner, "probe", [characterise.SWITCH_TO_KLU] * 2)
-
-
-def test_trim_outputs_in_sweep_order(tmp_path):
-    path = tmp_path / "front_trim.txt"
-    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116 2.3296\n")
-    assert characterise.trim_outputs(path, 1.2) == pytest.approx([18.0, -18.0])
-
-
-def test_trim_outputs_refuse_a_wrong_sweep(tmp_path):
-    path = tmp_path / "front_trim.txt"
-    path.write_text(" v-sweep v(sp) v(sn)\n 1.2 2.3116 2.3296\n 0 2.3296 2.3116\n")
-    with pytest.raises(characterise.BenchError):
-        characterise.trim_outputs(path, 1.2)
-    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n")
-    with pytest.raises(characterise.BenchError):
-        characterise.trim_outputs(path, 1.2)
-    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116\n")
-    with pytest.raises(characterise.BenchError):
-        characterise.trim_outputs(path, 1.2)

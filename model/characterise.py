@@ -170,9 +170,10 @@ def level_shifter(net, source):
     return f"Xls_{net.lower()} {source} {net} {net}B VCC VDD 0 rx_lvlshift"
 
 
-# KLU factors these decks three to nine times faster than Sparse, whose
-# pivoting filled the interpolator deck in at cold. It breaks .noise, so
-# the front deck switches only after its noise runs.
+# KLU factors these decks seven to ten times faster than Sparse at typical,
+# and 75 times faster in the interpolator deck at cold, which Sparse's
+# pivoting filled in. ngspice refuses .noise under KLU, so the front deck
+# switches only after its noise runs.
 SWITCH_TO_KLU = "option klu"
 
 

@@ -177,22 +177,29 @@ def level_shifter(net, source):
 SWITCH_TO_KLU = "option klu"
 
 
-def write_deck(corner, name, lines):
+def write_deck(corner, name, lines, klu=True):
     """The deck under KLU, and the same deck under Sparse as `name`_sparse,
-    which lane.simulate runs if KLU finds no operating point."""
-    if lines.count(SWITCH_TO_KLU) != 1:
-        raise BenchError(f"the {name} deck switches to KLU {lines.count(SWITCH_TO_KLU)} times, not once")
+    which lane.simulate runs if KLU finds no operating point; with klu False,
+    one deck that never switches."""
+    switches = lines.count(SWITCH_TO_KLU)
+    if switches != (1 if klu else 0):
+        raise BenchError(f"the {name} deck switches to KLU {switches} times, not {1 if klu else 0}")
     path = corner.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    sparse = [line for line in lines if line != SWITCH_TO_KLU]
-    (corner.folder / f"{name}_sparse.sp").write_text("\n".join(sparse) + "\n")
+    if klu:
+        sparse = [line for line in lines if line != SWITCH_TO_KLU]
+        (corner.folder / f"{name}_sparse.sp").write_text("\n".join(sparse) + "\n")
     return path
 
 
-def simulate(corner, name):
-    """Run one deck; ngspice's own errors and a non-zero exit fail the bench."""
+def simulate(corner, name, klu=True):
+    """Run one deck; ngspice's own errors and a non-zero exit fail the bench.
+    A KLU deck that fails is run again from its Sparse copy."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lane.simulate(corner.folder, name)
+    if klu:
+        lane.simulate(corner.folder, name)
+    else:
+        lane.run_ngspice(corner.folder, name, dict(os.environ, PDK="ihp-sg13g2"))
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
 
@@ -295,15 +302,19 @@ def front_deck(corner):
               "* Test current into the rx_ctle1 output, off but in the AC runs that read Z_out",
               "Izout_p 0 xfront.s2p dc 0 ac 0", "Izout_n 0 xfront.s2n dc 0 ac 0", ""]
 
-    # Noise at the lane's codes first, with the Sparse solver: KLU breaks .noise
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"noise v(sp,sn) vdrvp dec 20 1meg {budget.NOISE_MAX_HZ:g}",
-               "setplot noise1",
-               "wrdata front_noise.txt onoise_spectrum",
-               "* Every device's share at 4 GHz, to the log, for the sign check",
-               f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
-               "print all",
-               SWITCH_TO_KLU]
+    # Noise at the lane's codes in a deck of its own, with the Sparse solver:
+    # ngspice refuses .noise under KLU. A KLU operating point of the trim ends
+    # failed when the noise runs came first in the same deck.
+    noise = [".control", "set wr_singlescale", "set wr_vecnames",
+             f"noise v(sp,sn) vdrvp dec 20 1meg {budget.NOISE_MAX_HZ:g}",
+             "setplot noise1",
+             "wrdata front_noise.txt onoise_spectrum",
+             "* Every device's share at 4 GHz, to the log, for the sign check",
+             f"noise v(sp,sn) vdrvp lin 1 {NOISE_SUMMARY_HZ:g} {NOISE_SUMMARY_HZ:g} 1",
+             "print all",
+             "rusage all", ".endc", ".end"]
+    noise_deck = write_deck(corner, "front_noise", lines + noise, klu=False)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", SWITCH_TO_KLU]
 
     # One AC run per code, both stages stepped together
     for code in range(params.CODES):
@@ -356,7 +367,7 @@ def front_deck(corner):
         if name == "small":
             control.append("wrdata front_op.txt v(sp) v(sn)")
     control += ["rusage all", ".endc", ".end"]
-    return write_deck(corner, "front", lines + control), trims
+    return noise_deck, write_deck(corner, "front", lines + control), trims
 
 
 def step_points(level):
@@ -393,8 +404,8 @@ def large_signal_ratio(small_path, large_path):
 
 
 def characterise_front(corner):
-    deck, trims = front_deck(corner)
-    cpu = simulate(corner, deck.stem)
+    noise_deck, deck, trims = front_deck(corner)
+    cpu = simulate(corner, noise_deck.stem, klu=False) + simulate(corner, deck.stem)
     corner.note(f"front end: 8 AC runs and a noise run took {cpu:.1f} CPU s")
 
     fits = {"input": [], "ctle1": [], "ctle2": []}
@@ -451,7 +462,7 @@ def characterise_front(corner):
         raise BenchError("front_op.txt does not start at the operating point")
     common_mode = float(np.mean(operating[0, 1:3]))
     frequencies, spectrum = read_noise(corner.folder / "front_noise.txt")
-    contributions, negative = noise_contributions((corner.folder / "front.log").read_text(errors="replace"))
+    contributions, negative = noise_contributions((corner.folder / "front_noise.log").read_text(errors="replace"))
     corner.figure("noise_negative_entries", negative, 3)
     if negative:
         raise BenchError(f"{negative} entries of the noise summary are negative, so the total would read low")

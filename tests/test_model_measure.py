@@ -304,3 +304,12 @@ def test_deck_without_or_with_two_solver_switches_fails(tmp_path):
         characterise.write_deck(corner, "probe", [".control", "op", ".endc"])
     with pytest.raises(characterise.BenchError):
         characterise.write_deck(corner, "probe", [characterise.SWITCH_TO_KLU] * 2)
+    with pytest.raises(characterise.BenchError):
+        characterise.write_deck(corner, "probe", [characterise.SWITCH_TO_KLU], klu=False)
+
+
+def test_sparse_deck_has_no_copy(tmp_path):
+    corner = characterise.Corner("typical", tmp_path, tmp_path, tmp_path, 1.2, 2.5)
+    path = characterise.write_deck(corner, "noise", [".control", "noise", ".endc"], klu=False)
+    assert path.read_text() == ".control\nnoise\n.endc\n"
+    assert not (tmp_path / "noise_sparse.sp").exists()

@@ -341,16 +341,24 @@ def front_deck(corner):
                         "alter vdrvp acmag = 0.5", "alter vdrvn acmag = -0.5",
                         "alter izout_p acmag = 0", "alter izout_n acmag = 0"]
 
-    # Coarse trim at its ends
+    # Coarse trim at its ends. The two codes differ in the sign line alone, so
+    # one DC sweep of that line takes both. Two `op` runs cost the same, but
+    # KLU's first one failed under gmin and source stepping in two bench runs
+    # at typical, and the deck ran again under Sparse; the sweep's first point
+    # converged in the three runs that had it. Its second point falls back to
+    # gmin stepping, as a second operating point would.
+    magnitude = abs(FTRIM_CODES[0])
+    if FTRIM_CODES != (magnitude, -magnitude) or "FTRIM_4" not in trims:
+        raise BenchError(f"the trim codes {FTRIM_CODES} are not one magnitude with both signs")
     for bit in range(3):
         control.append(alter_code(f"CTLE1_{bit}", (LANE_CTLE1 >> bit) & 1, corner))
         control.append(alter_code(f"CTLE2_{bit}", (LANE_CTLE2 >> bit) & 1, corner))
-    for index, code in enumerate(FTRIM_CODES):
-        for port in trims:
-            bit = int(port.rsplit("_", 1)[1])
-            level = (1 if code < 0 else 0) if bit == 4 else (abs(code) >> bit) & 1
-            control.append(alter_code(port, level, corner))
-        control += ["op", f"wrdata front_trim_{index}.txt v(sp) v(sn)"]
+    for port in trims:
+        bit = int(port.rsplit("_", 1)[1])
+        if bit != 4:
+            control.append(alter_code(port, (magnitude >> bit) & 1, corner))
+    control += [f"dc vcode_ftrim_4 0 {corner.vdd:.4g} {corner.vdd:.4g}",
+                "wrdata front_trim.txt v(sp) v(sn)"]
 
     # Gain for a small step and for a long run at the full swing, trim at zero
     control += [alter_code(port, 0, corner) for port in trims]
@@ -472,10 +480,7 @@ def characterise_front(corner):
     corner.figure("noise_summary_density_nv", 1e9 * np.sqrt(sum(power.values())), 4)
 
     # Coarse trim step at the sampler input
-    outputs = []
-    for index in range(len(FTRIM_CODES)):
-        _, data = read_table(corner.folder / f"front_trim_{index}.txt", 3)
-        outputs.append(1e3 * (data[0, 1] - data[0, 2]))
+    outputs = trim_outputs(corner.folder / "front_trim.txt", corner.vdd)
     trim_step = (outputs[0] - outputs[1]) / (FTRIM_CODES[0] - FTRIM_CODES[1])
     corner.figure("ftrim_step_mv", trim_step)
 
@@ -483,6 +488,14 @@ def characterise_front(corner):
     ratio = large_signal_ratio(corner.folder / "front_step_small.txt", corner.folder / "front_step_large.txt")
     corner.figure("front_large_signal_ratio", ratio, 4)
     return fits, common_mode, (frequencies, spectrum), trim_step, ratio
+
+
+def trim_outputs(path, vdd):
+    """SP - SN in mV at the two points of the sign line's sweep: 0 V, then VDD."""
+    _, data = read_table(path, 3)
+    if data.shape[0] != 2 or abs(data[0, 0]) > 1e-6 or abs(data[1, 0] - vdd) > 1e-6:
+        raise BenchError(f"{path}: the sign sweep is not the two points 0 and {vdd:g} V")
+    return [1e3 * (row[1] - row[2]) for row in data]
 
 
 def gain_at_8g_db(frequencies, response):

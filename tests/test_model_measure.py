@@ -313,3 +313,22 @@ def test_sparse_deck_has_no_copy(tmp_path):
     path = characterise.write_deck(corner, "noise", [".control", "noise", ".endc"], klu=False)
     assert path.read_text() == ".control\nnoise\n.endc\n"
     assert not (tmp_path / "noise_sparse.sp").exists()
+
+
+def test_trim_outputs_in_sweep_order(tmp_path):
+    path = tmp_path / "front_trim.txt"
+    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116 2.3296\n")
+    assert characterise.trim_outputs(path, 1.2) == pytest.approx([18.0, -18.0])
+
+
+def test_trim_outputs_refuse_a_wrong_sweep(tmp_path):
+    path = tmp_path / "front_trim.txt"
+    path.write_text(" v-sweep v(sp) v(sn)\n 1.2 2.3116 2.3296\n 0 2.3296 2.3116\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(path, 1.2)
+    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(path, 1.2)
+    path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116\n")
+    with pytest.raises(characterise.BenchError):
+        characterise.trim_outputs(path, 1.2)

@@ -851,31 +851,40 @@ The blocks bench
    two step transients ran on a 2 ps step limit, though they read the output
    only where it has settled.
 
-   We kept four changes. Every deck runs under KLU, the front deck after its
-   two noise runs, which KLU does not support; each deck is also written as
-   a Sparse copy, which lane.simulate runs if KLU finds no operating point
-   (it found one in every deck at typical and cold). The front end's common
-   mode comes from the first point of the small-step transient, which starts
-   from the same operating point, instead of a separate one. The step
-   transients run on a 20 ps limit: the large-signal ratio moved by 0.01 %
-   (0.906707 to 0.906634 at typical, 0.815768 to 0.815786 at cold) and their
-   Newton iterations fell from 10,267 to 933. The demultiplexer deck runs on a 2 ps limit, which
-   moved its median delays by 0.11 to 0.14 ps, as much as the 1 ps run
-   itself carries, at 60 % of the iterations.
+   We kept five changes. Every deck runs under KLU except the front end's
+   two noise runs, which ngspice refuses under KLU and which have a Sparse
+   deck of their own. Each KLU deck is also written as a Sparse copy, which
+   lane.simulate runs if KLU finds no operating point. The front end's
+   common mode comes from the first point of the small-step transient,
+   which starts from the same operating point, instead of a separate one.
+   The step transients run on a 20 ps limit: the large-signal ratio moved by
+   0.01 % (0.906707 to 0.906634 at typical, 0.815768 to 0.815786 at cold)
+   and their Newton iterations fell from 10,267 to 933. The demultiplexer
+   deck runs on a 2 ps limit, which moved its median delays by 0.11 to 0.14
+   ps, as much as the 1 ps run itself carries, at 60 % of the iterations.
+   Both trim ends come from one DC sweep of the sign line, whose second
+   point falls back to gmin stepping as a second operating point would: run
+   as its own ``op``, KLU's operating point of the first trim end failed
+   under gmin and source stepping in two bench runs at typical, once with
+   the noise runs ahead of it in the same deck and once without, and the
+   whole front deck ran again under Sparse (314.6 CPU s in the first). The
+   same operating point converged in 651 iterations in a scratch deck, and
+   as the sweep's first point in all three runs that had it, so KLU's
+   operating points here converge by luck and the Sparse copies stay.
 
    What we tried and dropped: a ``.nodeset`` on every node from a solved
    operating point (the first Newton attempt still failed, gmin stepping
    took 878 iterations, and every load took eighteen times as long, since
-   ngspice walks the nodeset rows at each load); one DC sweep over the trim's
-   sign line and one nested sweep over the five DAC codes (the step from one
-   code to the next failed Newton and fell back to gmin stepping at every
-   code, so neither saved an operating point); a DC iteration limit of 150
-   at cold (more iterations, and one sweep stopped short); gmin factors of
-   30, 100 and 1,000 (3,959, 1,626 and 891 iterations against 745), spice3
-   gmin stepping and source stepping alone (both failed), and rshunt=1e9
-   (640 to 808 iterations, with SP moved by 0.4 mV); a 2 ps limit in the
-   sampler deck, which moved the aperture from 16.82 to 17.40 ps and the
-   hysteresis from 2.2 to 0.07 µV, so it stays at 1 ps.
+   ngspice walks the nodeset rows at each load); one nested DC sweep over
+   the five DAC codes (the step from one code to the next failed Newton and
+   fell back to gmin stepping at every code, so it saved no operating
+   point); a DC iteration limit of 150 at cold (more iterations, and one
+   sweep stopped short); gmin factors of 30, 100 and 1,000 (3,959, 1,626 and
+   891 iterations against 745), spice3 gmin stepping and source stepping
+   alone (both failed), and rshunt=1e9 (640 to 808 iterations, with SP
+   moved by 0.4 mV); a 2 ps limit in the sampler deck, which moved the
+   aperture from 16.82 to 17.40 ps and the hysteresis from 2.2 to 0.07 µV,
+   so it stays at 1 ps.
 
    The held latches of the front deck decide some of its figures by chance.
    With the static clock the D180 and E270 masters hold, and the operating
@@ -884,8 +893,8 @@ The blocks bench
    balanced at codes 2 and 4 at typical, KLU at codes 0 and 7 at cold
    (scratch operating points at each code). A balanced master loads SP and
    SN differently, and rx_ctle2's fitted output pole moves by 1.1 to 1.6 %
-   at those codes (ctle1_out_pole by up to 0.3 % and ctle2_gamma by up to
-   0.25 %). Starting states on the held latches did not survive gmin
+   at those codes (its zero by up to 0.36 %, its gamma by up to 0.25 % and
+   rx_ctle1's output pole by up to 0.3 %). Starting states on the held latches did not survive gmin
    stepping (balanced at four of eight codes at typical), and 10 nA into each
    held master's P side left cold code 0 balanced as well. The item stands
    on signoff/pending as front_deck_latch_state.
@@ -901,27 +910,29 @@ The blocks bench
                            (s)     (s)     iterations,
                                            before, after
    =======  =============  ======  ======  ===============
-   typical  front          361.3   100.8   26,665, 13,205
-   typical  sampler        216.0   96.7    14,793, 12,852
-   typical  interpolator   137.5   54.8    3,620, 3,502
-   typical  demux          112.8   35.4    7,102, 4,511
-   typical  whole bench    894     357
-   cold     front          646.9   122.0   25,377, 17,915
-   cold     sampler        534.2   155.5   23,399, 26,010
-   cold     interpolator   859.3   67.9    4,963, 4,708
-   cold     demux          164.2   38.3    7,087, 4,808
-   cold     whole bench    2,208   453
+   typical  front          361.3   93.5    26,665, 13,205
+   typical  sampler        216.0   95.8    14,793, 12,852
+   typical  interpolator   137.5   52.5    3,620, 3,502
+   typical  demux          112.8   34.0    7,102, 4,511
+   typical  whole bench    894     343
+   cold     front          646.9   126.6   25,377, 17,915
+   cold     sampler        534.2   170.0   23,399, 26,010
+   cold     interpolator   859.3   72.2    4,963, 4,708
+   cold     demux          164.2   37.3    7,087, 4,808
+   cold     whole bench    2,208   475
    =======  =============  ======  ======  ===============
 
    The CPU seconds are the bench's own notes from ``signoff sim`` on a
-   loaded machine (the whole bench is its cpu_minutes figure), where the same work varied by a quarter (the front deck
-   took 78.9 and 100.8 s at typical for equal iterations). The bench now
-   takes 6.0 CPU minutes at typical and 7.6 at cold against 14.9 and 36.8,
-   still over the plan (blocks_run_time on signoff/pending). What remains is
-   fifteen cold operating points in the front deck, six in the sampler deck
-   (sixteen at cold, where ten points of its DC sweeps fall back to gmin
-   stepping), four in the interpolator deck of 10,191 equations, and the
-   sampler's 1 ps transient.
+   loaded machine, and the whole bench is its cpu_minutes figure; the same
+   work varied by a quarter with the load (the front deck took 78.9 and
+   100.8 s at typical for equal iterations). The front deck's figures after
+   include its Sparse noise deck (1,646 and 1,446 iterations). The bench
+   now takes 5.7 CPU minutes at typical and 7.9 at cold against 14.9 and
+   36.8, still over the plan (blocks_run_time on signoff/pending). What
+   remains is fifteen cold operating points in the front end's decks, six
+   in the sampler deck (sixteen at cold, where ten points of its DC sweeps
+   fall back to gmin stepping), four in the interpolator deck of 10,191
+   equations, and the sampler's 1 ps transient. We did not run slow or fast.
 
 Lane bench
 ----------

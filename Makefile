@@ -7,9 +7,9 @@ CONFIG := signoff/sokami.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists subcircuits layout merged channel lane test pytest signoff crossed clean
+.PHONY: all netlists subcircuits layout merged channel logic lane test pytest signoff crossed clean
 
-all: netlists subcircuits layout merged channel
+all: netlists subcircuits layout merged channel logic
 
 # Leaf cells
 netlists: $(NETLISTS)
@@ -104,10 +104,24 @@ TRACE := build/trace/training_typical.txt
 
 .PHONY: training-plot
 
-training-plot:
+training-plot: logic
 	@mkdir -p build/trace
 	SIGNOFF_DIR=build/trace model/bench/run.sh +params=$(TRACE_PARAMS) +trace=$(TRACE)
 	$(PYTHON) -m model.plot_training $(TRACE) --params $(TRACE_PARAMS) --out doc/training_typical.png
+
+# Logic benches
+# Built once from source: the logic bench, the characterisation and the lane's
+# training at every corner run the same Verilator program, and the reset test
+# the same Icarus image.
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+logic: build/logic/logic_bench build/logic/reset.vvp
+
+build/logic/logic_bench: model/bench/build.sh $(RTL_SOURCES) $(wildcard model/rnm/*.sv) $(wildcard model/bench/*.sv)
+	model/bench/build.sh $@
+
+build/logic/reset.vvp: tests/logic/reset_test.sh tests/logic/reset_bench.sv $(RTL_SOURCES)
+	tests/logic/reset_test.sh --build $@
 
 # Typical lane
 lane: all

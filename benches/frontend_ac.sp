@@ -3,14 +3,16 @@
 .include benches/env/front_ac.spice
 .include benches/env/ctle1_tracking.control
 
+* Every run's operating point needs gmin stepping, about 800 iterations on
+* 4,800 equations, and KLU factors them in half Sparse's time
+.option klu
+
 .control
 set num_threads=1
 
 * Top code
-alterparam ctle1=7
-alterparam ctle2=7
-reset
-ac dec 50 1e6 40e9
+* The tracking sweep's run at CTLE1 7 is this code, with the line driven
+setplot $top_code_plot
 let pad = v(RXP)-v(RXN)
 let front_gain = db((v(SP)-v(SN))/pad)
 meas ac front_dc find front_gain at=1e6
@@ -36,10 +38,14 @@ print peaking_low_db gain_low_dc_db
 * Output pole of rx_ctle2
 * The line is quiet and a differential test current drives SP and SN. The pole
 * is where the output impedance has fallen 3 dB below its value at 100 MHz.
-foreach code 7 0
-  alterparam ctle1=$code
-  alterparam ctle2=$code
-  reset
+* The lowest code runs first on the circuit already loaded, so that each
+* code costs one reset.
+foreach code 0 7
+  if $code = 7
+    alterparam ctle1=7
+    alterparam ctle2=7
+    reset
+  end
   alter @vdrvp[acmag] = 0
   alter @vdrvn[acmag] = 0
   alter @itestp[acmag] = 0.5
@@ -66,10 +72,8 @@ print ctle2_pole_ghz ctle2_pole_top_ghz ctle2_pole_low_ghz
 * Supply gain from board to die
 * The line and the test current are quiet and the board node of one rail at a
 * time carries the stimulus. The figure is the largest gain to the die's rail
-* from 10 MHz to 2 GHz, with the front end at the top code as its load.
-alterparam ctle1=7
-alterparam ctle2=7
-reset
+* from 10 MHz to 2 GHz, with the front end at the top code as its load, as
+* the pole's last run left it.
 alter @vdrvp[acmag] = 0
 alter @vdrvn[acmag] = 0
 alter @itestp[acmag] = 0

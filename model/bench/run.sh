@@ -9,9 +9,9 @@ params_dir=${MODEL_PARAMS_DIR:-$root/build/model}
 sample=$root/tests/cases/model_params_typical.txt
 started=$(date +%s)
 mkdir -p "$work"
-rm -rf "$work/obj_dir" "$work"/*.log "$work"/*.txt
+rm -rf "$work/obj_dir" "$work/logic_bench" "$work"/*.log "$work"/*.txt
 
-# Plusargs of the eye run or the trace run, checked before the build
+# Plusargs of the eye run or the trace run, checked first
 trace=""
 if [ $# -gt 0 ]; then
     eye=""
@@ -34,32 +34,24 @@ if [ $# -gt 0 ]; then
     fi
 fi
 
-# Build
-shopt -s nullglob
-# Packages ahead of the modules that import them
-sources=("$rtl"/*_pkg.sv)
-for file in "$rtl"/*.sv; do
-    case $file in *_pkg.sv) ;; *) sources+=("$file") ;; esac
-done
-if [ ${#sources[@]} -eq 0 ]; then
-    echo "logic bench: no SystemVerilog in $rtl" >&2
-    exit 1
+# Program
+# `make logic` builds it once from rtl/, and every run and corner shares it.
+# Other RTL (RTL_DIR) is built here, into the run's own folder.
+if [ -n "${RTL_DIR:-}" ]; then
+    binary=$work/logic_bench
+    "$root/model/bench/build.sh" "$binary" "$rtl"
+else
+    binary=$root/build/logic/logic_bench
+    if [ ! -x "$binary" ]; then
+        echo "logic bench: $binary is not built; run make logic" >&2
+        exit 1
+    fi
+    stale=$(find "$root/rtl" "$root/model/rnm" "$root/model/bench" -name '*.sv' -newer "$binary" -print -quit)
+    if [ -n "$stale" ]; then
+        echo "logic bench: $stale is newer than $binary; run make logic" >&2
+        exit 1
+    fi
 fi
-models=("$root"/model/rnm/rnm_params.sv "$root"/model/rnm/rnm_random.sv "$root"/model/rnm/rnm_pi_map.sv)
-for file in "$root"/model/rnm/*.sv; do
-    case " ${models[*]} " in *" $file "*) ;; *) models+=("$file") ;; esac
-done
-# Loops stay loops, which keeps the C++ small; never -march=native
-if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --unroll-count 1 --unroll-stmts 1 \
-        --top-module logic_bench -Mdir "$work/obj_dir" -o logic_bench \
-        -MAKEFLAGS "OPT_GLOBAL=-O1 OPT_FAST=-O1 OPT_SLOW=-O0" \
-        "${models[@]}" "${sources[@]}" "$root/model/bench/bench_measure.sv" "$root/model/bench/logic_bench.sv" \
-        >"$work/build.log" 2>&1; then
-    tail -40 "$work/build.log" >&2
-    echo "logic bench: the Verilator build failed, see $work/build.log" >&2
-    exit 1
-fi
-binary=$work/obj_dir/logic_bench
 
 # One training at the given parameters, traced
 if [ -n "$trace" ]; then

@@ -70,3 +70,46 @@ def test_broken_rtl_fails_without_a_count(tmp_path):
     result = run_reset_test(copy)
     assert result.returncode != 0
     assert counts(result) == []
+
+
+# The built image: the test runs from a copy of the scripts and sources, so
+# that the project's own build is left alone
+def copy_of_project(folder):
+    root = pathlib.Path(folder)
+    (root / "tests" / "logic").mkdir(parents=True)
+    for name in ("reset_test.sh", "reset_bench.sv"):
+        shutil.copy2(ROOT / "tests" / "logic" / name, root / "tests" / "logic" / name)
+    copy_of_rtl(root)
+    return root
+
+
+def run_copy(root, *arguments):
+    environment = {key: value for key, value in os.environ.items() if key != "RTL_DIR"}
+    return subprocess.run(["bash", str(root / "tests" / "logic" / "reset_test.sh"), *arguments],
+                          capture_output=True, text=True, env=environment, timeout=300)
+
+
+def test_missing_image_fails_without_a_count(tmp_path):
+    root = copy_of_project(tmp_path)
+    result = run_copy(root)
+    assert result.returncode != 0
+    assert "make logic" in result.stderr
+    assert counts(result) == []
+
+
+def test_built_image_runs_and_a_newer_source_fails(tmp_path):
+    root = copy_of_project(tmp_path)
+    built = run_copy(root, "--build", str(root / "build" / "logic" / "reset.vvp"))
+    assert built.returncode == 0, built.stderr
+    result = run_copy(root)
+    assert result.returncode == 0, result.stderr
+    assert counts(result) == [0]
+
+    # A source edited after the build
+    source = root / "rtl" / "rx_word.sv"
+    later = (root / "build" / "logic" / "reset.vvp").stat().st_mtime + 10
+    os.utime(source, (later, later))
+    result = run_copy(root)
+    assert result.returncode != 0
+    assert "rx_word.sv" in result.stderr
+    assert counts(result) == []

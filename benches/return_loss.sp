@@ -54,15 +54,22 @@ Xwire_sp SP 0 cparasitic c=8f
 Xwire_sn SN 0 cparasitic c=8f
 Xwire_bias_ok BIAS_OK 0 cparasitic c=10f
 
+* Each operating point needs gmin stepping on about 4,800 equations, which KLU
+* factors in half Sparse's time
+.option klu
+
 .control
 set num_threads=1
 
 * The reflection is taken from the pad voltage and the current through the
 * port resistors, so the coupling capacitors drop out of it
+* The deck loads at the top code, so only the lowest needs a reset
 foreach code 7 0
-  alterparam ctle1=$code
-  alterparam ctle2=$code
-  reset
+  if $code = 0
+    alterparam ctle1=0
+    alterparam ctle2=0
+    reset
+  end
   ac dec 50 1e6 8e9
   let current = (v(drvp)-v(drvp_r))/50
   let zin = (v(RXP)-v(RXN))/current

@@ -838,6 +838,81 @@ Results
    load is 80 to 90 % of each run. The deser's time points are now set by
    the truncation error and pi_step's by its 5 ps limit.
 
+Short benches
+   Every operating point of frontend_ac and return_loss failed its direct
+   Newton iteration on a singular matrix in rx_ctle2's extracted nodes and
+   a NaN in the HBTs' self-heating, and converged by gmin stepping in about
+   800 iterations on 4,832 equations. Sparse spent as long factoring as
+   loading, so one operating point cost about 9 CPU seconds and frontend_ac's
+   14 cost nearly all of its 181. Both decks now run under KLU, which reached
+   the same solution (SP within 1 nV) in about 4 seconds. At fast none of
+   frontend_ac's operating points needed source stepping under KLU, where
+   under Sparse eight of them had (see Front-end benches and rx_ctle2
+   tails). frontend_ac reads its top code from the tracking sweep's run at
+   CTLE1 7, which is the same circuit with the line driven, runs the output
+   pole's lowest code on the circuit already loaded, and the supply gain on
+   the pole's top code, so it needs 13 operating points and 10 reloads
+   instead of 14 and 14. A reload of these decks takes about 1.2 CPU
+   seconds.
+
+   rshunt would have let KLU solve lvlshift's operating point, but 1 pS from
+   every node moved the DAC bit's rise by 31 ps under either solver, through
+   the nodes behind the sampler's off DAC switches, so lvlshift stays under
+   Sparse without it. Its 17 ns transient sat on the 5 ps limit at every one
+   of its 3,420 points, and a 10 ps limit halves the run. A 20 ps limit
+   moved the rise delays by up to 4.4 ps and was not kept.
+
+   The sampler deck runs 37 operating points and 36 transients of 176
+   points a sample, about half of its time in each. A 10 or 20 ps step
+   limit stopped on too small a time step in the HBTs of the bias unit and
+   the latch.
+   Skipping the direct Newton attempt (noopiter) saved 10 % of the
+   iterations in sample 1 and cost 21 % more in sample 2. KLU cut the
+   factoring from 9.6 to 6.2 of about 40 CPU seconds but took 6 % more
+   iterations, which leaves no gain that stands out of the machine's spread,
+   so the deck is unchanged.
+
+   `make logic` now builds the Verilator program of the logic bench and the
+   Icarus image of the reset test once, and the logic bench, the blocks
+   bench's models and the lane's training run them. The logic bench ran 74
+   CPU seconds with its own build and runs 23 without it (typical, this
+   machine); the build takes about 50.
+
+   ===========  ========  ======  ======  ======================================
+   bench        corner    before  after   figures that moved
+                          (s)     (s)
+   ===========  ========  ======  ======  ======================================
+   frontend_ac  typical   181     68-73   ctle2_pole_top_ghz 24.097 to 24.096;
+                                          output_pole and the rows' figures
+                                          in their sixth digit
+   frontend_ac  slow      --      65      --
+   frontend_ac  fast      about   84      --
+                          960
+   frontend_ac  cold      --      79      --
+   return_loss  typical   25.3    11.3    none (10.139 dB)
+   return_loss  slow      --      11.4    --
+   return_loss  fast      --      10.8    --
+   lvlshift     typical   162     82-91   rise delays 1.2 to 1.5 ps earlier
+                                          (pi 0.46264 to 0.46119 ns, dac
+                                          1.1096 to 1.1083, ctle and the worst
+                                          rise 1.1324 to 1.1311), falls by at
+                                          most 0.4 ps; levels reached, all
+   sampler      typical   34-39   --      unchanged deck, per sample
+   front_step   typical   111     --      unchanged deck
+   logic        typical   74      23      none (0 failures, 0 unknown
+                                          outputs, 200 ppm, dither 0 ps)
+   ===========  ========  ======  ======  ======================================
+
+   The figures are ngspice's own CPU seconds from each deck's note (the logic
+   bench's from its command note), from ``signoff sim`` of one corner at a
+   time on a machine shared with other simulations, where equal work varied
+   by up to a fifth. The fast frontend_ac before is the 16 minutes of the run
+   noted above, and the other corners' figures before were not measured
+   again. Over four corners frontend_ac now takes about 5.0 CPU minutes
+   against the plan's 4, return_loss 0.4 over its two corners against 1,
+   the sampler about 12 for 20 samples against 8, and front_step about 7.5
+   against 5 if the other corners cost what typical does (signoff/pending).
+
 Lane bench
 ----------
 
@@ -1278,7 +1353,9 @@ V_CE of rx_bias's helper
    converge directly with 2.8 kΩ on the former 20 pF supply, and with
    2.5 kΩ on the damped one (scratch copies of the fast deck), so the
    failure needs both changes. Its cause is not found (signoff/pending,
-   fast_operating_point).
+   fast_operating_point). frontend_ac now runs under KLU, where none of its
+   operating points at fast needs source stepping and the corner takes 84
+   CPU seconds (CI time, Short benches).
 
 Ringing of the bias core
    The 1 ns ringing that a transient of a front_offset mismatch sample showed

@@ -276,7 +276,8 @@ Verification
 ------------
 
 The reset test (tests/logic/reset_test.sh, the `logic` bench) runs rx_logic
-in Icarus with REFCLK and CK500 running and every input at a known level. It
+in Icarus, from the image that `make logic` builds, with REFCLK and CK500
+running and every input at a known level. It
 asserts RESET_N after the flops have seen clock edges in an unknown state,
 walks REG_ADDR over the whole port, and counts every output bit that is
 unknown at any time from 10 ns after the assertion to 3 µs after the release.

@@ -156,9 +156,12 @@ What the model leaves out
 Logic bench
 -----------
 
-``model/bench/run.sh`` builds ``rx_logic`` with the models and
-``model/bench/logic_bench.sv`` once, runs each case as its own simulation,
-and prints ``failures`` and ``ppm_tracked``. Each case prints a pass or a
+``make logic`` builds ``rx_logic`` with the models and
+``model/bench/logic_bench.sv`` once (``model/bench/build.sh``), and
+``model/bench/run.sh`` runs each case as its own simulation of that program
+and prints ``failures`` and ``ppm_tracked``. The script refuses a program that
+is missing or older than a source, and builds other RTL (``RTL_DIR``) in its
+own folder. Each case prints a pass or a
 failure with its reason. The bench shortens the training through the
 registers (CAL wait 256 REFCLK cycles, 128 groups a trim vote, 512 updates a
 lock, 8 updates a scan position and a re-lock, time-out 16,384 REFCLK cycles

@@ -117,7 +117,9 @@ Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and
     make channel-check  # the channel's pulse against an FFT of its S21
 
 `make` builds the xschem netlists, the drawn stages with their merged
-extraction, and the 14 dB and 3 dB channel models. `make plots` redraws
+extraction, the 14 dB and 3 dB channel models, and the logic bench's
+Verilator program and the reset test's Icarus image (`make logic`), which
+every corner's run shares. `make plots` redraws
 doc/channel_loss.png. .ci/run installs the Python packages, checks the tools,
 runs `make test` and prints the CPU minutes of every bench and corner, the
 faults' reruns included, with their sum.

@@ -2,16 +2,22 @@
 
 .include benches/env/front_ac.spice
 
+* KLU halves the two gmin-stepped operating points, as in frontend_ac
+.option klu
+
 .control
 set num_threads=1
 
 * Boost of the stage
 * Its own gain, output over input, 8 GHz over DC, at the top and lowest
 * codes, with CTLE1 at its top code.
+* The deck loads at CTLE2 7, so only code 0 needs a reset
 foreach code 7 0
-  alterparam ctle1=7
-  alterparam ctle2=$code
-  reset
+  if $code = 0
+    alterparam ctle1=7
+    alterparam ctle2=0
+    reset
+  end
   ac dec 50 1e6 40e9
   let ctle2_gain = db((v(SP)-v(SN))/(v(xfront.S2P)-v(xfront.S2N)))
   meas ac ctle2_dc find ctle2_gain at=1e6

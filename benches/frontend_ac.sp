@@ -3,8 +3,10 @@
 .include benches/env/front_ac.spice
 .include benches/env/ctle1_tracking.control
 
-* Every run's operating point needs gmin stepping, about 800 iterations on
-* 4,800 equations, and KLU factors them in half Sparse's time
+* Every operating point needs gmin stepping, about 800 iterations on 4,800
+* equations, and KLU factors them in half Sparse's time. ctle1_ac, whose
+* rx_ctle2 is schematic, stays under Sparse: under KLU one of its operating
+* points at fast failed.
 .option klu
 
 .control

@@ -851,9 +851,14 @@ Short benches
    tails). frontend_ac reads its top code from the tracking sweep's run at
    CTLE1 7, which is the same circuit with the line driven, runs the output
    pole's lowest code on the circuit already loaded, and the supply gain on
-   the pole's top code, so it needs 13 operating points and 10 reloads
+   the pole's top code, and the tracking sweep skips the reload at the code
+   that the deck loads with, so it needs 13 operating points and 9 reloads
    instead of 14 and 14. A reload of these decks takes about 1.2 CPU
-   seconds.
+   seconds. ctle2_ac, in the drawn stage's own configuration, runs under KLU
+   too. ctle1_ac, whose rx_ctle2 is schematic, stays under Sparse, because
+   under KLU one of its operating points at fast failed gmin stepping,
+   source stepping and the transient operating point after 267 CPU seconds;
+   under Sparse the same corner met its row in 91.
 
    rshunt would have let KLU solve lvlshift's operating point, but 1 pS from
    every node moved the DAC bit's rise by 31 ps under either solver, through
@@ -892,6 +897,12 @@ Short benches
    return_loss  typical   25.3    11.3    none (10.139 dB)
    return_loss  slow      --      11.4    --
    return_loss  fast      --      10.8    --
+   ctle1_ac     typical   71      50      not kept: under KLU the ratio
+                                          0.922402 read 0.922425, and fast
+                                          failed
+   ctle2_ac     typical   29.2    13.8    none (15.3663 dB)
+   ctle2_ac     slow      --      14.8    --
+   ctle2_ac     fast      --      17.2    --
    lvlshift     typical   162     82-91   rise delays 1.2 to 1.5 ps earlier
                                           (pi 0.46264 to 0.46119 ns, dac
                                           1.1096 to 1.1083, ctle and the worst

@@ -11,12 +11,13 @@ set num_threads=1
 * Boost of the stage
 * Its own gain, output over input, 8 GHz over DC, at the top and lowest
 * codes, with CTLE1 at its top code.
-* The deck loads at CTLE2 7, so only code 0 needs a reset
+* The deck loads at CTLE1 7 and CTLE2 7. Code 0 is set on CTLE2's code bits,
+* which needs no reset.
 foreach code 7 0
   if $code = 0
-    alterparam ctle1=7
-    alterparam ctle2=0
-    reset
+    alter vc20 dc = 0
+    alter vc21 dc = 0
+    alter vc22 dc = 0
   end
   ac dec 50 1e6 40e9
   let ctle2_gain = db((v(SP)-v(SN))/(v(xfront.S2P)-v(xfront.S2N)))

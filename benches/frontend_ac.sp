@@ -25,9 +25,10 @@ let gain_top_8g_db = front_8g
 print peaking_top_db gain_top_dc_db gain_top_8g_db
 
 * Lowest code
-alterparam ctle1=0
-alterparam ctle2=0
-reset
+* CTLE1 is at 0 after the sweep
+alter vc20 dc = 0
+alter vc21 dc = 0
+alter vc22 dc = 0
 ac dec 50 1e6 40e9
 let pad = v(RXP)-v(RXN)
 let front_gain = db((v(SP)-v(SN))/pad)
@@ -40,13 +41,16 @@ print peaking_low_db gain_low_dc_db
 * Output pole of rx_ctle2
 * The line is quiet and a differential test current drives SP and SN. The pole
 * is where the output impedance has fallen 3 dB below its value at 100 MHz.
-* The lowest code runs first on the circuit already loaded, so that each
-* code costs one reset.
+* The lowest code runs first, on the circuit as the gain left it
 foreach code 0 7
   if $code = 7
-    alterparam ctle1=7
-    alterparam ctle2=7
-    reset
+    let level = $code_high
+    alter vc10 dc = level
+    alter vc11 dc = level
+    alter vc12 dc = level
+    alter vc20 dc = level
+    alter vc21 dc = level
+    alter vc22 dc = level
   end
   alter @vdrvp[acmag] = 0
   alter @vdrvn[acmag] = 0

@@ -63,12 +63,16 @@ set num_threads=1
 
 * The reflection is taken from the pad voltage and the current through the
 * port resistors, so the coupling capacitors drop out of it
-* The deck loads at the top code, so only the lowest needs a reset
+* The deck loads at the top code, and the lowest is set on the code bits,
+* which needs no reset
 foreach code 7 0
   if $code = 0
-    alterparam ctle1=0
-    alterparam ctle2=0
-    reset
+    alter vc10 dc = 0
+    alter vc11 dc = 0
+    alter vc12 dc = 0
+    alter vc20 dc = 0
+    alter vc21 dc = 0
+    alter vc22 dc = 0
   end
   ac dec 50 1e6 8e9
   let current = (v(drvp)-v(drvp_r))/50

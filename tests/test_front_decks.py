@@ -59,6 +59,11 @@ PARTS = ("benches/env/front_ac.spice", "benches/env/ctle1_tracking.control")
 PORTS = ("RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL"
          " FTRIM_0 FTRIM_1 FTRIM_2 FTRIM_3 FTRIM_4 BIAS_OK VBT VCC VDD VSS")
 
+# The decks set their codes on the code bits' sources, so the ideal fronts
+# read the codes from those bits: CTLE2's top bit, and CTLE1's whole code
+TOP = "(V(CTLE2_2) > 0.6)"
+CTLE1_CODE = "floor((V(CTLE1_0)+2*V(CTLE1_1)+4*V(CTLE1_2))/1.2+0.5)"
+
 
 
 def run_deck(path):
@@ -82,12 +87,14 @@ def front(stage1, stage2, stage3, termination="50", inner=("S1", "S2"), extra=()
     `output` gives SP and SN a source resistance and a capacitance.
     """
     first, second = inner
-    lines = [f".subckt rx_front {PORTS}",
-             "Vcm CM VSS 2",
-             f"Rtp RXP CM {{{termination}}}",
-             f"Rtn RXN CM {{{termination}}}",
-             "Rvbt VBT VSS 1k",
-             "Rok BIAS_OK VSS 1k"]
+    lines = [f".subckt rx_front {PORTS}", "Vcm CM VSS 2"]
+    if isinstance(termination, tuple):
+        top, low = termination
+        lines += [f"Btp RXP CM I = V(RXP,CM)/({TOP} ? {top} : {low})",
+                  f"Btn RXN CM I = V(RXN,CM)/({TOP} ? {top} : {low})"]
+    else:
+        lines += [f"Rtp RXP CM {{{termination}}}", f"Rtn RXN CM {{{termination}}}"]
+    lines += ["Rvbt VBT VSS 1k", "Rok BIAS_OK VSS 1k"]
     chain = [(stage1, ("RXP", "RXN"), (f"{first}P", f"{first}N")),
              (stage2, (f"{first}P", f"{first}N"), (f"{second}P", f"{second}N")),
              (stage3, (f"{second}P", f"{second}N"), ("SPI", "SNI") if output else ("SP", "SN"))]
@@ -97,8 +104,13 @@ def front(stage1, stage2, stage3, termination="50", inner=("S1", "S2"), extra=()
         lines.append(f"E{index}n {out_n} CM O{index} VSS -0.5")
     if output:
         resistance, capacitance = output
-        lines += [f"Rop SPI SP {{{resistance}}}", f"Ron SNI SN {{{resistance}}}",
-                  f"Cop SP VSS {{{capacitance}}}", f"Con SN VSS {{{capacitance}}}"]
+        if isinstance(resistance, tuple):
+            top, low = resistance
+            lines += [f"Bop SPI SP I = V(SPI,SP)/({TOP} ? {top} : {low})",
+                      f"Bon SNI SN I = V(SNI,SN)/({TOP} ? {top} : {low})"]
+        else:
+            lines += [f"Rop SPI SP {{{resistance}}}", f"Ron SNI SN {{{resistance}}}"]
+        lines += [f"Cop SP VSS {{{capacitance}}}", f"Con SN VSS {{{capacitance}}}"]
     lines.extend(extra)
     lines.append(".ends rx_front")
     return "\n".join(lines)
@@ -159,19 +171,24 @@ CTLE2_POLE = 10e9
 
 def ac_front(zero=ZERO, pole=POLE, inner=("S1", "S2"), moved=None, output=(50, 20e-15)):
     """Ideal front at frontend_ac's codes; `moved` gives CTLE1 codes their own zero."""
-    top = "(ctle2 > 3.5)"
     stage3 = "\n".join([
         transfer("3", [tau(CTLE2_ZERO), 1], [tau(CTLE2_POLE), 1]).replace("%v(OUT)", "%v(PEAK)"),
-        f"E3a OUT FLAT PEAK VSS {{{top}}}",
-        f"E3b FLAT VSS IN_P IN_N {{1-{top}}}",
+        f"B3a OUT FLAT V = V(PEAK,VSS)*({TOP} ? 1 : 0)",
+        f"B3b FLAT VSS V = V(IN_P,IN_N)*({TOP} ? 0 : 1)",
     ])
     stage2 = transfer("2", [tau(zero), 1], [tau(FAR), 1])
     if moved:
-        frequency = f"{zero:.9g}"
+        # A stage for each moved code beside the common one, and the code picks
+        blocks = [stage2.replace("%v(OUT)", "%v(OUT_COMMON)")]
+        picked = []
         for code, value in moved.items():
-            frequency = f"(ctle1 == {code} ? {value:.9g} : {frequency})"
-        stage2 = stage2.replace(f"[{tau(zero):.9g} 1]", f"[{{1/(6.283185307*{frequency})}} 1]")
-        assert "ctle1" in stage2
+            blocks.append(transfer(f"2c{code}", [tau(value), 1], [tau(FAR), 1])
+                          .replace("%v(OUT)", f"%v(OUT_CODE{code})"))
+            picked.append((f"V(OUT_CODE{code})", f"({CTLE1_CODE} == {code})"))
+        common = " && ".join(f"!{condition}" for _, condition in picked)
+        terms = " + ".join(f"{node}*({condition} ? 1 : 0)" for node, condition in picked)
+        blocks.append(f"B2pick OUT VSS V = V(OUT_COMMON)*(({common}) ? 1 : 0) + {terms}")
+        stage2 = "\n".join(blocks)
     return front(transfer("1", [1], [tau(pole), 1]), stage2, stage3, inner=inner, output=output)
 
 
@@ -235,16 +252,16 @@ def test_frontend_ac_fails_without_the_inner_nodes(tmp_path):
 
 # The output pole of each code is 1/(2 pi R C), with the deck's 8 fF of wire
 # beside C; the worse code comes first or last
-@pytest.mark.parametrize("top, low", [(80e-15, 120e-15), (120e-15, 80e-15)])
+@pytest.mark.parametrize("top, low", [(80.0, 120.0), (120.0, 80.0)])
 def test_frontend_ac_reads_the_output_pole_of_either_code(tmp_path, top, low):
-    def pole_ghz(capacitance):
-        return 1 / (2 * math.pi * 100 * (capacitance + 8e-15)) / 1e9
-    fixture = ac_front(output=(100, f"ctle2 > 3.5 ? {top} : {low}"))
+    def pole_ghz(resistance):
+        return 1 / (2 * math.pi * resistance * (100e-15 + 8e-15)) / 1e9
+    fixture = ac_front(output=((top, low), 100e-15))
     figures, log = run("frontend_ac.sp", fixture, tmp_path)
     assert not failed(figures, log, "ctle2_pole_ghz")
     assert figures["ctle2_pole_top_ghz"] == pytest.approx(pole_ghz(top), rel=0.01)
     assert figures["ctle2_pole_low_ghz"] == pytest.approx(pole_ghz(low), rel=0.01)
-    assert figures["ctle2_pole_ghz"] == pytest.approx(pole_ghz(120e-15), rel=0.01)
+    assert figures["ctle2_pole_ghz"] == pytest.approx(pole_ghz(120.0), rel=0.01)
 
 
 def test_frontend_ac_output_pole_fails_on_an_ideal_output(tmp_path):
@@ -302,7 +319,7 @@ def expected_return_loss(resistance):
 
 @pytest.mark.parametrize("top, low", [(40.0, 30.0), (30.0, 40.0)])
 def test_return_loss_takes_the_worse_code(tmp_path, top, low):
-    fixture = front(gain("1", 1), gain("2", 1), gain("3", 1), termination=f"ctle2 > 3.5 ? {top} : {low}")
+    fixture = front(gain("1", 1), gain("2", 1), gain("3", 1), termination=(top, low))
     figures, log = run("return_loss.sp", fixture, tmp_path)
     assert not failed(figures, log, "rl_min_db")
     assert figures["rl_top_db"] == pytest.approx(expected_return_loss(top), abs=0.1)

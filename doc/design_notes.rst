@@ -848,17 +848,19 @@ Short benches
    the same solution (SP within 1 nV) in about 4 seconds. At fast none of
    frontend_ac's operating points needed source stepping under KLU, where
    under Sparse eight of them had (see Front-end benches and rx_ctle2
-   tails). frontend_ac reads its top code from the tracking sweep's run at
-   CTLE1 7, which is the same circuit with the line driven, runs the output
-   pole's lowest code on the circuit already loaded, and the supply gain on
-   the pole's top code, and the tracking sweep skips the reload at the code
-   that the deck loads with, so it needs 13 operating points and 9 reloads
-   instead of 14 and 14. A reload of these decks takes about 1.2 CPU
-   seconds. ctle2_ac, in the drawn stage's own configuration, runs under KLU
-   too. ctle1_ac, whose rx_ctle2 is schematic, stays under Sparse, because
-   under KLU one of its operating points at fast failed gmin stepping,
-   source stepping and the transient operating point after 267 CPU seconds;
-   under Sparse the same corner met its row in 91.
+   tails). A reset reloads the whole deck, about 1.2 CPU seconds under KLU
+   and more under Sparse, so the AC decks now set each code on the code
+   bits' sources (``alter``, at the level of the VDD source) and never
+   reset. frontend_ac also reads its top code from the tracking sweep's run
+   at CTLE1 7, which is the same circuit with the line driven, so it runs
+   13 operating points and no reload, where it ran 14 of each. ctle2_ac, in
+   the drawn stage's own configuration, runs under KLU too. ctle1_ac, whose
+   rx_ctle2 is schematic, stays under Sparse, because under KLU one of its
+   operating points at fast failed gmin stepping, source stepping and the
+   transient operating point after 267 CPU seconds; under Sparse the same
+   corner met its row in 91 with reloads and 71 without. The deck tests'
+   ideal fronts now read their codes from the code bits through
+   behavioural sources.
 
    rshunt would have let KLU solve lvlshift's operating point, but 1 pS from
    every node moved the DAC bit's rise by 31 ps under either solver, through
@@ -887,22 +889,21 @@ Short benches
    bench        corner    before  after   figures that moved
                           (s)     (s)
    ===========  ========  ======  ======  ======================================
-   frontend_ac  typical   181     68-73   ctle2_pole_top_ghz 24.097 to 24.096;
+   frontend_ac  typical   181     67-68   ctle2_pole_top_ghz 24.097 to 24.096;
                                           output_pole and the rows' figures
                                           in their sixth digit
-   frontend_ac  slow      --      65      --
-   frontend_ac  fast      about   84      --
+   frontend_ac  slow      --      65-80   --
+   frontend_ac  fast      about   65-84   --
                           960
-   frontend_ac  cold      --      79      --
-   return_loss  typical   25.3    11.3    none (10.139 dB)
-   return_loss  slow      --      11.4    --
-   return_loss  fast      --      10.8    --
-   ctle1_ac     typical   71      50      not kept: under KLU the ratio
-                                          0.922402 read 0.922425, and fast
-                                          failed
-   ctle2_ac     typical   29.2    13.8    none (15.3663 dB)
+   frontend_ac  cold      --      74-79   --
+   return_loss  typical   25.3    11-12   none (10.139 dB)
+   return_loss  slow      --      11      --
+   return_loss  fast      --      11-12   --
+   ctle1_ac     typical   71      50      none (0.922402)
+   ctle1_ac     fast      91      71      none (0.862749)
+   ctle2_ac     typical   29.2    12-14   none (15.3663 dB)
    ctle2_ac     slow      --      14.8    --
-   ctle2_ac     fast      --      17.2    --
+   ctle2_ac     fast      --      16-17   --
    lvlshift     typical   162     82-91   rise delays 1.2 to 1.5 ps earlier
                                           (pi 0.46264 to 0.46119 ns, dac
                                           1.1096 to 1.1083, ctle and the worst
@@ -917,11 +918,14 @@ Short benches
    The figures are ngspice's own CPU seconds from each deck's note (the logic
    bench's from its command note), from ``signoff sim`` of one corner at a
    time on a machine shared with other simulations, where equal work varied
-   by up to a fifth. The fast frontend_ac before is the 16 minutes of the run
-   noted above, and the other corners' figures before were not measured
-   again. Over four corners frontend_ac now takes about 5.0 CPU minutes
-   against the plan's 4, return_loss 0.4 over its two corners against 1,
-   the sampler about 12 for 20 samples against 8, and front_step about 7.5
+   by up to a fifth: with reloads frontend_ac read 68 to 78 at typical in
+   four runs and 65 at slow, and 80 at slow without, so a range gives every
+   run of the final deck and of the one before it. The fast frontend_ac before is the 16
+   minutes of the run noted above, and the other corners' figures before
+   were not measured again. ctle1_ac's figures before already skipped one
+   reload. Over four corners frontend_ac now takes about 4.8 CPU minutes
+   against the plan's 4, return_loss 0.4 over its two corners against 1, the
+   sampler about 12 for 20 samples against 8, and front_step about 7.5
    against 5 if the other corners cost what typical does (signoff/pending).
 
 Lane bench

@@ -866,8 +866,13 @@ Short benches
    every node moved the DAC bit's rise by 31 ps under either solver, through
    the nodes behind the sampler's off DAC switches, so lvlshift stays under
    Sparse without it. Its 17 ns transient sat on the 5 ps limit at every one
-   of its 3,420 points, and a 10 ps limit halves the run. A 20 ps limit
-   moved the rise delays by up to 4.4 ps and was not kept.
+   of its 3,420 points. A 10 ps limit halved the run but read the rise
+   delays up to 1.5 ps early, and a 20 ps limit up to 4.4 ps. The deck now
+   runs under a 20 ps limit with a step pacer, a 20 GHz sine on a dummy
+   1 pF for 1.7 ns after each flip, stopped by a second sine 34 periods
+   later. It takes about 6,000 iterations, as the 10 ps limit did, and
+   reads every delay within 0.25 ps of the 5 ps run. A 10 GHz pacer took
+   4,600 iterations but moved delays by up to 1.1 ps.
 
    The sampler deck runs 37 operating points and 36 transients of 176
    points a sample, about half of its time in each. A 10 or 20 ps step
@@ -904,11 +909,12 @@ Short benches
    ctle2_ac     typical   29.2    12-14   none (15.3663 dB)
    ctle2_ac     slow      --      14.8    --
    ctle2_ac     fast      --      16-17   --
-   lvlshift     typical   162     82-91   rise delays 1.2 to 1.5 ps earlier
-                                          (pi 0.46264 to 0.46119 ns, dac
-                                          1.1096 to 1.1083, ctle and the worst
-                                          rise 1.1324 to 1.1311), falls by at
-                                          most 0.4 ps; levels reached, all
+   lvlshift     typical   162     90      within 0.25 ps: dac rise 1.1096
+                                          to 1.1094 ns, pi fall 0.53022 to
+                                          0.52998, trim fall 0.91287 to
+                                          0.91265, the rest less; levels
+                                          reached, all
+   lvlshift     fast      --      86      --
    sampler      typical   34-39   --      unchanged deck, per sample
    front_step   typical   111     --      unchanged deck
    logic        typical   74      23      none (0 failures, 0 unknown

@@ -104,17 +104,16 @@ set filetype=binary
 * The eye centre lies 822 to 841 ps behind the driver at the top code and
 * 844 to 864 ps at the lowest, from fast to slow. The clocks sit at the
 * typical ones.
+* The deck loads at the top code through 14 dB, so only code 0 reloads it,
+* which the channel's .if needs
 foreach code 7 0
-  alterparam ctle1=$code
-  alterparam ctle2=$code
-  if $code = 7
-    alterparam long_channel=1
-    alterparam clock_delay=830p
-  else
+  if $code = 0
+    alterparam ctle1=0
+    alterparam ctle2=0
     alterparam long_channel=0
     alterparam clock_delay=853p
+    reset
   end
-  reset
 
   * Pattern
   * The pacer sets the step through the pattern. A fixed limit of 3 ps read

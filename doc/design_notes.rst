@@ -916,7 +916,8 @@ Short benches
                                           reached, all
    lvlshift     fast      --      86      --
    sampler      typical   34-39   --      unchanged deck, per sample
-   front_step   typical   111     --      unchanged deck
+   front_step   typical   111     120     none; one reload fewer, which
+                                          the machine's spread hides
    logic        typical   74      23      none (0 failures, 0 unknown
                                           outputs, 200 ppm, dither 0 ps)
    ===========  ========  ======  ======  ======================================

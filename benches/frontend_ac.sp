@@ -3,14 +3,18 @@
 .include benches/env/front_ac.spice
 .include benches/env/ctle1_tracking.control
 
+* Every operating point needs gmin stepping, about 800 iterations on 4,800
+* equations, and KLU factors them in half Sparse's time. ctle1_ac, whose
+* rx_ctle2 is schematic, stays under Sparse: under KLU one of its operating
+* points at fast failed.
+.option klu
+
 .control
 set num_threads=1
 
 * Top code
-alterparam ctle1=7
-alterparam ctle2=7
-reset
-ac dec 50 1e6 40e9
+* The tracking sweep's run at CTLE1 7 is this code, with the line driven
+setplot $top_code_plot
 let pad = v(RXP)-v(RXN)
 let front_gain = db((v(SP)-v(SN))/pad)
 meas ac front_dc find front_gain at=1e6
@@ -21,9 +25,10 @@ let gain_top_8g_db = front_8g
 print peaking_top_db gain_top_dc_db gain_top_8g_db
 
 * Lowest code
-alterparam ctle1=0
-alterparam ctle2=0
-reset
+* CTLE1 is at 0 after the sweep
+alter vc20 dc = 0
+alter vc21 dc = 0
+alter vc22 dc = 0
 ac dec 50 1e6 40e9
 let pad = v(RXP)-v(RXN)
 let front_gain = db((v(SP)-v(SN))/pad)
@@ -36,10 +41,17 @@ print peaking_low_db gain_low_dc_db
 * Output pole of rx_ctle2
 * The line is quiet and a differential test current drives SP and SN. The pole
 * is where the output impedance has fallen 3 dB below its value at 100 MHz.
-foreach code 7 0
-  alterparam ctle1=$code
-  alterparam ctle2=$code
-  reset
+* The lowest code runs first, on the circuit as the gain left it
+foreach code 0 7
+  if $code = 7
+    let level = $code_high
+    alter vc10 dc = level
+    alter vc11 dc = level
+    alter vc12 dc = level
+    alter vc20 dc = level
+    alter vc21 dc = level
+    alter vc22 dc = level
+  end
   alter @vdrvp[acmag] = 0
   alter @vdrvn[acmag] = 0
   alter @itestp[acmag] = 0.5
@@ -66,10 +78,8 @@ print ctle2_pole_ghz ctle2_pole_top_ghz ctle2_pole_low_ghz
 * Supply gain from board to die
 * The line and the test current are quiet and the board node of one rail at a
 * time carries the stimulus. The figure is the largest gain to the die's rail
-* from 10 MHz to 2 GHz, with the front end at the top code as its load.
-alterparam ctle1=7
-alterparam ctle2=7
-reset
+* from 10 MHz to 2 GHz, with the front end at the top code as its load, as
+* the pole's last run left it.
 alter @vdrvp[acmag] = 0
 alter @vdrvn[acmag] = 0
 alter @itestp[acmag] = 0

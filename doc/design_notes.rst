@@ -905,7 +905,7 @@ The blocks bench
    sweep points 2 mV apart). The Verilator build of the models' eye takes
    about one CPU minute of each run, and the rest is the decks:
 
-   =======  =============  ======  ======  ===============
+   =======  =============  ======  ======  ========
    corner   deck           before  after   Newton
                            (s)     (s)     iterations,
                                            before, after
@@ -933,6 +933,103 @@ The blocks bench
    in the sampler deck (sixteen at cold, where ten points of its DC sweeps
    fall back to gmin stepping), four in the interpolator deck of 10,191
    equations, and the sampler's 1 ps transient. We did not run slow or fast.
+=======
+Short benches
+   Every operating point of frontend_ac and return_loss failed its direct
+   Newton iteration on a singular matrix in rx_ctle2's extracted nodes and
+   a NaN in the HBTs' self-heating, and converged by gmin stepping in about
+   800 iterations on 4,832 equations. Sparse spent as long factoring as
+   loading, so one operating point cost about 9 CPU seconds and frontend_ac's
+   14 cost nearly all of its 181. Both decks now run under KLU, which reached
+   the same solution (SP within 1 nV) in about 4 seconds. At fast none of
+   frontend_ac's operating points needed source stepping under KLU, where
+   under Sparse eight of them had (see Front-end benches and rx_ctle2
+   tails). A reset reloads the whole deck, about 1.2 CPU seconds under KLU
+   and more under Sparse, so the AC decks now set each code on the code
+   bits' sources (``alter``, at the level of the VDD source) and never
+   reset. frontend_ac also reads its top code from the tracking sweep's run
+   at CTLE1 7, which is the same circuit with the line driven, so it runs
+   13 operating points and no reload, where it ran 14 of each. ctle2_ac, in
+   the drawn stage's own configuration, runs under KLU too. ctle1_ac, whose
+   rx_ctle2 is schematic, stays under Sparse, because under KLU one of its
+   operating points at fast failed gmin stepping, source stepping and the
+   transient operating point after 267 CPU seconds; under Sparse the same
+   corner met its row in 91 with reloads and 71 without. The deck tests'
+   ideal fronts now read their codes from the code bits through
+   behavioural sources.
+
+   rshunt would have let KLU solve lvlshift's operating point, but 1 pS from
+   every node moved the DAC bit's rise by 31 ps under either solver, through
+   the nodes behind the sampler's off DAC switches, so lvlshift stays under
+   Sparse without it. Its 17 ns transient sat on the 5 ps limit at every one
+   of its 3,420 points. A 10 ps limit halved the run but read the rise
+   delays up to 1.5 ps early, and a 20 ps limit up to 4.4 ps. The deck now
+   runs under a 20 ps limit with a step pacer, a 20 GHz sine on a dummy
+   1 pF for 1.7 ns after each flip, stopped by a second sine 34 periods
+   later. It takes about 6,000 iterations, as the 10 ps limit did, and
+   reads every delay within 0.25 ps of the 5 ps run. A 10 GHz pacer took
+   4,600 iterations but moved delays by up to 1.1 ps.
+
+   The sampler deck runs 37 operating points and 36 transients of 176
+   points a sample, about half of its time in each. A 10 or 20 ps step
+   limit stopped on too small a time step in the HBTs of the bias unit and
+   the latch.
+   Skipping the direct Newton attempt (noopiter) saved 10 % of the
+   iterations in sample 1 and cost 21 % more in sample 2. KLU cut the
+   factoring from 9.6 to 6.2 of about 40 CPU seconds but took 6 % more
+   iterations, which leaves no gain that stands out of the machine's spread,
+   so the deck is unchanged.
+
+   `make logic` now builds the Verilator program of the logic bench and the
+   Icarus image of the reset test once, and the logic bench, the blocks
+   bench's models and the lane's training run them. The logic bench ran 74
+   CPU seconds with its own build and runs 23 without it (typical, this
+   machine); the build takes about 50.
+
+   ===========  ========  ======  ======  ======================================
+   bench        corner    before  after   figures that moved
+                          (s)     (s)
+   ===========  ========  ======  ======  ======================================
+   frontend_ac  typical   181     67-68   ctle2_pole_top_ghz 24.097 to 24.096;
+                                          output_pole and the rows' figures
+                                          in their sixth digit
+   frontend_ac  slow      --      65-80   --
+   frontend_ac  fast      about   65-84   --
+                          960
+   frontend_ac  cold      --      74-79   --
+   return_loss  typical   25.3    11-12   none (10.139 dB)
+   return_loss  slow      --      11      --
+   return_loss  fast      --      11-12   --
+   ctle1_ac     typical   71      50      none (0.922402)
+   ctle1_ac     fast      91      71      none (0.862749)
+   ctle2_ac     typical   29.2    12-14   none (15.3663 dB)
+   ctle2_ac     slow      --      14.8    --
+   ctle2_ac     fast      --      16-17   --
+   lvlshift     typical   162     90      within 0.25 ps: dac rise 1.1096
+                                          to 1.1094 ns, pi fall 0.53022 to
+                                          0.52998, trim fall 0.91287 to
+                                          0.91265, the rest less; levels
+                                          reached, all
+   lvlshift     fast      --      86      --
+   sampler      typical   34-39   --      unchanged deck, per sample
+   front_step   typical   111     120     none; one reload fewer, which
+                                          the machine's spread hides
+   logic        typical   74      23      none (0 failures, 0 unknown
+                                          outputs, 200 ppm, dither 0 ps)
+   ===========  ========  ======  ======  ======================================
+
+   The figures are ngspice's own CPU seconds from each deck's note (the logic
+   bench's from its command note), from ``signoff sim`` of one corner at a
+   time on a machine shared with other simulations, where equal work varied
+   by up to a fifth: with reloads frontend_ac read 68 to 78 at typical in
+   four runs and 65 at slow, and 80 at slow without, so a range gives every
+   run of the final deck and of the one before it. The fast frontend_ac before is the 16
+   minutes of the run noted above, and the other corners' figures before
+   were not measured again. ctle1_ac's figures before already skipped one
+   reload. Over four corners frontend_ac now takes about 4.8 CPU minutes
+   against the plan's 4, return_loss 0.4 over its two corners against 1, the
+   sampler about 12 for 20 samples against 8, and front_step about 7.5
+   against 5 if the other corners cost what typical does (signoff/pending).
 
 Lane bench
 ----------
@@ -1374,7 +1471,9 @@ V_CE of rx_bias's helper
    converge directly with 2.8 kΩ on the former 20 pF supply, and with
    2.5 kΩ on the damped one (scratch copies of the fast deck), so the
    failure needs both changes. Its cause is not found (signoff/pending,
-   fast_operating_point).
+   fast_operating_point). frontend_ac now runs under KLU, where none of its
+   operating points at fast needs source stepping and the corner takes 84
+   CPU seconds (CI time, Short benches).
 
 Ringing of the bias core
    The 1 ns ringing that a transient of a front_offset mismatch sample showed

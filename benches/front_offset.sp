@@ -9,9 +9,10 @@ Xsupply VCC VDD VCC_NEIGH VDD_NEIGH 0 bench_supply ripple_vpp=0
 * Line driver held at a data level through the channel
 * The driver is DC-coupled and floats on DRVMID, so a held level reaches the pads
 * as a long run would, and no common-mode current flows into the termination.
-* Each side is 0.4 V open-circuit from 50 ohm, 800 mVppd into 100 ohm.
-Vdrvp drvp_open DRVMID 0.4
-Vdrvn drvn_open DRVMID -0.4
+* Each side is 0.4 V open-circuit from 50 ohm, 800 mVppd into 100 ohm, with
+* 15 ps edges when the search turns the level over.
+Vdrvp drvp_open DRVMID pulse(0.4 0.4 0 15p 15p 1 2)
+Vdrvn drvn_open DRVMID pulse(-0.4 -0.4 0 15p 15p 1 2)
 Rdrvp drvp_open DRVP 50
 Rdrvn drvn_open DRVN 50
 Xchannel DRVP DRVN RXP RXN channel
@@ -20,15 +21,25 @@ Xchannel DRVP DRVN RXP RXN channel
 Vc10 CTLE1_0 0 0
 Vc11 CTLE1_1 0 0
 Vc12 CTLE1_2 0 {vdd}
-Vc20 CTLE2_0 0 0
-Vc21 CTLE2_1 0 0
-Vc22 CTLE2_2 0 0
 Vcal CAL 0 {vdd}
-Vf0 FTRIM_0 0 0
-Vf1 FTRIM_1 0 0
-Vf2 FTRIM_2 0 0
-Vf3 FTRIM_3 0 0
-Vf4 FTRIM_4 0 0
+
+* Searched bits from the register bank: 200 ohm and 30 ps edges, as in lvlshift
+Vc20 c20_source 0 pulse(0 0 0 30p 30p 1 2)
+Vc21 c21_source 0 pulse(0 0 0 30p 30p 1 2)
+Vc22 c22_source 0 pulse(0 0 0 30p 30p 1 2)
+Vf0 f0_source 0 pulse(0 0 0 30p 30p 1 2)
+Vf1 f1_source 0 pulse(0 0 0 30p 30p 1 2)
+Vf2 f2_source 0 pulse(0 0 0 30p 30p 1 2)
+Vf3 f3_source 0 pulse(0 0 0 30p 30p 1 2)
+Vf4 f4_source 0 pulse(0 0 0 30p 30p 1 2)
+Rc20 c20_source CTLE2_0 200
+Rc21 c21_source CTLE2_1 200
+Rc22 c22_source CTLE2_2 200
+Rf0 f0_source FTRIM_0 200
+Rf1 f1_source FTRIM_1 200
+Rf2 f2_source FTRIM_2 200
+Rf3 f3_source FTRIM_3 200
+Rf4 f4_source FTRIM_4 200
 
 Xfront RXP RXN SP SN CTLE1_0 CTLE1_1 CTLE1_2 CTLE2_0 CTLE2_1 CTLE2_2 CAL
 + FTRIM_0 FTRIM_1 FTRIM_2 FTRIM_3 FTRIM_4 BIAS_OK VBT VCC VDD 0 rx_front
@@ -58,28 +69,57 @@ Xwire_bias_ok BIAS_OK 0 cparasitic c=10f
 .control
 set num_threads=1
 
-* Newton steps of more than 10 V are scaled back. Without this, gmin stepping
-* of some mismatch samples ran into NaN in the HBTs' self-heating at some
-* codes, and source stepping and the transient operating point failed after it.
-* A gmin step that has not converged in 20 iterations is retried with a
-* smaller step, which costs fewer iterations than the default of 50, and each
-* step that converges lowers gmin by 100 instead of 10. A cold start of
-* mismatch sample 1 on the extracted stages took 49 CPU s with the defaults,
-* and 10.5 s with 40 iterations and a factor of 100.
-option nodedamping itl2=20 gminfactor=100
+* Backward Euler. Under Gear's second order the floating line's common mode
+* rang at the large steps of the settled windows and moved SP - SN by up to
+* 0.4 mV; Euler damps it.
+option maxord=1
 
-* Every point is one operating point, started cold. A DC sweep would start
-* each point from the one before, but ngspice starts a point cold without node
-* damping wherever that fails, and on this front end it failed at many steps
-* of the codes (design notes, One DC sweep for front_offset).
+* The search runs as one transient from power-up, as the calibration does on
+* the chip: each point sets the trim and code bits through their shifters and
+* reads SP - SN at the end of a window. A cold operating point of this front
+* end needed gmin stepping at every point and lost samples, and one started from
+* node sets of a solved point still did (design notes, front_offset search).
+let vdd_level = @vc12[dc]
+let settle = 200e-9
+let window = 20e-9
+let edge_delay = 100e-12
+let windows_max = 30
+let step_max = 5e-9
+
+* window ends
+let stop_index = 0
+while stop_index le windows_max
+  let stop_time = settle + stop_index*window
+  stop when time = $&stop_time
+  let stop_index = stop_index + 1
+end
+let end_time = settle + (windows_max + 1)*window
+let next_stop = settle
+
+* bit levels now on the sources
+let level_c20 = 0
+let level_c21 = 0
+let level_c22 = 0
+let level_f0 = 0
+let level_f1 = 0
+let level_f2 = 0
+let level_f3 = 0
+let level_f4 = 0
+
+* power-up and the first settling, with every searched bit low
+tran 10p $&end_time 0 $&step_max uic
+let now = time[length(time) - 1]
+let failed = 0
+if abs(now - next_stop) gt 1e-12
+  let failed = 1
+  echo "error: the transient stopped at $&now before its first window ended"
+end
 
 * The search takes the sign change of the offset at the sampler input over the
 * signed code, as the calibration does with the samplers voting: the lowest
 * code whose offset is not negative. CTLE2 code 0 takes a binary search whose
 * first point is FTRIM 0; each later code walks from the code chosen before it,
 * as the repeated calibration does.
-let vdd_level = @vc12[dc]
-
 let codes = vector(4)
 let codes[0] = 0
 let codes[1] = 1
@@ -92,22 +132,18 @@ let pads_high = 0
 let offset = 0
 let trim = 0
 let points = 0
-let failed = 0
 
 let index = 0
 while index lt 4
+  if failed
+    break
+  end
 
   * CTLE2 code
   let code2 = codes[index]
-  let bit = code2 - 2*floor(code2/2)
-  let level = bit*vdd_level
-  alter vc20 dc = level
-  let bit = floor(code2/2) - 2*floor(code2/4)
-  let level = bit*vdd_level
-  alter vc21 dc = level
-  let bit = floor(code2/4)
-  let level = bit*vdd_level
-  alter vc22 dc = level
+  let bit20 = code2 - 2*floor(code2/2)
+  let bit21 = floor(code2/2) - 2*floor(code2/4)
+  let bit22 = floor(code2/4)
 
   * search state
   let binary = (index eq 0)
@@ -128,45 +164,60 @@ while index lt 4
       end
     end
 
-    * FTRIM sources, sign and magnitude
+    * FTRIM, sign and magnitude
     let magnitude = abs(trim)
     let bit3 = floor(magnitude/8)
     let bit2 = floor((magnitude - 8*bit3)/4)
     let bit1 = floor((magnitude - 8*bit3 - 4*bit2)/2)
     let bit0 = magnitude - 8*bit3 - 4*bit2 - 2*bit1
+    let bit4 = (trim lt 0)
+
+    * new levels from the next edge on
+    let edge_time = now + edge_delay
+    let level = bit20*vdd_level
+    alter @vc20[pulse] = [ $&level_c20 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_c20 = level
+    let level = bit21*vdd_level
+    alter @vc21[pulse] = [ $&level_c21 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_c21 = level
+    let level = bit22*vdd_level
+    alter @vc22[pulse] = [ $&level_c22 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_c22 = level
     let level = bit0*vdd_level
-    alter vf0 dc = level
+    alter @vf0[pulse] = [ $&level_f0 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_f0 = level
     let level = bit1*vdd_level
-    alter vf1 dc = level
+    alter @vf1[pulse] = [ $&level_f1 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_f1 = level
     let level = bit2*vdd_level
-    alter vf2 dc = level
+    alter @vf2[pulse] = [ $&level_f2 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_f2 = level
     let level = bit3*vdd_level
-    alter vf3 dc = level
-    let level = (trim lt 0)*vdd_level
-    alter vf4 dc = level
+    alter @vf3[pulse] = [ $&level_f3 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_f3 = level
+    let level = bit4*vdd_level
+    alter @vf4[pulse] = [ $&level_f4 $&level $&edge_time 30e-12 30e-12 1 2 ]
+    let level_f4 = level
 
-    op
-    let result = v(sp) - v(sn)
-    let pads = v(rxp) - v(rxn)
-    unset result_text
-    unset pads_text
-    set result_text = $&result
-    set pads_text = $&pads
-    destroy all
-    setplot const
-    let points = points + 1
-
-    * a point with no solution ends the run
-    if $?result_text
-      let offset = $result_text
-    else
+    * one window, read at its end
+    let next_stop = next_stop + window
+    if next_stop gt end_time - window
       let failed = 1
-      echo "error: no operating point at CTLE2 code $&code2 and FTRIM $&trim"
+      echo "error: the search needs more than its windows at CTLE2 code $&code2"
       break
     end
+    resume
+    let now = time[length(time) - 1]
+    if abs(now - next_stop) gt 1e-12
+      let failed = 1
+      echo "error: the transient stopped at $&now at CTLE2 code $&code2 and FTRIM $&trim"
+      break
+    end
+    let offset = v(sp)[length(time) - 1] - v(sn)[length(time) - 1]
+    let points = points + 1
     if (index eq 0) and (trim eq 0)
       let untrimmed = offset
-      let pads_high = $pads_text
+      let pads_high = v(rxp)[length(time) - 1] - v(rxn)[length(time) - 1]
     end
 
     if binary
@@ -223,44 +274,36 @@ while index lt 4
       end
     end
   end
-  if failed
-    break
-  end
   let residual[index] = tested_high
   let chosen[index] = high
 
   let index = index + 1
 end
 
-* The line held at its other level under CAL, at CTLE2 code 0 and FTRIM 0. The
-* pads show that the driver reaches them, and the sampler input that CAL keeps it out.
-alter vc20 dc = 0
-alter vc21 dc = 0
-alter vc22 dc = 0
-alter vf0 dc = 0
-alter vf1 dc = 0
-alter vf2 dc = 0
-alter vf3 dc = 0
-alter vf4 dc = 0
-alter vdrvp dc = -0.4
-alter vdrvn dc = 0.4
+* The line turned over under CAL, at CTLE2 code 0 and FTRIM 0. The pads show
+* that the driver reaches them, and the sampler input that CAL keeps it out.
 if failed eq 0
-  op
-  let result = v(sp) - v(sn)
-  let pads = v(rxp) - v(rxn)
-  unset result_text
-  unset pads_text
-  set result_text = $&result
-  set pads_text = $&pads
-  destroy all
-  setplot const
-  let points = points + 1
-  if $?result_text
-    let offset_low = $result_text
-    let pads_low = $pads_text
-  else
+  let edge_time = now + edge_delay
+  alter @vc20[pulse] = [ $&level_c20 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vc21[pulse] = [ $&level_c21 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vc22[pulse] = [ $&level_c22 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vf0[pulse] = [ $&level_f0 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vf1[pulse] = [ $&level_f1 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vf2[pulse] = [ $&level_f2 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vf3[pulse] = [ $&level_f3 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vf4[pulse] = [ $&level_f4 0 $&edge_time 30e-12 30e-12 1 2 ]
+  alter @vdrvp[pulse] = [ 0.4 -0.4 $&edge_time 15e-12 15e-12 1 2 ]
+  alter @vdrvn[pulse] = [ -0.4 0.4 $&edge_time 15e-12 15e-12 1 2 ]
+  let next_stop = next_stop + window
+  resume
+  let now = time[length(time) - 1]
+  if abs(now - next_stop) gt 1e-12
     let failed = 1
-    echo "error: no operating point with the line at its other level"
+    echo "error: the transient stopped at $&now with the line at its other level"
+  else
+    let offset_low = v(sp)[length(time) - 1] - v(sn)[length(time) - 1]
+    let pads_low = v(rxp)[length(time) - 1] - v(rxn)[length(time) - 1]
+    let points = points + 1
   end
 end
 
@@ -278,6 +321,7 @@ if failed eq 0
   let offset_untrimmed_mv = untrimmed*1000
   let cal_leak_mv = abs(untrimmed - offset_low)*1000
   let line_level_mv = (pads_high - pads_low)*500
+  let time_points = length(time)
   echo "offset_code0_mv = $&offset_code0_mv"
   echo "offset_code1_mv = $&offset_code1_mv"
   echo "offset_code4_mv = $&offset_code4_mv"
@@ -287,7 +331,8 @@ if failed eq 0
   echo "trim_code4 = $&trim_code4"
   echo "trim_code7 = $&trim_code7"
   echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
-  echo "operating_points = $&points"
+  echo "search_points = $&points"
+  echo "time_points = $&time_points"
   echo "cal_leak_mv = $&cal_leak_mv"
   echo "line_level_mv = $&line_level_mv"
   echo "offset_max_mv = $&offset_max_mv"

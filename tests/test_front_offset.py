@@ -99,7 +99,7 @@ def expected(offsets, step=STEP):
 
 
 def searched_points(offsets, step=STEP):
-    """Operating points of the search: a binary search at CTLE2 code 0 from
+    """Windows of the search: a binary search at CTLE2 code 0 from
     FTRIM 0, a walk from the code chosen before at each later code, and the
     line at its other level."""
     points = 0
@@ -148,7 +148,7 @@ def test_search_finds_the_sign_change_at_every_code(tmp_path, offsets):
         assert figures[f"offset_code{code}_mv"] == pytest.approx(1000 * residual[index], abs=1e-3)
     assert figures["offset_max_mv"] == pytest.approx(1000 * max(abs(value) for value in residual), abs=1e-3)
     assert figures["offset_untrimmed_mv"] == pytest.approx(1000 * offsets[0], abs=1e-3)
-    assert figures["operating_points"] == searched_points(offsets)
+    assert figures["search_points"] == searched_points(offsets)
 
 
 @pytest.mark.parametrize("offsets", [(-0.1e-3, -1.9e-3, -1.5e-3, -1.7e-3), (-1.7e-3, -1.5e-3, -1.9e-3, -0.1e-3)])
@@ -203,7 +203,7 @@ def test_point_without_a_solution_ends_the_run(tmp_path):
     assert expected(offsets)[0][:2] == [4, 2]
     figures, log = run(front(offsets, broken=(4, 2)), tmp_path)
     assert failed(figures, log, "offset_max_mv")
-    assert "error: no operating point at CTLE2 code 4 and FTRIM 2" in log
+    assert "at CTLE2 code 4 and FTRIM 2" in log
     assert not any(name.startswith(("offset_", "trim_")) for name in figures)
 
 

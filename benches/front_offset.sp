@@ -17,6 +17,17 @@ Rdrvp drvp_open DRVP 50
 Rdrvn drvn_open DRVN 50
 Xchannel DRVP DRVN RXP RXN channel
 
+* Line common mode precharged at power-up
+* The floating line takes its common mode from VICM through the termination,
+* which took over 400 ns to settle and moved SP - SN by 0.4 mV on the way. The
+* switch ramps DRVMID to near the pads' settled level (2.24 V at typical) with
+* the supplies and is open from 100 ns on, so the search sees the floating line.
+* A step to that level at power-up stopped sample 3 in its first 15 ps.
+Sprecharge DRVMID line_common precharge 0 precharge_switch
+Vline_common line_common 0 pwl(0 0 20n {vcc - 0.25})
+Vprecharge precharge 0 pwl(0 1 100n 1 100.1n 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
 * Code inputs at 1.2 V: CTLE1 at its middle code, CAL high
 Vc10 CTLE1_0 0 0
 Vc11 CTLE1_1 0 0
@@ -71,14 +82,18 @@ set num_threads=1
 
 * Backward Euler. Under Gear's second order the floating line's common mode
 * rang at the large steps of the settled windows and moved SP - SN by up to
-* 0.4 mV; Euler damps it.
-option maxord=1
+* 0.4 mV; Euler damps it. The samplers' idle DAC legs float between off
+* switches, and one of them stopped sample 1 with a NaN in a window, with 1 nS
+* from every node to ground (rshunt, as in the lane) and without it. A junction
+* gmin of 0.1 nS as well cured it. Both move SP - SN by about 50 uV.
+option maxord=1 rshunt=1e9 gmin=1e-10
 
 * The search runs as one transient from power-up, as the calibration does on
 * the chip: each point sets the trim and code bits through their shifters and
 * reads SP - SN at the end of a window. A cold operating point of this front
 * end needed gmin stepping at every point and lost samples, and one started from
-* node sets of a solved point still did (design notes, front_offset search).
+* node sets of a solved point still did (design notes, front_offset as one
+* transient).
 let vdd_level = @vc12[dc]
 let settle = 200e-9
 let window = 20e-9

@@ -2313,6 +2313,80 @@ front_offset on the merged stages
    (7.323 mV). The cause of sample 4's failure is not found, and the row
    stays open.
 
+front_offset as one transient
+   On this change's circuits a cold ``op`` of sample 1 at CTLE2 code 0 and
+   FTRIM 0 failed after 478 CPU s (dynamic and true gmin stepping, source
+   stepping and the transient operating point, NaN in the HBTs'
+   self-heating). We tried three ways round the cold start, each on samples
+   1 to 4 or fewer, all at typical on the schematic with the merged
+   extraction (ngspice run by hand on the deck that signoff writes).
+
+   Node sets from a solved point did not help. We took all 1,587 circuit
+   nodes from a 200 ns power-up transient of the nominal deck (no mismatch)
+   and gave them to ``op`` as ``.nodeset``. The first Newton iteration still
+   ran into NaN in the VBIC temperature limit, most likely because ngspice
+   starts every junction at its critical voltage and the devices' internal
+   nodes cannot take a node set, so every ``op`` went on to gmin stepping: 109 CPU s for
+   sample 1, 207 s for sample 2, and 58 to 112 s for the nominal deck given
+   its own solution. Node sets on the 550 nodes of the front end and samplers
+   alone, leaving out the line and the supplies, failed the same way (87 s),
+   and ``.ic`` with a pinned transient operating point took 136 s and then
+   failed at the first time point. The two ``op`` solutions serve as the
+   reference below: 26.013 mV for sample 1 and -0.5635 mV for sample 2 at
+   code 0 and FTRIM 0.
+
+   The search now runs as one transient from power-up, which is how the
+   calibration meets the front end on the chip. The trim and code bits step
+   through their own shifters from 200 Ω with 30 ps edges (``alter`` of
+   pulse sources while the run is stopped), and SP − SN is read at the end
+   of each 20 ns window after 200 ns of settling. KLU gave nothing here (52.7
+   against 53.5 CPU s for 400 ns of power-up), and options changed while the
+   run is stopped do not take effect when it resumes, so the step control is
+   one setting for the whole run. Four things had to be fixed on the way.
+
+   - Gear's second order rang in the line's common mode at large steps, by
+     ±0.4 mV at SP − SN after 1 µs. The run uses backward Euler (maxord 1)
+     with a 5 ns step limit. Over the last 100 ns of a settling run the
+     ripple was 0.13 mV rms under Gear with a 2 ns limit (300 ns run) and
+     0.04 mV rms under Euler with a 5 ns limit (400 ns run).
+   - The floating line's common mode settled over more than 400 ns, so
+     samples 1 and 2 read 0.40 and 0.13 mV below their ``op`` values. The
+     line's common mode is now ramped to VCC − 0.25 V with the supplies and
+     released at 100 ns; sample 1 then read 26.017 mV at 200 ns and sample 2
+     -0.5600 mV.
+   - Sample 1 then stopped with NaN at the first step of a window, in a
+     sampler's idle DAC legs, which float between off switches. 1 nS from
+     every node to ground (rshunt), as in the lane, let it through once,
+     but with the common-mode ramp below it stopped the same way, and with
+     the code edges 1 ns after each window's start it stopped at CTLE2
+     code 7. A junction gmin of 0.1 nS on top of the shunt cured it. The two
+     move sample 1's untrimmed point by 47 µV, to 26.060 mV.
+   - Sample 3 stopped 15 ps into power-up while the common mode was still
+     stepped to its level, which a 20 ns ramp with the supplies cured.
+
+   A step limit free of the truncation error (trtol 10⁹) under backward
+   Euler, which would have made each settled window a few DC-like steps,
+   stopped 17 ns into power-up with time step too small. With every fix in
+   place, ``signoff sim signoff/sokami.toml front_offset --samples 4 -j 1``
+   (typical, schematic with the merged extraction) gave:
+
+   ======  =============================  ================  ==========  ======  =======
+   sample  offset after the search (mV)   FTRIM chosen      untrimmed   search  CPU s
+           at CTLE2 codes 0, 1, 4, 7                        (mV)        points
+   ======  =============================  ================  ==========  ======  =======
+   1       0.07, 3.29, 1.22, 0.36         −7, −6, −8, −10   26.060      16      157.6
+   2       3.12, 0.42, 0.84, 0.85         1, 0, 0, 0        −0.560      13      139.3
+   3       1.72, 1.80, 0.45, 0.17         −3, −3, −2, −2    12.128      12      135.2
+   4       3.84, 2.40, 0.96, 0.78         1, 1, 0, 3        −0.029      15      164.1
+   ======  =============================  ================  ==========  ======  =======
+
+   Every sample gave its figures, the worst being 3.84 mV against 8. CAL kept
+   the line out to 0.06 to 0.12 mV, and the pads saw 393 to 395 mV. A sample
+   costs 2,276 to 2,581 time points at about 60 ms each, two thirds of them in
+   the search's windows, so the 20 samples take about 50 CPU minutes against
+   the architecture's 8. The row stays open on that, and on the 16 samples
+   that signoff has not run.
+
 Layout
 ------
 

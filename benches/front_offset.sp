@@ -82,10 +82,11 @@ set num_threads=1
 
 * Backward Euler. Under Gear's second order the floating line's common mode
 * rang at the large steps of the settled windows and moved SP - SN by up to
-* 0.4 mV; Euler damps it. The samplers' idle DAC legs float between off
-* switches, and one of them stopped sample 1 with a NaN in a window, with 1 nS
-* from every node to ground (rshunt, as in the lane) and without it. A junction
-* gmin of 0.1 nS as well cured it. Both move SP - SN by about 50 uV.
+* 0.4 mV; Euler damps it. ngspice names a sampler's idle DAC legs, which float
+* between off switches, when a sample stops with a NaN. 1 nS from every node
+* to ground (rshunt, as in the lane) and a junction gmin of 0.1 nS let samples
+* 1 to 5, 7 and 8 through, and move SP - SN by 47 uV; sample 6 still stops
+* (design notes, front_offset as one transient).
 option maxord=1 rshunt=1e9 gmin=1e-10
 
 * The search runs as one transient from power-up, as the calibration does on

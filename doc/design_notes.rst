@@ -2354,13 +2354,17 @@ front_offset as one transient
      line's common mode is now ramped to VCC − 0.25 V with the supplies and
      released at 100 ns; sample 1 then read 26.017 mV at 200 ns and sample 2
      -0.5600 mV.
-   - Sample 1 then stopped with NaN at the first step of a window, in a
-     sampler's idle DAC legs, which float between off switches. 1 nS from
-     every node to ground (rshunt), as in the lane, let it through once,
-     but with the common-mode ramp below it stopped the same way, and with
-     the code edges 1 ns after each window's start it stopped at CTLE2
-     code 7. A junction gmin of 0.1 nS on top of the shunt cured it. The two
-     move sample 1's untrimmed point by 47 µV, to 26.060 mV.
+   - Sample 1 then stopped with NaN at the first step of a window, with
+     ngspice naming a sampler's idle DAC legs, which float between off
+     switches. 1 nS from every node to ground (rshunt), as in the lane, let
+     it through once, but with the common-mode ramp below it stopped the same
+     way, and with the code edges 1 ns after each window's start it stopped
+     at CTLE2 code 7. A junction gmin of 0.1 nS on top of the shunt let
+     samples 1 to 5, 7 and 8 through and moves sample 1's untrimmed point by
+     47 µV, to 26.060 mV. Sample 6 still stopped, 21 ns into power-up. A gmin
+     of 1 nS let sample 6 through (1.43 mV) and moved sample 1 by 9 µV more,
+     but stopped sample 2 at the start of its window at CTLE2 code 1, so the deck keeps
+     0.1 nS. The cause is not found.
    - Sample 3 stopped 15 ps into power-up while the common mode was still
      stepped to its level, which a 20 ns ramp with the supplies cured.
 
@@ -2368,7 +2372,9 @@ front_offset as one transient
    Euler, which would have made each settled window a few DC-like steps,
    stopped 17 ns into power-up with time step too small. With every fix in
    place, ``signoff sim signoff/sokami.toml front_offset --samples 4 -j 1``
-   (typical, schematic with the merged extraction) gave:
+   (typical, schematic with the merged extraction) gave samples 1 to 4, and
+   ngspice run by hand on the deck that signoff wrote, with the seed
+   changed, gave samples 5 to 8:
 
    ======  =============================  ================  ==========  ======  =======
    sample  offset after the search (mV)   FTRIM chosen      untrimmed   search  CPU s
@@ -2378,14 +2384,18 @@ front_offset as one transient
    2       3.12, 0.42, 0.84, 0.85         1, 0, 0, 0        −0.560      13      139.3
    3       1.72, 1.80, 0.45, 0.17         −3, −3, −2, −2    12.128      12      135.2
    4       3.84, 2.40, 0.96, 0.78         1, 1, 0, 3        −0.029      15      164.1
+   5       0.53, 1.18, 1.66, 0.89         −3, −3, −2, −1    12.393      12      133.1
+   6       stopped at 21 ns                                                     42.8
+   7       2.06, 2.41, 1.67, 0.34         −1, −1, 0, 0      5.937       12      134.1
+   8       2.89, 0.56, 0.87, 0.54         4, 3, 1, −1       −11.019     17      151.4
    ======  =============================  ================  ==========  ======  =======
 
-   Every sample gave its figures, the worst being 3.84 mV against 8. CAL kept
-   the line out to 0.06 to 0.12 mV, and the pads saw 393 to 395 mV. A sample
-   costs 2,276 to 2,581 time points at about 60 ms each, two thirds of them in
-   the search's windows, so the 20 samples take about 50 CPU minutes against
-   the architecture's 8. The row stays open on that, and on the 16 samples
-   that signoff has not run.
+   Seven of the eight samples gave their figures, the worst being 3.84 mV
+   against 8. CAL kept the line out to 0.02 to 0.13 mV, and the pads saw
+   393 to 395 mV. A sample costs 2,276 to 2,719 time points at 55 to 62 ms
+   each, about two thirds of them in the search's windows, so the 20 samples
+   take about 48 CPU minutes against the architecture's 8. The row stays open
+   on that, on sample 6, and on the samples that signoff has not run.
 
 Layout
 ------

@@ -73,7 +73,7 @@ run proves no error rate.
 | largest V_CE over the front_step transient (V) | 1.313 | 1.250 | 1.474 | 1.285 | 1.5 (own row) | front_step, with ripple |
 | largest forward V_BC over the front_step transient (V) | 0.340 | 0.396 | 0.307 | 0.529 | 0.3 at slow and cold (own row) | front_step; on signoff/pending |
 | sampler offset after trim, worst of 20 samples (mV) | 2.03 | | | | 8 | sampler, 20 mismatch samples |
-| front-end offset left after FTRIM (mV) | 3.29, 3.12, 1.80 and 3.84 in samples 1 to 4 | | | | 8 (own row) | front_offset, one transient a sample, signoff sim of this change; on signoff/pending |
+| front-end offset left after FTRIM (mV) | 3.29, 3.12, 1.80 and 3.84 in samples 1 to 4 | | | | 8 (own row) | front_offset, one transient a sample, signoff sim of this change; samples 5, 7 and 8 by hand read up to 2.89 and sample 6 stopped; on signoff/pending |
 | deserialiser errors, bits compared | 0, 264 | 0, 264 | 0, 264 | 0, 264 | 0 errors, 256 bits | deser |
 | PI largest step (ps), INL (steps), monotonic, runts, slips | 2.34, 0.36, yes, 0, 0 | 2.19, 0.32, yes, 0, 0 | 2.32, 0.32, yes, 0, 0 | 2.33, 0.40, yes, 0, 0 | INL 1 (own rows) | pi_step before the late C4 cells; the CI run's pi_step refused its V_CE list, which lacked them |
 | rx_lvlshift PI line rise / fall (ns) | 0.46 / 0.53 | 0.81 / 0.90 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |

@@ -2362,9 +2362,11 @@ front_offset as one transient
      at CTLE2 code 7. A junction gmin of 0.1 nS on top of the shunt let
      samples 1 to 5, 7 and 8 through and moves sample 1's untrimmed point by
      47 µV, to 26.060 mV. Sample 6 still stopped, 21 ns into power-up. A gmin
-     of 1 nS let sample 6 through (1.43 mV) and moved sample 1 by 9 µV more,
-     but stopped sample 2 at the start of its window at CTLE2 code 1, so the deck keeps
-     0.1 nS. The cause is not found.
+     of 1 nS let sample 6 through (1.43 mV) and moved sample 1 by 9 µV
+     more, but stopped sample 2 at the start of its window at CTLE2 code 1,
+     so the deck keeps 0.1 nS. On sample 6 a stricter pivot (pivrel 10⁻²)
+     stopped at the same instant, and reltol 10⁻⁴ stopped 10 ps into
+     power-up. The cause is not found.
    - Sample 3 stopped 15 ps into power-up while the common mode was still
      stepped to its level, which a 20 ns ramp with the supplies cured.
 

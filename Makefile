@@ -7,7 +7,7 @@ CONFIG := signoff/sokami.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists subcircuits layout merged channel logic lane test pytest signoff crossed clean
+.PHONY: all netlists subcircuits layout merged channel logic lane test pytest signoff crossed front-offset clean
 
 all: netlists subcircuits layout merged channel logic
 
@@ -138,6 +138,17 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# The front end's offset over its 20 mismatch samples, outside CI. A sample
+# that fails still leaves its line in the table.
+OFFSET_CONFIG := benches/offset/front_offset.toml
+
+front-offset: all
+	@rm -rf build/offset && mkdir -p build/offset
+	signoff sim $(OFFSET_CONFIG) front_offset --corner typical --samples 20 --out build/offset/run \
+	    >build/offset/run.log 2>&1; status=$$?; \
+	    cp build/offset/run/spec/table.md build/offset/table.md 2>/dev/null; \
+	    cat build/offset/table.md 2>/dev/null || tail -20 build/offset/run.log; exit $$status
 
 # Short benches at the crossed corners, outside CI
 CROSSED_CONFIG := benches/crossed/crossed.toml

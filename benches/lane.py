@@ -30,8 +30,10 @@ SWING = 1.6
 EDGE = 15e-12
 DATA_START = 250e-12
 
-# Lane run: about 330 bits, of which the first 3 ns are start-up
-LANE_BITS = 330
+# Lane run: 314 bits, of which the first 3 ns are start-up. From the first
+# CK2G edge after start-up the run holds 33 or 34 words within every corner's
+# capture window, one word more than the 254 bits compared that the rows ask.
+LANE_BITS = 314
 LANE_SETTLE = 3e-9
 EYE_SETTLE = 2e-9
 STEP = 2e-12
@@ -50,8 +52,36 @@ MAX_STEP = 2e-12
 # than 10 V at a node.
 KLU = [".option klu rshunt=1e9 nodedamping", ""]
 
+# Eye scan of the edge streams' retiming. The edge code steps from its trained
+# value to the sequencer's scan ends, +12 and then -12 codes, through the
+# level shifters' inputs with 50 ps edges. A reading starts 2 ns after its
+# step, which covers rx_lvlshift's 0.9 ns at slow and the creep after a sign
+# step, and lasts 2 ns at least. The trained code is read from the end of
+# start-up to the first step.
+SCAN_STEPS = ((6e-9, 12), (11e-9, -12))
+SCAN_SETTLE = 2e-9
+READING_MIN = 2e-9
+CODE_EDGE = 50e-12
+
+# Words that a scan end made: a code reaches a word at the deserialisers'
+# side of the converters 0.6 ns after it is set at the earliest (fast), and
+# 3 ns covers the level shifters, the creep after a sign step, the pipeline
+# and one word at slow
+WORD_EARLIEST = 0.6e-9
+WORD_SETTLED = 3e-9
+
+# The edge clock must hold within 2 ps against DCK over every reading
+CLOCK_DRIFT_MAX = 2e-12
+
 # Energy run: a 64-bit window after the same start-up
 ENERGY_WINDOW = 64
+
+# The energy deck sums supply current, which a coarser step leaves alone where
+# the lane's eye moved by millivolts. Its deserialisers make each Newton
+# iteration cost more than twice a lane iteration, and at 2 ps the limit set
+# every one of its 3,575 time points at typical. Should the coarse step stall,
+# the deck runs again at the lane's limit.
+ENERGY_MAX_STEP = 4e-12
 
 # Inputs held in normal operation; the lane's other codes come from the training
 HELD_CODES = {"CAL": 0, "PD_CTLE2": 0}
@@ -148,8 +178,9 @@ def wrap(head, nodes, tail):
     return lines
 
 
-def code_sources(core_ports, codes):
-    """DC sources at 0 or vdd for every code input, from the codes given and the held inputs."""
+def code_sources(core_ports, codes, steps=()):
+    """DC sources at 0 or vdd for every code input, from the codes given and
+    the held inputs; with steps, PWL sources that step the edge code."""
     levels = {}
     for name, value in {**codes, **HELD_CODES}.items():
         if name in ("PID", "PIE"):
@@ -173,10 +204,29 @@ def code_sources(core_ports, codes):
         and port.upper() not in levels]
     if missing:
         raise BenchError(f"no code for {', '.join(missing)}")
+    stepped = edge_code_steps(codes["PIE"], steps) if steps else {}
     lines = ["* Code inputs"]
     for net, level in levels.items():
-        lines.append(f"Vcode_{net.lower()} {net} 0 dc {{{level}*vdd}}")
+        if net in stepped:
+            lines.append(f"Vcode_{net.lower()} {net} 0 pwl({stepped[net]})")
+        else:
+            lines.append(f"Vcode_{net.lower()} {net} 0 dc {{{level}*vdd}}")
     return lines
+
+
+def edge_code_steps(trained, steps):
+    """PWL points of every edge interpolator line, by net, for a code that
+    starts at `trained` and moves to trained + offset at each (time, offset)."""
+    codes = [trained] + [(trained + offset) % 64 for _time, offset in steps]
+    levels = [pi_lines(code) for code in codes]
+    points = {}
+    for line in range(len(levels[0])):
+        text = [f"0 {{{levels[0][line]}*vdd}}"]
+        for (time, _offset), before, after in zip(steps, levels, levels[1:]):
+            text.append(f"{time:.6g} {{{before[line]}*vdd}}")
+            text.append(f"{time + CODE_EDGE:.6g} {{{after[line]}*vdd}}")
+        points[f"PIE{line}"] = " ".join(text)
+    return points
 
 
 LOADS = """* Copy of a deserialiser's data or clock input, the converters' next stage
@@ -187,7 +237,7 @@ XMn OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 """
 
 
-def bench_lines(mode, core_ports, cell, instance, bit_count, codes):
+def bench_lines(mode, core_ports, cell, instance, bit_count, codes, steps=()):
     """Sources, channel, supplies, neighbour and the slice instance."""
     sent = prbs7(bit_count, SEED)
     if mode == "lane":
@@ -214,7 +264,7 @@ def bench_lines(mode, core_ports, cell, instance, bit_count, codes):
     lines.append("")
 
     # Codes and the slice
-    lines += code_sources(core_ports, codes)
+    lines += code_sources(core_ports, codes, steps)
     lines.append("")
     nets = {"vcc": "VCC_SLICE", "vdd": "VDD_SLICE", "vss": "0"}
     nodes = [nets.get(port, port.upper()) for port in core_ports]
@@ -302,7 +352,10 @@ def write_deck(mode, settings, swapped, codes):
         bit_count = int(np.ceil(LANE_SETTLE / UI)) + ENERGY_WINDOW + 2
     stop = bit_count * UI
     instance = "Xcore" if mode == "lane" else "Xslice"
-    sent, body = bench_lines(mode, core_ports, cell, instance, bit_count, codes)
+    steps = SCAN_STEPS if mode == "lane" else ()
+    if steps:
+        scan_windows(stop)
+    sent, body = bench_lines(mode, core_ports, cell, instance, bit_count, codes, steps)
 
     title = "behavioural " + ",".join(swapped) if swapped else "transistors"
     lines = [f"* sokami {mode}, {settings['SIGNOFF_CORNER']} corner, {title}",
@@ -315,8 +368,8 @@ def write_deck(mode, settings, swapped, codes):
     lines += load_lines(mode, core_ports)
     stressed = waves.device_nodes("\n".join(texts + lines), instance) if mode == "lane" else []
 
-    # KLU, then for the lane KLU with the samplers' starting states, then
-    # Sparse to fall back on
+    # KLU, then for the lane KLU with the samplers' starting states and for
+    # the energy deck KLU at the lane's step limit, then Sparse to fall back on
     if mode == "energy":
         lines += clock_start(instance)
     control = control_lines(mode, instance, stop, stressed)
@@ -324,6 +377,9 @@ def write_deck(mode, settings, swapped, codes):
     if mode == "lane":
         nodesets = sampler_nodesets("\n".join(texts + lines), instance)
         (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + KLU + control) + "\n")
+    else:
+        (folder / f"{mode}_fine.sp").write_text("\n".join(lines + KLU + control) + "\n")
+        control = control_lines(mode, instance, stop, stressed, max_step=ENERGY_MAX_STEP)
     lines += KLU
     (folder / f"{mode}.sp").write_text("\n".join(lines + control) + "\n")
     return folder, sent, stop, "\n".join(texts + lines), instance
@@ -383,11 +439,11 @@ def load_lines(mode, core_ports):
     return lines + [""]
 
 
-def control_lines(mode, instance, stop, stressed=()):
+def control_lines(mode, instance, stop, stressed=(), max_step=MAX_STEP):
     prefix = instance.lower()
     if mode == "lane":
         saved = [f"v({prefix}.sp)", f"v({prefix}.sn)", "v(ck2g)"]
-        saved += [f"v(d{number})" for number in range(8)]
+        saved += [f"v({kind}{number})" for kind in "de" for number in range(8)]
     else:
         saved = ["v(vcc_slice)", "v(vdd_slice)", "i(v.xsupply.vslice_vcc)", "i(v.xsupply.vslice_vdd)"]
     lines = [".control", "set filetype=ascii", "save " + " ".join(saved)]
@@ -398,7 +454,7 @@ def control_lines(mode, instance, stop, stressed=()):
     for start in range(0, len(stressed), 40):
         lines.append("save " + " ".join(stressed[start:start + 40]))
 
-    lines += [f"tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+    lines += [f"tran {STEP:.3g} {stop:.6g} 0 {max_step:.3g}",
               "write tran.raw " + " ".join(saved)]
     if stressed:
         lines += ["set filetype=binary", "write stress.raw", "set filetype=ascii"]
@@ -411,12 +467,15 @@ def simulate(folder, mode, nodeset=None):
     core on some decks, at the operating point or with too small a time step,
     and a solver switched after the operating point loses it, so such a run is
     repeated whole: the lane under KLU with the samplers' starting states and
-    then under Sparse, the energy deck under Sparse."""
+    then under Sparse, the energy deck under KLU at the lane's step limit and
+    then under Sparse."""
     variables = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     decks = [mode]
     if nodeset if nodeset is not None else mode == "lane":
         decks.append(f"{mode}_nodeset")
+    if mode == "energy":
+        decks.append(f"{mode}_fine")
     decks.append(f"{mode}_sparse")
     try:
         for number, deck in enumerate(decks):
@@ -472,13 +531,58 @@ def report_vce(folder, text, instance, stop):
     return vce
 
 
-def report_retiming(folder, text, instance, stop):
-    """Setup and hold of every demultiplexer stage after start-up. The V_CE
-    scan has saved the cells' inputs, which are collectors, and their clock
-    followers' emitters."""
+def scan_windows(stop):
+    """The reading window of each edge code over the lane's run."""
+    windows = retiming.scan_windows(SCAN_STEPS, SCAN_SETTLE, LANE_SETTLE, stop)
+    short = [window for window in windows if window.stop - window.start < READING_MIN * (1 - 1e-9)]
+    if short:
+        raise BenchError(f"edge code {short[0].offset:+d} is read for less than {READING_MIN * 1e9:g} ns")
+    return windows
+
+
+def report_retiming(folder, text, instance, stop, windows):
+    """Setup and hold of every demultiplexer stage after start-up, and of the
+    edge streams' first cells at the trained code and at both scan ends. The
+    V_CE scan has saved the cells' inputs, which are collectors, their clock
+    followers' emitters and rx_clkbuf's outputs."""
     plot = waves.read_raw(folder / "stress.raw", plot="Transient")
     check_finished(plot, stop)
-    retiming.report(plot, text, instance, [(LANE_SETTLE, stop)])
+    prefix = instance.lower()
+
+    # The edge clock must hold still against DCK through every reading
+    dck = plot[f"{prefix}.dckp"] - plot[f"{prefix}.dckn"]
+    eck = plot[f"{prefix}.eckp"] - plot[f"{prefix}.eckn"]
+    for window in windows:
+        drift, delay = retiming.clock_drift(plot.time, dck, eck, window.start, window.stop, UI)
+        print(f"note: edge code {window.offset:+d}: ECK {delay * 1e12:.1f} ps after DCK, {drift * 1e12:.2f} ps pp"
+              f" over {window.start * 1e9:.2f} to {window.stop * 1e9:.2f} ns")
+        if drift > CLOCK_DRIFT_MAX:
+            raise BenchError(f"ECK moves by {drift * 1e12:.2f} ps within the reading of edge code {window.offset:+d}")
+
+    cells = retiming.stage_cells(text, instance)
+    normal, ends = retiming.lane_readings(plot, cells, windows, LANE_SETTLE, stop)
+    retiming.print_stages(normal)
+    for offset in sorted(ends, reverse=True):
+        retiming.print_stages(ends[offset], " high" if offset > 0 else " low")
+
+
+def report_edge_pairing(data, edge, edges, windows):
+    """Edge bits against the data bits that they must equal at each scan end."""
+    data = np.array(data).T
+    edge = np.array(edge).T
+    total_errors = total_compared = 0
+    for window in windows:
+        if window.offset == 0:
+            continue
+        chosen = retiming.scan_words(edges, window, WORD_SETTLED, WORD_EARLIEST)
+        end = "high" if window.offset > 0 else "low"
+        errors, compared = retiming.edge_pairing_errors(data[chosen], edge[chosen], end)
+        print(f"note: edge bits at the {end} scan end ({window.offset:+d}): {errors} of {compared} differ"
+              f" from the data bits that they must equal, {np.count_nonzero(chosen)} words")
+        total_errors += errors
+        total_compared += compared
+    print(f"edge_pairing_errors = {total_errors}")
+    print(f"edge_pairing_compared = {total_compared}")
 
 
 def report_codes(codes):
@@ -495,6 +599,7 @@ def lane(settings, swapped):
     report_codes(trained.codes)
 
     folder, sent, stop, text, instance = write_deck("lane", settings, swapped, trained.codes)
+    windows = scan_windows(stop)
     simulate(folder, "lane")
     vce = report_vce(folder, text, instance, stop)
 
@@ -513,6 +618,8 @@ def lane(settings, swapped):
     # Each output must hold its level through the capture flop's window
     outputs = [bitcheck.capture(plot.time, plot[f"d{number}"], edges, vdd, setup, hold)
                for number in range(8)]
+    edge_outputs = [bitcheck.capture(plot.time, plot[f"e{number}"], edges, vdd, setup, hold)
+                    for number in range(8)]
 
     # One stream in the demultiplexer's order, one shift within a PRBS7 period
     result = bitcheck.compare_lane(sent, outputs, ORDER, max_shift=126)
@@ -531,13 +638,24 @@ def lane(settings, swapped):
     print(f"note: eye {title}, delay {eye.delay * 1e12:.1f} ps, best phase {eye.phase * 1e12:.1f} ps"
           f" after the bit start, plot {folder / 'eye.png'}")
 
+    # The same eye before the first step of the edge code and over the scan
+    first_step = windows[0].stop
+    before = plot.time <= first_step
+    trained_eye = eyecheck.measure(plot.time[before], difference[before], sent, UI, start=DATA_START,
+                                   settle=EYE_SETTLE, delay=eye.delay)
+    scan_eye = eyecheck.measure(plot.time, difference, sent, UI, start=DATA_START, settle=first_step,
+                                delay=eye.delay)
+    print(f"note: eye at the trained edge code {trained_eye.height_mv:.2f} mV, {trained_eye.width:.4f} UI"
+          f" over {trained_eye.bits} bits; over the scan {scan_eye.height_mv:.2f} mV, {scan_eye.width:.4f} UI"
+          f" over {scan_eye.bits} bits")
+
     print(f"bit_errors = {result.errors}")
     print(f"bits_compared = {result.compared}")
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"rotation_ui = {result.shift}")
-    report_retiming(folder, text, instance, stop)
+    report_edge_pairing(outputs, edge_outputs, edges, windows)
 
     # Data clock against the eye's best phase. DCKP and DCKN are rx_clkbuf
     # collectors, so the V_CE scan has saved them.
@@ -555,6 +673,9 @@ def lane(settings, swapped):
           f"from {trained.eye_file}; transistor eye {eye.height_mv:.2f} mV")
     print(f"model_eye_height_mv = {model.height_mv:.2f}")
     print(f"rnm_eye_error_pct = {training.eye_error_pct(model.height_mv, eye.height_mv):.2f}")
+
+    # Retiming last: a reading taken while the edge clock moved fails the bench
+    report_retiming(folder, text, instance, stop, windows)
 
 
 def energy(settings, swapped):
@@ -593,7 +714,7 @@ def main(argv=None):
         if swapped:
             print(f"note: behavioural stand-ins for {', '.join(swapped)}, not a sign-off run")
         (lane if arguments.mode == "lane" else energy)(settings, swapped)
-    except (BenchError, training.TrainingError, ValueError, OSError) as error:
+    except (BenchError, training.TrainingError, retiming.RetimingError, ValueError, OSError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -146,27 +146,10 @@ def stage_cells(text, instance):
     return cells
 
 
-def stage_nodes(cells):
-    """Input pair and clock followers of every cell."""
-    nodes = []
-    for _stream, _level, name, ports in cells:
-        nodes += [ports[0], ports[1], f"{name}.clocklowp", f"{name}.clocklown"]
-    return nodes
-
-
 def cell_margin(plot, ports, name, start, stop):
     clock = plot[f"{name}.clocklowp"] - plot[f"{name}.clocklown"]
     data = plot[ports[0]] - plot[ports[1]]
     return stage_margin(plot.time, clock, data, start, stop)
-
-
-def stage_readings(plot, cells, windows):
-    """Worst margin of each cell over the windows, by (stream, level)."""
-    readings = {}
-    for stream, level, name, ports in cells:
-        margin = worst(cell_margin(plot, ports, name, start, stop) for start, stop in windows)
-        readings.setdefault((stream, level), []).append(margin)
-    return {key: worst(value) for key, value in readings.items()}
 
 
 def print_stages(readings, tag=""):
@@ -187,7 +170,103 @@ def print_stages(readings, tag=""):
         print(f"hold_{group}{tag.replace(' ', '_')}_ps = {margin.hold * 1e12:.2f}")
 
 
-def report(plot, text, instance, windows):
-    """Every stage over the given windows, as notes and figures."""
-    cells = stage_cells(text, instance)
-    print_stages(stage_readings(plot, cells, windows))
+# Eye scan in the lane
+
+@dataclass
+class Window:
+    offset: int
+    start: float
+    stop: float
+    code_set: float
+
+
+def scan_windows(steps, settle, start, stop):
+    """Reading window of each edge code of a run whose edge code steps at the
+    given (time, offset) pairs.
+
+    The trained code (offset 0) is read from `start` to the first step, and
+    each stepped code from `settle` after its step to the next step or to
+    `stop`. Every code must keep a window of its own."""
+    windows = []
+    offset, begin, code_set = 0, start, 0.0
+    for time, next_offset in steps:
+        if time <= code_set:
+            raise RetimingError("the edge code steps must follow one another in time")
+        windows.append(Window(offset, begin, time, code_set))
+        offset, begin, code_set = next_offset, time + settle, time
+    windows.append(Window(offset, begin, stop, code_set))
+    for window in windows:
+        if not window.stop > window.start:
+            raise RetimingError(f"edge code {window.offset:+d} has no reading window")
+    if len({window.offset for window in windows}) != len(windows):
+        raise RetimingError("an edge code is read twice")
+    return windows
+
+
+def clock_drift(time, reference, clock, start, stop, period):
+    """Drift of a clock against a reference within [start, stop], both
+    differential, from their zero crossings in either direction.
+
+    Each crossing of the clock is timed from the reference's crossing before
+    it, modulo `period` (the time between crossings, half a clock period).
+    Returns the peak-to-peak drift and the mean delay."""
+    reference = zero_crossings(time, reference)
+    clock = zero_crossings(time, clock)
+    reference = reference[(reference >= start) & (reference <= stop)]
+    clock = clock[(clock >= start) & (clock <= stop)]
+    if len(reference) < 4 or len(clock) < 4:
+        raise RetimingError("too few clock crossings in the reading window")
+    before = np.searchsorted(reference, clock, side="right") - 1
+    delays = clock[before >= 0] - reference[before[before >= 0]]
+
+    # Each delay about the first, within half a period either side, so that a
+    # delay near zero or near the period does not wrap
+    folded = (delays - delays[0] + period / 2) % period - period / 2
+    return float(np.ptp(folded)), float((delays[0] + np.mean(folded)) % period)
+
+
+def lane_readings(plot, cells, windows, start, stop):
+    """Worst margin of every stage in a run whose edge code steps.
+
+    The data streams' cells are read over the whole run from `start` to
+    `stop`. The edge streams' first cells are read in the window of each
+    edge code apart, and their second cells in all windows together, so that
+    no reading falls while the edge clock moves. Returns the readings at the
+    trained code by (stream, level), and those of the edge streams' first
+    cells at each stepped code, by offset."""
+    trained = [window for window in windows if window.offset == 0]
+    if len(trained) != 1:
+        raise RetimingError("the run has no window at the trained edge code")
+    settled = [(window.start, window.stop) for window in windows]
+    normal = {}
+    ends = {window.offset: {} for window in windows if window.offset != 0}
+    for stream, level, name, ports in cells:
+        if not stream.startswith("E"):
+            spans = [(start, stop)]
+        elif level == "first":
+            spans = [(trained[0].start, trained[0].stop)]
+            for window in windows:
+                if window.offset != 0:
+                    margin = cell_margin(plot, ports, name, window.start, window.stop)
+                    ends[window.offset].setdefault((stream, level), []).append(margin)
+        else:
+            spans = settled
+        margin = worst(cell_margin(plot, ports, name, begin, end) for begin, end in spans)
+        normal.setdefault((stream, level), []).append(margin)
+    normal = {key: worst(value) for key, value in normal.items()}
+    ends = {offset: {key: worst(value) for key, value in readings.items()}
+            for offset, readings in ends.items()}
+    return normal, ends
+
+
+def scan_words(edges, window, settled, earliest):
+    """Deserialiser edges whose words a stepped edge code made: from `settled`
+    after the code was set to `earliest` after its window ends, the shortest
+    time from a code to a word."""
+    edges = np.asarray(edges, dtype=float)
+    if window.offset == 0:
+        raise RetimingError("the trained edge code has no scan words")
+    chosen = (edges >= window.code_set + settled) & (edges <= window.stop + earliest)
+    if np.count_nonzero(chosen) < 2:
+        raise RetimingError(f"{np.count_nonzero(chosen)} words at edge code {window.offset:+d}")
+    return chosen

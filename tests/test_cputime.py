@@ -201,9 +201,9 @@ def test_a_stopped_deck_counts_its_wall_time(tmp_path):
 
 
 def test_a_stopped_command_counts_its_wall_time(tmp_path):
-    folder = command_run(tmp_path, "retiming", "cold", "note: ngspice took 0.1 CPU minutes\n")
+    folder = command_run(tmp_path, "lane", "cold", "note: ngspice took 0.1 CPU minutes\n")
     with pytest.raises(cputime.TimeError, match="0 CPU notes"):
         cputime.run_seconds(folder)
-    (folder / "command.log.cmd").write_text("cd root && python3 -m sokami.cpu_note run python3 benches/retiming.py\n")
+    (folder / "command.log.cmd").write_text("cd root && python3 -m sokami.cpu_note run python3 benches/lane.py lane\n")
     os.utime(folder / "command.log.cmd", (START, START))
     assert cputime.run_seconds(folder) == (pytest.approx(3600.0), "wall, stopped")

@@ -76,13 +76,6 @@ CLOCK_DRIFT_MAX = 2e-12
 # Energy run: a 64-bit window after the same start-up
 ENERGY_WINDOW = 64
 
-# The energy deck sums supply current, which a coarser step leaves alone where
-# the lane's eye moved by millivolts. Its deserialisers make each Newton
-# iteration cost more than twice a lane iteration, and at 2 ps the limit set
-# every one of its 3,575 time points at typical. Should the coarse step stall,
-# the deck runs again at the lane's limit.
-ENERGY_MAX_STEP = 4e-12
-
 # Inputs held in normal operation; the lane's other codes come from the training
 HELD_CODES = {"CAL": 0, "PD_CTLE2": 0}
 
@@ -368,8 +361,8 @@ def write_deck(mode, settings, swapped, codes):
     lines += load_lines(mode, core_ports)
     stressed = waves.device_nodes("\n".join(texts + lines), instance) if mode == "lane" else []
 
-    # KLU, then for the lane KLU with the samplers' starting states and for
-    # the energy deck KLU at the lane's step limit, then Sparse to fall back on
+    # KLU, then for the lane KLU with the samplers' starting states, then
+    # Sparse to fall back on
     if mode == "energy":
         lines += clock_start(instance)
     control = control_lines(mode, instance, stop, stressed)
@@ -377,9 +370,6 @@ def write_deck(mode, settings, swapped, codes):
     if mode == "lane":
         nodesets = sampler_nodesets("\n".join(texts + lines), instance)
         (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + KLU + control) + "\n")
-    else:
-        (folder / f"{mode}_fine.sp").write_text("\n".join(lines + KLU + control) + "\n")
-        control = control_lines(mode, instance, stop, stressed, max_step=ENERGY_MAX_STEP)
     lines += KLU
     (folder / f"{mode}.sp").write_text("\n".join(lines + control) + "\n")
     return folder, sent, stop, "\n".join(texts + lines), instance
@@ -439,7 +429,7 @@ def load_lines(mode, core_ports):
     return lines + [""]
 
 
-def control_lines(mode, instance, stop, stressed=(), max_step=MAX_STEP):
+def control_lines(mode, instance, stop, stressed=()):
     prefix = instance.lower()
     if mode == "lane":
         saved = [f"v({prefix}.sp)", f"v({prefix}.sn)", "v(ck2g)"]
@@ -454,7 +444,7 @@ def control_lines(mode, instance, stop, stressed=(), max_step=MAX_STEP):
     for start in range(0, len(stressed), 40):
         lines.append("save " + " ".join(stressed[start:start + 40]))
 
-    lines += [f"tran {STEP:.3g} {stop:.6g} 0 {max_step:.3g}",
+    lines += [f"tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
               "write tran.raw " + " ".join(saved)]
     if stressed:
         lines += ["set filetype=binary", "write stress.raw", "set filetype=ascii"]
@@ -467,15 +457,12 @@ def simulate(folder, mode, nodeset=None):
     core on some decks, at the operating point or with too small a time step,
     and a solver switched after the operating point loses it, so such a run is
     repeated whole: the lane under KLU with the samplers' starting states and
-    then under Sparse, the energy deck under KLU at the lane's step limit and
-    then under Sparse."""
+    then under Sparse, the energy deck under Sparse."""
     variables = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     decks = [mode]
     if nodeset if nodeset is not None else mode == "lane":
         decks.append(f"{mode}_nodeset")
-    if mode == "energy":
-        decks.append(f"{mode}_fine")
     decks.append(f"{mode}_sparse")
     try:
         for number, deck in enumerate(decks):

@@ -216,8 +216,8 @@ cancel to first order.
      - C2
      - 4 Gb/s pairs
 
-The retiming bench reads the setup and hold of every stage at the normal edge
-code and at both scan ends, and the lane over its whole run.
+The lane reads the setup and hold of every stage over its run, with the edge
+code at its trained value and at both scan ends.
 
 Leaf cells
 ----------

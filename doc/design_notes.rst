@@ -838,6 +838,37 @@ Results
    load is 80 to 90 % of each run. The deser's time points are now set by
    the truncation error and pi_step's by its 5 ps limit.
 
+Lane length
+   The lane ran 330 bits and compared 280, where the rows ask for 254. It
+   now runs 314 bits (19.625 ns). The 3 ns start-up, which the rotation
+   search and the word alignment need, stays as it was, and from the first
+   CK2G edge after it the run holds 33 or 34 words within every corner's
+   capture window, one word more than the rows need at any phase of that
+   edge (tests/test_lane_scan.py). The cut is 1 ns of 20.6, about 5 % of the
+   lane's own deck or 1 to 1.5 CPU minutes a corner. The retiming bench's 16
+   to 23 CPU minutes a corner go with that bench (Demultiplexer retiming,
+   Retiming in the lane).
+
+Energy bench
+   CI's energy run (commit cb0ca16) took 19.7 CPU minutes, all of it under
+   KLU: its operating point needed dynamic gmin stepping (1,571 iterations)
+   but did not fall back to Sparse. Netlist expansion and parsing took 74 s,
+   and the transient 14,671 iterations over 3,575 time points, every one at
+   the 2 ps limit, with 1,015 of its 1,228 seconds in loading the devices.
+   An iteration costs about twice a lane iteration, because the sixteen
+   rx_deser4 and rx_cmosdiv add 2,446 MOSFETs to the core's 1,226. The
+   start-up is 3 of the 7.125 ns, but the slice's VDD branch fills with the
+   pattern until then: over a 64-bit window from 1, 2 and 3.125 ns CI's
+   run reads 9.05, 9.38 and 9.69 mW on VDD (8.839, 8.863 and 8.890 pJ/bit),
+   so a shorter start-up would read the deserialisers before they carry the
+   pattern, and it stays. A 4 ps step limit stopped at 2.71 ns with too
+   small a time step in rx_bias's Q6, after 10,322 transient iterations for
+   703 time points; the run that followed at 2 ps had reached 2.34 ns in
+   about the same CPU time when we stopped it (energy, typical, signoff sim
+   of this change). The coarse step gains little before it stalls, so the
+   limit stays at 2 ps and the bench is as it was (signoff/pending,
+   energy_run_time).
+
 Lane bench
 ----------
 
@@ -1208,6 +1239,30 @@ Slow lane
    second-level cells 88.9 and 62.3 ps. Its eye at the sampler input was
    121.1 mV and 0.843 UI, as before, and its ngspice decks took 25.9 CPU
    minutes after 25 of characterisation, on a loaded machine.
+
+Retiming in the lane
+   The retiming bench ran the same rx_core with the same channel, neighbour
+   and supplies as the lane for another 13 ns at every corner (16 to 23 CPU
+   minutes a corner), only to step the edge code. Its readings now ride on
+   the lane, which simulates the same circuit, at no extra simulated time.
+   The lane steps its edge code from the trained value to +12 codes at 6 ns
+   and to −12 codes at 11 ns, through the level shifters' inputs with 50 ps
+   edges, as the retiming bench set its codes. The edge streams' first cells
+   are read at the trained code from the end of start-up (3 ns) to the first
+   step, and at each scan end from 2 ns after its step (8 to 11 ns and 13 ns
+   to the end of the run). The edge clock must stay within 2 ps of DCK over
+   each reading, or the bench fails. The data streams' cells are read over
+   the whole run after start-up, steps included, and the edge streams'
+   second-level cells in the three readings. The edge bits are compared with
+   the data bits that they must equal at both scan ends, in the words from
+   3 ns after each step.
+
+   The data path does not use the edge interpolator, so the bit comparison
+   and the eye at the sampler input are read over the whole run as before.
+   The edge samplers share the sampler input, though, and their kickback
+   moves with ECK, so the lane prints the eye before the first step and over
+   the scan apart as a note. The architecture's table of benches still lists
+   retiming as a deck of its own.
 
 rx_clkdelay
    Each cell is two stages of rx_clkbuf's design at a sixth of its current

@@ -415,9 +415,11 @@ signoff/pending.
        against 25 at fast (retiming, fast), because a delay moves with the
        corner while the window stays put.
      - lane rows lane_first_d_setup and _hold, lane_first_e_setup and
-       _hold, lane_second_setup and _hold at every corner; the retiming
-       bench's rows at the normal code and both scan ends;
-       tests/test_retiming.py
+       _hold, lane_second_setup and _hold at every corner, and
+       lane_scan_high_e_setup and _hold, lane_scan_low_e_setup and _hold
+       and lane_edge_pairing at both scan ends, read in the lane's run with
+       its edge code stepped; tests/test_retiming.py and
+       tests/test_lane_scan.py
    * - X2
      - The sampler's 860 mVppd output drove the 1:2 bases with no level
        shift: forward V_BC of 0.442 V in the sampler's slave and 0.405 to

@@ -33,7 +33,11 @@ DATA_START = 250e-12
 # Lane run: 314 bits, of which the first 3 ns are start-up. From the first
 # CK2G edge after start-up the run holds 33 or 34 words within every corner's
 # capture window, one word more than the 254 bits compared that the rows ask.
+# The run stops 10 ps short of its last bit boundary, ahead of the drivers'
+# edges there: the first slow run of 314 bits stopped with too small a time
+# step in the neighbour's rx_input at its last point, on that boundary.
 LANE_BITS = 314
+LANE_STOP = LANE_BITS * UI - 10e-12
 LANE_SETTLE = 3e-9
 EYE_SETTLE = 2e-9
 STEP = 2e-12
@@ -341,9 +345,10 @@ def write_deck(mode, settings, swapped, codes):
 
     if mode == "lane":
         bit_count = LANE_BITS
+        stop = LANE_STOP
     else:
         bit_count = int(np.ceil(LANE_SETTLE / UI)) + ENERGY_WINDOW + 2
-    stop = bit_count * UI
+        stop = bit_count * UI
     instance = "Xcore" if mode == "lane" else "Xslice"
     steps = SCAN_STEPS if mode == "lane" else ()
     if steps:

@@ -15,7 +15,7 @@ from sokami import bits as bitcheck  # noqa: E402
 from sokami import retiming  # noqa: E402
 from sokami.pi_code import pi_lines  # noqa: E402
 
-STOP = lane.LANE_BITS * lane.UI
+STOP = lane.LANE_STOP
 
 
 def levels_at(points, time):

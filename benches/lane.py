@@ -33,11 +33,7 @@ DATA_START = 250e-12
 # Lane run: 314 bits, of which the first 3 ns are start-up. From the first
 # CK2G edge after start-up the run holds 33 or 34 words within every corner's
 # capture window, one word more than the 254 bits compared that the rows ask.
-# The run stops 10 ps short of its last bit boundary, ahead of the drivers'
-# edges there: the first slow run of 314 bits stopped with too small a time
-# step in the neighbour's rx_input at its last point, on that boundary.
 LANE_BITS = 314
-LANE_STOP = LANE_BITS * UI - 10e-12
 LANE_SETTLE = 3e-9
 EYE_SETTLE = 2e-9
 STEP = 2e-12
@@ -58,7 +54,9 @@ KLU = [".option klu rshunt=1e9 nodedamping", ""]
 
 # Eye scan of the edge streams' retiming. The edge code steps from its trained
 # value to the sequencer's scan ends, +12 and then -12 codes, through the
-# level shifters' inputs with 50 ps edges. A reading starts 2 ns after its
+# level shifters' inputs with 50 ps edges. Its lines are behavioural sources
+# of time, which set no breakpoints: with PWL sources the slow lane stopped
+# twice with too small a time step at its very last point. A reading starts 2 ns after its
 # step, which covers rx_lvlshift's 0.9 ns at slow and the creep after a sign
 # step, and lasts 2 ns at least. The trained code is read from the end of
 # start-up to the first step.
@@ -177,7 +175,7 @@ def wrap(head, nodes, tail):
 
 def code_sources(core_ports, codes, steps=()):
     """DC sources at 0 or vdd for every code input, from the codes given and
-    the held inputs; with steps, PWL sources that step the edge code."""
+    the held inputs; with steps, behavioural sources that step the edge code."""
     levels = {}
     for name, value in {**codes, **HELD_CODES}.items():
         if name in ("PID", "PIE"):
@@ -205,24 +203,27 @@ def code_sources(core_ports, codes, steps=()):
     lines = ["* Code inputs"]
     for net, level in levels.items():
         if net in stepped:
-            lines.append(f"Vcode_{net.lower()} {net} 0 pwl({stepped[net]})")
+            points = ", ".join(f"{time:.6g}, {level}" for time, level in stepped[net])
+            lines.append(f"Bcode_{net.lower()} {net} 0 V={{vdd}}*pwl(time, {points})")
         else:
             lines.append(f"Vcode_{net.lower()} {net} 0 dc {{{level}*vdd}}")
     return lines
 
 
 def edge_code_steps(trained, steps):
-    """PWL points of every edge interpolator line, by net, for a code that
-    starts at `trained` and moves to trained + offset at each (time, offset)."""
+    """(time, level) points of every edge interpolator line, by net, for a
+    code that starts at `trained` and moves to trained + offset at each
+    (time, offset). pwl() in a behavioural source extrapolates past its last
+    point, so each line ends in a point that holds its last level."""
     codes = [trained] + [(trained + offset) % 64 for _time, offset in steps]
     levels = [pi_lines(code) for code in codes]
     points = {}
     for line in range(len(levels[0])):
-        text = [f"0 {{{levels[0][line]}*vdd}}"]
+        pairs = [(0.0, levels[0][line])]
         for (time, _offset), before, after in zip(steps, levels, levels[1:]):
-            text.append(f"{time:.6g} {{{before[line]}*vdd}}")
-            text.append(f"{time + CODE_EDGE:.6g} {{{after[line]}*vdd}}")
-        points[f"PIE{line}"] = " ".join(text)
+            pairs += [(time, before[line]), (time + CODE_EDGE, after[line])]
+        pairs.append((pairs[-1][0] + 1e-9, pairs[-1][1]))
+        points[f"PIE{line}"] = pairs
     return points
 
 
@@ -345,10 +346,9 @@ def write_deck(mode, settings, swapped, codes):
 
     if mode == "lane":
         bit_count = LANE_BITS
-        stop = LANE_STOP
     else:
         bit_count = int(np.ceil(LANE_SETTLE / UI)) + ENERGY_WINDOW + 2
-        stop = bit_count * UI
+    stop = bit_count * UI
     instance = "Xcore" if mode == "lane" else "Xslice"
     steps = SCAN_STEPS if mode == "lane" else ()
     if steps:

@@ -849,6 +849,17 @@ Lane length
    to 23 CPU minutes a corner go with that bench (Demultiplexer retiming,
    Retiming in the lane).
 
+   The first slow run of 314 bits, with the edge code on PWL sources,
+   reached its end at 19.625 ns under KLU and then stopped with too small a
+   time step (2.5e-24 s) in the neighbour's rx_input Q2, after 303 iterations
+   on its last point. A second run that stopped 10 ps earlier, off the
+   drivers' edges, failed in the same way at its own last point (lane, slow,
+   signoff sim of this change). A PWL source's corners are breakpoints,
+   after which ngspice restarts its step from a tenth, and the lanes that
+   ended cleanly had none. The edge code lines are now behavioural sources
+   of time like the drivers, which set no breakpoints, and the run ends on
+   its last bit boundary again.
+
 Energy bench
    CI's energy run (commit cb0ca16) took 19.7 CPU minutes, all of it under
    KLU: its operating point needed dynamic gmin stepping (1,571 iterations)

@@ -15,14 +15,17 @@ from sokami import bits as bitcheck  # noqa: E402
 from sokami import retiming  # noqa: E402
 from sokami.pi_code import pi_lines  # noqa: E402
 
-STOP = lane.LANE_STOP
+STOP = lane.LANE_BITS * lane.UI
 
 
 def levels_at(points, time):
-    """The level of a PWL line at a time, in units of vdd."""
-    pairs = re.findall(r"(\S+) \{(\d)\*vdd\}", points)
-    times = np.array([float(moment) for moment, _level in pairs])
-    values = np.array([float(level) for _moment, level in pairs])
+    """The level of a line at a time, in units of vdd, as pwl() gives it:
+    linear between points and extrapolated from the last two past the end."""
+    times = np.array([moment for moment, _level in points])
+    values = np.array([float(level) for _moment, level in points])
+    if time > times[-1]:
+        slope = (values[-1] - values[-2]) / (times[-1] - times[-2])
+        return float(values[-1] + slope * (time - times[-1]))
     return float(np.interp(time, times, values))
 
 
@@ -57,7 +60,9 @@ def test_code_sources_step_only_the_edge_code():
     codes = {"CTLE1": 4, "PID": 5, "PIE": 21}
     lines = lane.code_sources(ports, codes, ((6e-9, 12), (11e-9, -12)))
     stepped = [line for line in lines if "pwl(" in line]
-    assert len(stepped) == 18 and all(line.startswith("Vcode_pie") for line in stepped)
+    assert len(stepped) == 18 and all(line.startswith("Bcode_pie") for line in stepped)
+    assert any(line.startswith("Bcode_pie17 PIE17 0 V={vdd}*pwl(time, 0, 0, 6e-09, 0, 6.05e-09, 1,")
+               for line in lines)
     assert f"Vcode_pid0 PID0 0 dc {{{pi_lines(5)[0]}*vdd}}" in lines
     assert not any("pwl(" in line for line in lane.code_sources(ports, codes))
 

@@ -1275,6 +1275,55 @@ Retiming in the lane
    the scan apart as a note. The architecture's table of benches still lists
    retiming as a deck of its own.
 
+   The slow lane with the stepped edge code (schematic with the extracted
+   CTLE stages, trained codes CTLE1 4, CTLE2 4, PID 10 and PIE 26, 314 bits
+   simulated) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - stage, setup / hold (ps)
+        - slow
+        - limit
+      * - first 1:2 of D0 and D180, whole run after start-up
+        - 64.7 / 55.2
+        - 25
+      * - first 1:2 of E90 and E270, trained code (3 to 6 ns)
+        - 65.9 / 54.6
+        - 25
+      * - first 1:2 of E90 and E270, high scan end (+12, 8 to 11 ns)
+        - 43.4 / 77.8
+        - 25
+      * - first 1:2 of E90 and E270, low scan end (−12, 13 to 19.6 ns)
+        - 89.9 / 30.5
+        - 25
+      * - second-level 1:2 cells
+        - 86.5 / 62.2
+        - 50
+      * - data bit errors, bits compared
+        - 0, 264
+        - 0, 254
+      * - edge bits off their data bits at the scan ends, bits compared
+        - 0, 120
+        - 0, 96
+
+   The scan ends agree with the retiming bench's slow run (43.3 / 77.6 and
+   91.0 / 30.6 ps). ECK held within 0.87 ps of DCK over every reading. The
+   eye at the sampler input was 123.5 mV and 0.838 UI over 280 bits, the
+   same 123.5 mV before the first step (62 bits) and 131.6 mV over the scan
+   (216 bits), so the edge samplers' moving kickback does not close it. The
+   largest forward V_BC over the run, 0.542 V, is now in the edge
+   interpolator's Q13 at 12.45 ns, 1.45 ns after the step to −12 (0.485 V
+   at rx_cml2cmos QT in the lane before; signoff/pending, lane_vbc). The
+   largest V_CE was 1.210 V. The lane's KLU deck solved its operating point
+   and ran through without a fallback; its ngspice took 22.7 CPU minutes
+   (9,825 time points, 38,557 iterations) after 15.8 of characterisation.
+   The characterisation and training are from ``signoff sim ... lane --corner
+   slow`` of this change; the deck's run after them is the bench's own
+   lane() on that run's trained codes and model eye, started by hand after
+   the change to behavioural code sources, so the training was not run
+   twice.
+
 rx_clkdelay
    Each cell is two stages of rx_clkbuf's design at a sixth of its current
    (one VBT unit, 0.25 mA) with 1 kΩ loads, so its output keeps rx_clkbuf's

@@ -933,7 +933,7 @@ The blocks bench
    in the sampler deck (sixteen at cold, where ten points of its DC sweeps
    fall back to gmin stepping), four in the interpolator deck of 10,191
    equations, and the sampler's 1 ps transient. We did not run slow or fast.
-=======
+
 Short benches
    Every operating point of frontend_ac and return_loss failed its direct
    Newton iteration on a singular matrix in rx_ctle2's extracted nodes and
@@ -1030,6 +1030,48 @@ Short benches
    against the plan's 4, return_loss 0.4 over its two corners against 1, the
    sampler about 12 for 20 samples against 8, and front_step about 7.5
    against 5 if the other corners cost what typical does (signoff/pending).
+=======
+Lane length
+   The lane ran 330 bits and compared 280, where the rows ask for 254. It
+   now runs 314 bits (19.625 ns). The 3 ns start-up, which the rotation
+   search and the word alignment need, stays as it was, and from the first
+   CK2G edge after it the run holds 33 or 34 words within every corner's
+   capture window, one word more than the rows need at any phase of that
+   edge (tests/test_lane_scan.py). The cut is 1 ns of 20.6, about 5 % of the
+   lane's own deck or 1 to 1.5 CPU minutes a corner. The retiming bench's 16
+   to 23 CPU minutes a corner go with that bench (Demultiplexer retiming,
+   Retiming in the lane).
+
+   The first slow run of 314 bits, with the edge code on PWL sources,
+   reached its end at 19.625 ns under KLU and then stopped with too small a
+   time step (2.5e-24 s) in the neighbour's rx_input Q2, after 303 iterations
+   on its last point. A second run that stopped 10 ps earlier, off the
+   drivers' edges, failed in the same way at its own last point (lane, slow,
+   signoff sim of this change). A PWL source's corners are breakpoints,
+   after which ngspice restarts its step from a tenth, and the lanes that
+   ended cleanly had none. The edge code lines are now behavioural sources
+   of time like the drivers, which set no breakpoints, and the run ends on
+   its last bit boundary again.
+
+Energy bench
+   CI's energy run (commit cb0ca16) took 19.7 CPU minutes, all of it under
+   KLU: its operating point needed dynamic gmin stepping (1,571 iterations)
+   but did not fall back to Sparse. Netlist expansion and parsing took 74 s,
+   and the transient 14,671 iterations over 3,575 time points, every one at
+   the 2 ps limit, with 1,015 of its 1,228 seconds in loading the devices.
+   An iteration costs about twice a lane iteration, because the sixteen
+   rx_deser4 and rx_cmosdiv add 2,446 MOSFETs to the core's 1,226. The
+   start-up is 3 of the 7.125 ns, but the slice's VDD branch fills with the
+   pattern until then: over a 64-bit window from 1, 2 and 3.125 ns CI's
+   run reads 9.05, 9.38 and 9.69 mW on VDD (8.839, 8.863 and 8.890 pJ/bit),
+   so a shorter start-up would read the deserialisers before they carry the
+   pattern, and it stays. A 4 ps step limit stopped at 2.71 ns with too
+   small a time step in rx_bias's Q6, after 10,322 transient iterations for
+   703 time points; the run that followed at 2 ps had reached 2.34 ns in
+   about the same CPU time when we stopped it (energy, typical, signoff sim
+   of this change). The coarse step gains little before it stalls, so the
+   limit stays at 2 ps and the bench is as it was (signoff/pending,
+   energy_run_time).
 
 Lane bench
 ----------
@@ -1401,6 +1443,79 @@ Slow lane
    second-level cells 88.9 and 62.3 ps. Its eye at the sampler input was
    121.1 mV and 0.843 UI, as before, and its ngspice decks took 25.9 CPU
    minutes after 25 of characterisation, on a loaded machine.
+
+Retiming in the lane
+   The retiming bench ran the same rx_core with the same channel, neighbour
+   and supplies as the lane for another 13 ns at every corner (16 to 23 CPU
+   minutes a corner), only to step the edge code. Its readings now ride on
+   the lane, which simulates the same circuit, at no extra simulated time.
+   The lane steps its edge code from the trained value to +12 codes at 6 ns
+   and to −12 codes at 11 ns, through the level shifters' inputs with 50 ps
+   edges, as the retiming bench set its codes. The edge streams' first cells
+   are read at the trained code from the end of start-up (3 ns) to the first
+   step, and at each scan end from 2 ns after its step (8 to 11 ns and 13 ns
+   to the end of the run). The edge clock must stay within 2 ps of DCK over
+   each reading, or the bench fails. The data streams' cells are read over
+   the whole run after start-up, steps included, and the edge streams'
+   second-level cells in the three readings. The edge bits are compared with
+   the data bits that they must equal at both scan ends, in the words from
+   3 ns after each step.
+
+   The data path does not use the edge interpolator, so the bit comparison
+   and the eye at the sampler input are read over the whole run as before.
+   The edge samplers share the sampler input, though, and their kickback
+   moves with ECK, so the lane prints the eye before the first step and over
+   the scan apart as a note. The architecture's table of benches still lists
+   retiming as a deck of its own.
+
+   The slow lane with the stepped edge code (schematic with the extracted
+   CTLE stages, trained codes CTLE1 4, CTLE2 4, PID 10 and PIE 26, 314 bits
+   simulated) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - stage, setup / hold (ps)
+        - slow
+        - limit
+      * - first 1:2 of D0 and D180, whole run after start-up
+        - 64.7 / 55.2
+        - 25
+      * - first 1:2 of E90 and E270, trained code (3 to 6 ns)
+        - 65.9 / 54.6
+        - 25
+      * - first 1:2 of E90 and E270, high scan end (+12, 8 to 11 ns)
+        - 43.4 / 77.8
+        - 25
+      * - first 1:2 of E90 and E270, low scan end (−12, 13 to 19.6 ns)
+        - 89.9 / 30.5
+        - 25
+      * - second-level 1:2 cells
+        - 86.5 / 62.2
+        - 50
+      * - data bit errors, bits compared
+        - 0, 264
+        - 0, 254
+      * - edge bits off their data bits at the scan ends, bits compared
+        - 0, 120
+        - 0, 96
+
+   The scan ends agree with the retiming bench's slow run (43.3 / 77.6 and
+   91.0 / 30.6 ps). ECK held within 0.87 ps of DCK over every reading. The
+   eye at the sampler input was 123.5 mV and 0.838 UI over 280 bits, the
+   same 123.5 mV before the first step (62 bits) and 131.6 mV over the scan
+   (216 bits), so the edge samplers' moving kickback does not close it. The
+   largest forward V_BC over the run, 0.542 V, is now in the edge
+   interpolator's Q13 at 12.45 ns, 1.45 ns after the step to −12 (0.485 V
+   at rx_cml2cmos QT in the lane before; signoff/pending, lane_vbc). The
+   largest V_CE was 1.210 V. The lane's KLU deck solved its operating point
+   and ran through without a fallback; its ngspice took 22.7 CPU minutes
+   (9,825 time points, 38,557 iterations) after 15.8 of characterisation.
+   The characterisation and training are from ``signoff sim ... lane --corner
+   slow`` of this change; the deck's run after them is the bench's own
+   lane() on that run's trained codes and model eye, started by hand after
+   the change to behavioural code sources, so the training was not run
+   twice.
 
 rx_clkdelay
    Each cell is two stages of rx_clkbuf's design at a sixth of its current

@@ -36,10 +36,14 @@ DATA_START = 250e-12
 LANE_BITS = 314
 LANE_SETTLE = 3e-9
 EYE_SETTLE = 2e-9
-STEP = 2e-12
-# ngspice's default limit. With 5 ps or 3 ps KLU stalled with too small a time
-# step in an rx_bias or rx_input of the lane or its neighbour.
-MAX_STEP = 2e-12
+# Step limits. The first deck runs at 3 ps: against 2 ps decks of the same
+# lanes, SP - SN moved by at most 3.6 mV (1.3 mV rms) at typical and 4.2 mV
+# (1.5 mV rms) at fast and the word outputs' edges by under 0.5 ps, with a
+# third fewer time points, and slow and cold ran through too (design notes,
+# Lane step limit). 4 ps stopped with too small a time step in rx_bias Q6.
+# The decks that a failed run falls back on keep 2 ps.
+STEP = 3e-12
+FALLBACK_STEP = 2e-12
 
 # KLU, with 1 nS from every node to ground. A node behind switches that are
 # off has almost nothing on its diagonal, and KLU's gmin steps then failed on
@@ -370,12 +374,13 @@ def write_deck(mode, settings, swapped, codes):
     # Sparse to fall back on
     if mode == "energy":
         lines += clock_start(instance)
-    control = control_lines(mode, instance, stop, stressed)
+    control = control_lines(mode, instance, stop, stressed, FALLBACK_STEP)
     (folder / f"{mode}_sparse.sp").write_text("\n".join(lines + control) + "\n")
     if mode == "lane":
         nodesets = sampler_nodesets("\n".join(texts + lines), instance)
         (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + KLU + control) + "\n")
     lines += KLU
+    control = control_lines(mode, instance, stop, stressed, STEP if mode == "lane" else FALLBACK_STEP)
     (folder / f"{mode}.sp").write_text("\n".join(lines + control) + "\n")
     return folder, sent, stop, "\n".join(texts + lines), instance
 
@@ -434,7 +439,7 @@ def load_lines(mode, core_ports):
     return lines + [""]
 
 
-def control_lines(mode, instance, stop, stressed=()):
+def control_lines(mode, instance, stop, stressed=(), step=FALLBACK_STEP):
     prefix = instance.lower()
     if mode == "lane":
         saved = [f"v({prefix}.sp)", f"v({prefix}.sn)", "v(ck2g)"]
@@ -449,7 +454,7 @@ def control_lines(mode, instance, stop, stressed=()):
     for start in range(0, len(stressed), 40):
         lines.append("save " + " ".join(stressed[start:start + 40]))
 
-    lines += [f"tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+    lines += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               "write tran.raw " + " ".join(saved)]
     if stressed:
         lines += ["set filetype=binary", "write stress.raw", "set filetype=ascii"]

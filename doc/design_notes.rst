@@ -905,7 +905,7 @@ The blocks bench
    sweep points 2 mV apart). The Verilator build of the models' eye takes
    about one CPU minute of each run, and the rest is the decks:
 
-   =======  =============  ======  ======  ========
+   =======  =============  ======  ======  ===============
    corner   deck           before  after   Newton
                            (s)     (s)     iterations,
                                            before, after
@@ -1030,7 +1030,7 @@ Short benches
    against the plan's 4, return_loss 0.4 over its two corners against 1, the
    sampler about 12 for 20 samples against 8, and front_step about 7.5
    against 5 if the other corners cost what typical does (signoff/pending).
-=======
+
 Lane length
    The lane ran 330 bits and compared 280, where the rows ask for 254. It
    now runs 314 bits (19.625 ns). The 3 ns start-up, which the rotation
@@ -1072,6 +1072,27 @@ Energy bench
    of this change). The coarse step gains little before it stalls, so the
    limit stays at 2 ps and the bench is as it was (signoff/pending,
    energy_run_time).
+
+Lane step limit
+   The lane's first deck runs at a 3 ps step limit instead of 2 ps. We ran
+   the decks that signoff had written for the lanes of this change's
+   circuits at 3 ps: at typical and fast, against their own 2 ps runs,
+   SP - SN differed by at most 3.6 and 4.2 mV (1.3 and 1.5 mV rms) on an
+   eye of 191 and 230 mV, and the crossings of CK2G and of every word
+   output by less than the 0.5 ps of the comparison grid; cold and slow
+   (with the stepped edge code) ran through with no stall. The time points
+   fell from 10,336 to 6,901 at typical and from 10,325 to 6,894 at fast,
+   and ngspice's analysis time from 1,715 to 1,061 s and from 2,176 to
+   1,459 s on a loaded machine. A 4 ps limit stopped with too small a time
+   step in rx_bias Q6 at 2.42 ns, as the energy deck did at 2.71 ns, and an
+   iteration limit of 40 did not help. The deck with the samplers' starting
+   states and the Sparse deck, which run only when the first fails, keep
+   2 ps. An earlier lane read 5.8 mV at most and 1.5 mV rms at 3 ps, and
+   we kept 2 ps then (Lane run time). We take the 3 ps limit now because CI
+   cannot carry four lanes at 2 ps within its CPU budget: the error is
+   about 3 % of the eye, against the slow eye's 63 mV of margin over its
+   60 mV row and the model's 8.6 % against its 20 % row, and it does not
+   move a word output's edge.
 
 Lane bench
 ----------

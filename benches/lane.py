@@ -40,8 +40,9 @@ EYE_SETTLE = 2e-9
 # lanes, SP - SN moved by at most 3.6 mV (1.3 mV rms) at typical and 4.2 mV
 # (1.5 mV rms) at fast and the word outputs' edges by under 0.5 ps, with a
 # third fewer time points, and slow and cold ran through too (design notes,
-# Lane step limit). 4 ps stopped with too small a time step in rx_bias Q6.
-# The decks that a failed run falls back on keep 2 ps.
+# Lane step limit). The energy deck at 3 ps read 8.896 pJ/bit against 8.890
+# at 2 ps. 4 ps stopped with too small a time step in rx_bias Q6. The decks
+# that a failed run falls back on keep 2 ps.
 STEP = 3e-12
 FALLBACK_STEP = 2e-12
 
@@ -380,7 +381,7 @@ def write_deck(mode, settings, swapped, codes):
         nodesets = sampler_nodesets("\n".join(texts + lines), instance)
         (folder / f"{mode}_nodeset.sp").write_text("\n".join(lines + nodesets + KLU + control) + "\n")
     lines += KLU
-    control = control_lines(mode, instance, stop, stressed, STEP if mode == "lane" else FALLBACK_STEP)
+    control = control_lines(mode, instance, stop, stressed, STEP)
     (folder / f"{mode}.sp").write_text("\n".join(lines + control) + "\n")
     return folder, sent, stop, "\n".join(texts + lines), instance
 

@@ -934,6 +934,15 @@ The blocks bench
    fall back to gmin stepping), four in the interpolator deck of 10,191
    equations, and the sampler's 1 ps transient. We did not run slow or fast.
 
+   In CI's first run with these decks the fast lane's characterisation
+   stopped: under KLU the front deck's operating point at code 3 gave an
+   AC whose input stage had a pole at 2.48 GHz against 3.9 GHz at the other
+   codes, and a stage fit missed its data by 85 % (lane, fast, .ci/run of
+   commit 8c20b92). Sparse had solved the same deck at fast with every fit
+   within its limit (the change before). Where a fit misses its data, the
+   front deck now runs once more from its Sparse copy and is fitted again,
+   and the bench fails only if the Sparse run misses too.
+
 Short benches
    Every operating point of frontend_ac and return_loss failed its direct
    Newton iteration on a singular matrix in rx_ctle2's extracted nodes and

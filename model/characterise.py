@@ -411,11 +411,8 @@ def large_signal_ratio(small_path, large_path):
     return ratio
 
 
-def characterise_front(corner):
-    noise_deck, deck, trims = front_deck(corner)
-    cpu = simulate(corner, noise_deck.stem, klu=False) + simulate(corner, deck.stem)
-    corner.note(f"front end: 8 AC runs and a noise run took {cpu:.1f} CPU s")
-
+def fit_front(corner):
+    """Stage fits and peaking of the front end's AC runs at every code."""
     fits = {"input": [], "ctle1": [], "ctle2": []}
     peaking = []
     for code in range(params.CODES):
@@ -428,6 +425,35 @@ def characterise_front(corner):
                         for response in (front, input_stage * ctle1, ctle2)])
     fits["ctle1"] = fit.assign_poles(fits["ctle1"])
     fits["ctle2"] = fit.assign_poles(fits["ctle2"])
+    return fits, peaking
+
+
+def front_fits(corner, rerun):
+    """The fits, and once more after `rerun` where one misses its data. KLU
+    has landed on an operating point whose AC no stage fit follows (fast,
+    code 3: an input pole of 2.5 GHz against 3.9 at the other codes), so
+    such a deck runs again from its Sparse copy."""
+    fits, peaking = fit_front(corner)
+    worst = max(stage_fit.error_pct for stage in fits.values() for stage_fit in stage)
+    if worst > FIT_ERROR_LIMIT_PCT:
+        corner.note(f"front end: a stage fit misses its data by {worst:.1f} %; the deck runs again under Sparse")
+        rerun()
+        fits, peaking = fit_front(corner)
+    return fits, peaking
+
+
+def characterise_front(corner):
+    noise_deck, deck, trims = front_deck(corner)
+    cpu = simulate(corner, noise_deck.stem, klu=False) + simulate(corner, deck.stem)
+    corner.note(f"front end: 8 AC runs and a noise run took {cpu:.1f} CPU s")
+
+    def rerun_sparse():
+        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        lane.run_ngspice(corner.folder, f"{deck.stem}_sparse", dict(os.environ, PDK="ihp-sg13g2"))
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+        corner.note(f"front end: the Sparse deck took {cpu:.1f} CPU s")
+
+    fits, peaking = front_fits(corner, rerun_sparse)
     for code in ZOUT_CODES:
         frequencies, (impedance,) = complex_columns(corner.folder / f"front_zout_{code}.txt", 1)
         corner.figure(f"ctle1_zout_pole_ghz_{code}", impedance_pole(frequencies, impedance) / 1e9)

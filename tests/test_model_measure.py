@@ -332,3 +332,50 @@ def test_trim_outputs_refuse_a_wrong_sweep(tmp_path):
     path.write_text(" v-sweep v(sp) v(sn)\n 0 2.3296 2.3116\n 1.2 2.3116\n")
     with pytest.raises(characterise.BenchError):
         characterise.trim_outputs(path, 1.2)
+
+
+
+def write_front_runs(folder, input_pole_hz, ripple=0.0):
+    """AC files of the front deck: one pole for rx_input, a zero and two poles
+    for each CTLE stage; a ripple on the input stage that no fit follows."""
+    frequencies = np.logspace(8, np.log10(40e9), 120)
+    s = 1j * frequencies
+    input_stage = 0.9 / (1 + s / input_pole_hz) / (1 + s / 60e9)
+    input_stage *= 1 + ripple * np.sin(frequencies / 0.7e9)
+    ctle = 0.8 * (1 + s / 3e9) / (1 + s / 9e9) / (1 + s / 30e9)
+    for code in range(characterise.params.CODES):
+        columns = [frequencies]
+        for response in (input_stage, ctle, ctle, input_stage * ctle * ctle):
+            columns += [response.real, response.imag]
+        names = "frequency " + " ".join(f"r{index} i{index}" for index in range(4))
+        np.savetxt(folder / f"front_{code}.txt", np.column_stack(columns), header=names, comments="")
+
+
+def test_front_fits_rerun_where_a_fit_misses(tmp_path):
+    corner = characterise.Corner("fast", tmp_path, tmp_path, tmp_path, 1.26, 2.625)
+    write_front_runs(tmp_path, 3.9e9, ripple=0.9)
+    reruns = []
+
+    def rerun():
+        reruns.append(1)
+        write_front_runs(tmp_path, 3.9e9)
+
+    fits, _peaking = characterise.front_fits(corner, rerun)
+    assert reruns == [1]
+    assert fits["input"][3].out_pole_ghz == pytest.approx(3.9, rel=0.05)
+    assert max(stage_fit.error_pct for stage in fits.values() for stage_fit in stage) < 5
+
+
+def test_front_fits_keep_runs_that_fit(tmp_path):
+    corner = characterise.Corner("typical", tmp_path, tmp_path, tmp_path, 1.2, 2.5)
+    write_front_runs(tmp_path, 2.5e9)
+    reruns = []
+    fits, _peaking = characterise.front_fits(corner, lambda: reruns.append(1))
+    assert reruns == []
+    assert fits["input"][0].out_pole_ghz == pytest.approx(2.5, rel=0.05)
+
+
+def test_front_fits_refuse_a_missing_run(tmp_path):
+    corner = characterise.Corner("typical", tmp_path, tmp_path, tmp_path, 1.2, 2.5)
+    with pytest.raises(characterise.BenchError):
+        characterise.front_fits(corner, lambda: None)

@@ -1094,7 +1094,11 @@ Lane step limit
    and ngspice's analysis time from 1,715 to 1,061 s and from 2,176 to
    1,459 s on a loaded machine. A 4 ps limit stopped with too small a time
    step in rx_bias Q6 at 2.42 ns, as the energy deck did at 2.71 ns, and an
-   iteration limit of 40 did not help. The deck with the samplers' starting
+   iteration limit of 40 did not help. The energy deck of this change ran
+   at 3 ps in 2,404 time points against 3,575 and read 8.896 pJ/bit (VCC
+   132.54 mW, VDD 9.79 mW) against 8.890 at 2 ps in CI's run of commit
+   8c20b92 (132.54 and 9.69 mW), so its first deck runs at 3 ps too. The
+   deck with the samplers' starting
    states and the Sparse deck, which run only when the first fails, keep
    2 ps. An earlier lane read 5.8 mV at most and 1.5 mV rms at 3 ps, and
    we kept 2 ps then (Lane run time). We take the 3 ps limit now because CI

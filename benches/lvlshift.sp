@@ -81,24 +81,7 @@ Xw_cal CAL 0 cparasitic c=12f
 Xw_trim_sign FTRIM_4 0 cparasitic c=12f
 Xw_dac_sign DAC_SIGN 0 cparasitic c=12f
 
-* Time-step pacer
-* A 20 GHz sine on a dummy 1 pF holds the step near 5 ps for 1.7 ns after
-* each flip and leaves the holds to the 20 ps limit; it touches no other
-* node. The second source of each pair starts 34 periods later and cancels
-* the first. With a plain 5 ps limit all 3,420 time points sat on it; the
-* pacer reads every delay within 0.25 ps of that run at half its CPU time,
-* and a plain 10 ps limit read the rises up to 1.5 ps early at the same
-* cost (signoff sim at typical). The operating point stays under Sparse
-* without rshunt, which moved the DAC bit's rise by 31 ps through the nodes
-* behind its off switches.
-Vpace_on1 pace_a 0 dc 0 sin(0 1 20g 1n 0 0)
-Vpace_off1 pace_a pace_b dc 0 sin(0 1 20g 2.7n 0 0)
-Vpace_on2 pace_c pace_b dc 0 sin(0 1 20g 9n 0 0)
-Vpace_off2 pace_c pace_source dc 0 sin(0 1 20g 10.7n 0 0)
-Rpace pace_source pace 1
-Cpace pace 0 1p
-
-.tran 5p 17n 0 20p
+.tran 5p 17n
 
 .control
 set num_threads=1

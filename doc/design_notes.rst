@@ -978,6 +978,10 @@ Short benches
    later. It takes about 6,000 iterations, as the 10 ps limit did, and
    reads every delay within 0.25 ps of the 5 ps run. A 10 GHz pacer took
    4,600 iterations but moved delays by up to 1.1 ps.
+   In CI's run of commit 8c20b92 the paced deck stopped at slow with too
+   small a time step in rx_bias Q1, 0.35 ns into its run, before the first
+   flip, where the 20 ps limit held alone; the deck is back on its 5 ps
+   limit, and its CPU time with it.
 
    The sampler deck runs 37 operating points and 36 transients of 176
    points a sample, about half of its time in each. A 10 or 20 ps step

@@ -246,10 +246,11 @@ STEP_AT = 0.5e-9
 STEP_EDGE = 15e-12
 STEP_READ = 1.5e-9
 STEP_STOP = 2.05e-9
-# Both reads fall where the output has settled, so the step limit is left to
-# the truncation error: 20 ps moved the large-signal ratio by 0.01 % against
-# 2 ps, at a sixth of the time points.
-STEP_MAX_STEP = 20e-12
+# Both reads fall where the output has settled, and 20 ps moved the
+# large-signal ratio by only 0.01 % against 2 ps at a sixth of the time
+# points, but at slow it stopped with too small a time step in rx_bias Q6
+# 0.48 ns into the run (CI, commit 8c20b92), so the limit stays at 2 ps.
+STEP_MAX_STEP = 2e-12
 
 
 def front_deck(corner):

@@ -943,6 +943,11 @@ The blocks bench
    front deck now runs once more from its Sparse copy and is fitted again,
    and the bench fails only if the Sparse run misses too.
 
+   The same run stopped the slow lane's characterisation: the front deck's
+   step transients on their 20 ps limit stopped with too small a time step
+   in rx_bias Q6 0.48 ns in, and the note of the Sparse rerun quoted
+   ngspice's error, which voids the run. The step reads are back on 2 ps.
+
 Short benches
    Every operating point of frontend_ac and return_loss failed its direct
    Newton iteration on a singular matrix in rx_ctle2's extracted nodes and

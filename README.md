@@ -112,6 +112,7 @@ Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and
     make layout-png     # doc/rx_ctle1_layout.png and doc/rx_ctle2_layout.png
     make test           # pytest, then signoff run on every configuration in signoff/
     make crossed        # short benches at the crossed corners, outside CI
+    make front-offset   # the front end's offset over 20 mismatch samples, outside CI
     make margin         # the model's margin scan at slow (doc/margin_slow.png)
     make training-plot  # one training on the model (doc/training_typical.png)
     make channel-check  # the channel's pulse against an FFT of its S21

@@ -329,8 +329,8 @@ cold the deck with the samplers' starting states ran.
    schematic with rx_ctle1 and rx_ctle2 extracted, as the lane bench writes
    it: the trained codes CTLE1 4, CTLE2 4, PID 5, transistors from the pads to
    the 2 Gb/s converters, through the 14 dB channel model with package
-   supplies, ripple and a switching neighbour (lane, typical, 330 bits
-   simulated, CI run of this change).
+   supplies, ripple and a switching neighbour (lane, typical, 314 bits
+   simulated at a 3 ps step limit, 280 in the eye, CI run of commit 806034e).
 
 .. figure:: training_typical.png
    :width: 600

@@ -729,6 +729,21 @@ CPU split against the plan
    lanes, the retiming bench and front_offset are three quarters of it; it
    stands as ci_run_time on signoff/pending.
 
+   After the changes of this issue's second half (the retiming readings in
+   the lane, front_offset outside CI, the characterisation and short decks
+   under KLU with fewer operating points, the logic built once, the lane and
+   energy decks at 3 ps), the ``.ci/run`` of commit 806034e on 8 cores read,
+   in CPU minutes: lanes 102.7 (20.7, 24.0, 33.5 and 24.4 at typical, slow,
+   fast and cold), pi_step 21.1, energy 12.4, lvlshift 12.4, deser 11.1,
+   sampler 10.7, front_step 6.5, blocks 5.2, frontend_ac 4.4, the
+   frontend_ac fault 4.3, the drawn stages 3.5, logic 2.2 with its fault,
+   return_loss 0.4 and tools 1.3, 199.0 in all without the sampler fault's
+   blocks rerun, which we stopped with the run (about 5 more). Against the
+   plan the lanes take three times their 32, pi_step twice its 10 and energy
+   half again its 8; the sum stays over 180 (signoff/pending, ci_run_time).
+   The fast lane's 33.5 include a second front deck under Sparse after
+   KLU's operating point gave a response that no fit follows.
+
 CPU time of a deck
    The CPU table took a deck's minutes from its files, from the command file
    that signoff writes as a run starts to the log that it writes at the end,

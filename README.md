@@ -37,32 +37,30 @@ gives every block's ports, levels and clock phases.
 
 Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
 (capacitance only, each switch's fingers merged) unless it says model; the
-other blocks are schematics. The deck figures are from one `.ci/run` of this
-change on a clean clone with an empty HOME (commit cb0ca16), whose lanes and
-typical blocks run failed on a sampler deck that we then took out again; the
-lane figures are from `signoff sim signoff/sokami.toml lane` after those
-fixes, at typical and fast (330 bits simulated, 280 compared); the slow lane
-is the lane of this change, which steps its edge code to both ends of the eye
-scan and reads the retiming of every stage as it runs (314 bits simulated,
-264 compared), and the cold lane of this change did not finish before this was
-written. The lane runs PRBS7 through our own 14 dB channel model, with package
-supplies, ripple and a switching neighbour, at the codes that the logic found
-on the models at that corner; a short run proves no error rate.
+other blocks are schematics. The figures are from the `.ci/run` of commit
+806034e on a clean clone with an empty HOME (8 cores), whose signoff run
+failed only on a pending row that its fast lane had made stale (25.01 ps
+against 25); the next commit removed that row. The lane simulates 314 bits
+and compares 264 at every corner, at a 3 ps step limit. It runs PRBS7
+through our own 14 dB channel model, with package supplies, ripple and a
+switching neighbour, at the codes that the logic found on the models at that
+corner, and steps the edge code to both ends of the eye scan while it runs;
+a short run proves no error rate.
 
 | figure | typical | slow | fast | cold | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0, 280 | 0, 264 | 0, 280 | not run | 0 errors, 254 bits | lane, trained codes |
-| eye height at the sampler input (mV) | 191 | 123 | 230 | not run | 60 at slow | lane |
-| eye width at the sampler input (UI) | 0.87 | 0.84 | 0.91 | not run | 0.45 at slow | lane |
-| model eye against the transistors' (%) | 4.88 | 8.64 | 2.49 | not run | 20 | lane, model and schematic at the same codes |
-| largest V_CE of any npn13G2 over the transient (V) | 1.299 | 1.210 | 1.458 | not run | 1.5 (own row) | lane, with ripple |
-| largest forward V_BC over the transient (V) | 0.558 | 0.542 | 0.589 | not run | 0.3 at slow and cold (own row) | lane; on signoff/pending |
-| first 1:2 of D, E and second 1:2: setup / hold (ps) | 62.3 / 59.0, 55.6 / 66.2, 96.8 / 63.5 | 64.7 / 55.2, 65.9 / 54.6, 86.5 / 62.2 | 61.1 / 61.4, 47.7 / 74.1, 102.3 / 64.3 | not run | 25, 25, 50 (own rows) | lane, trained edge code |
-| trained codes CTLE1, CTLE2, PID | 4, 4, 5 | 4, 4, 10 | 4, 4, 61 | | | lane, logic on the model |
-| first 1:2 of E at the high scan end, +12 codes: setup / hold (ps) | 33.8 / 88.8 | 43.4 / 77.8 | 24.9 / 98.5 | | 25 (own rows) | slow: lane with the stepped edge code; typical and fast: the retiming bench before it joined the lane; on signoff/pending at fast |
-| first 1:2 of E at the low scan end, −12 codes: setup / hold (ps) | 80.5 / 41.8 | 89.9 / 30.5 | 72.5 / 50.4 | | 25 (own rows) | the same |
-| edge bits off their data bits at the scan ends, bits compared | 0, 56 | 0, 120 | 0, 56 | | 0, 96 bits (own rows) | the same |
-| energy (pJ/bit), VCC 132.5 mW and VDD 9.7 mW | 8.89 | | | | 10 at typical | energy, fixed codes, 114 bits simulated |
+| PRBS7 errors, bits compared | 0, 264 | 0, 264 | 0, 264 | 0, 264 | 0 errors, 254 bits | lane, trained codes |
+| eye height at the sampler input (mV) | 189.5 | 121.1 | 220.5 | 144.7 | 60 at slow | lane |
+| eye width at the sampler input (UI) | 0.87 | 0.83 | 0.90 | 0.84 | 0.45 at slow | lane |
+| model eye against the transistors' (%) | 5.54 | 11.32 | 6.48 | 4.39 | 20 | lane, model and schematic at the same codes |
+| largest V_CE of any npn13G2 over the transient (V) | 1.297 | 1.210 | 1.460 | 1.303 | 1.5 (own row) | lane, with ripple |
+| largest forward V_BC over the transient (V) | 0.559 | 0.542 | 0.589 | 0.657 | 0.3 at slow and cold (own row) | lane; on signoff/pending |
+| first 1:2 of D, E and second 1:2: setup / hold (ps) | 62.2 / 59.1, 55.7 / 66.6, 95.2 / 63.3 | 64.8 / 55.3, 65.8 / 54.7, 86.5 / 62.1 | 61.0 / 61.5, 48.4 / 74.2, 101.1 / 64.2 | 62.2 / 58.2, 60.4 / 61.0, 89.3 / 61.8 | 25, 25, 50 (own rows) | lane, trained edge code |
+| trained codes CTLE1, CTLE2, PID, PIE | 4, 4, 5, 21 | 4, 4, 10, 26 | 4, 4, 61, 13 | 4, 4, 8, 24 | | lane, logic on the model |
+| first 1:2 of E at the high scan end, +12 codes: setup / hold (ps) | 33.8 / 88.9 | 43.4 / 77.8 | 25.01 / 98.6 | 37.2 / 84.1 | 25 (own rows) | lane with the stepped edge code; met by 0.01 ps at fast (signoff/pending, retiming_margin_fast) |
+| first 1:2 of E at the low scan end, −12 codes: setup / hold (ps) | 80.1 / 41.5 | 89.9 / 30.5 | 72.2 / 50.5 | 85.1 / 35.8 | 25 (own rows) | the same |
+| edge bits off their data bits at the scan ends, bits compared | 0, 120 | 0, 120 | 0, 120 | 0, 120 | 0, 96 bits (own rows) | the same |
+| energy (pJ/bit), VCC 132.5 mW and VDD 9.8 mW | 8.90 | | | | 10 at typical | energy, fixed codes, 114 bits simulated, 3 ps step limit |
 | peaking at 8 GHz, top code (dB) | 13.39 | 11.40 | 14.24 | 12.54 | 10 at slow | frontend_ac |
 | peaking at 8 GHz, code 0 (dB) | −1.54 | −4.28 | 0.54 | −3.02 | 3 at slow | frontend_ac |
 | first CTLE zero over input pole, code farthest from 1 | 0.929 | 1.150 | 0.869 | 1.095 | 0.8 to 1.25 | frontend_ac, all eight codes |
@@ -73,9 +71,9 @@ on the models at that corner; a short run proves no error rate.
 | largest V_CE over the front_step transient (V) | 1.313 | 1.250 | 1.474 | 1.285 | 1.5 (own row) | front_step, with ripple |
 | largest forward V_BC over the front_step transient (V) | 0.340 | 0.396 | 0.307 | 0.529 | 0.3 at slow and cold (own row) | front_step; on signoff/pending |
 | sampler offset after trim, worst of 20 samples (mV) | 2.03 | | | | 8 | sampler, 20 mismatch samples |
-| front-end offset left after FTRIM (mV) | 3.29, 3.12, 1.80 and 3.84 in samples 1 to 4 | | | | 8 (own row) | front_offset, one transient a sample, signoff sim of this change; samples 5, 7 and 8 by hand read up to 2.89 and sample 6 stopped; on signoff/pending |
+| front-end offset left after FTRIM (mV) | 3.29, 3.12, 1.80 and 3.84 in samples 1 to 4 | | | | 8 (own row) | front_offset, one transient a sample, signoff sim of this change, now outside CI (make front-offset); samples 5, 7 and 8 by hand read up to 2.89 and sample 6 stopped; on signoff/pending |
 | deserialiser errors, bits compared | 0, 264 | 0, 264 | 0, 264 | 0, 264 | 0 errors, 256 bits | deser |
-| PI largest step (ps), INL (steps), monotonic, runts, slips | 2.34, 0.36, yes, 0, 0 | 2.19, 0.32, yes, 0, 0 | 2.32, 0.32, yes, 0, 0 | 2.33, 0.40, yes, 0, 0 | INL 1 (own rows) | pi_step before the late C4 cells; the CI run's pi_step refused its V_CE list, which lacked them |
+| PI largest step (ps), INL (steps), monotonic, runts, slips | 2.34, 0.36, yes, 0, 0 | 2.19, 0.32, yes, 0, 0 | 2.32, 0.32, yes, 0, 0 | 2.33, 0.40, yes, 0, 0 | INL 1 (own rows) | pi_step, CI run of an earlier change; in the run above every row met, INL 0.32 to 0.40 |
 | rx_lvlshift PI line rise / fall (ns) | 0.46 / 0.53 | 0.81 / 0.90 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |
 | code bits at their levels within an 8 ns hold | yes | yes | yes | yes | yes (own row) | lvlshift, every kind of code bit both ways |
 | logic bench cases failed | 0 | | | | 0 | logic, model with the sample parameters |
@@ -84,18 +82,18 @@ on the models at that corner; a short run proves no error rate.
 
 The damped on-die decoupling holds the board-to-die gain at 1.12 to 1.15,
 so the die sees about 57 mVpp of the board's 50 mVpp ripple, and rx_bias's VBT
-helper now meets 1.5 V of V_CE at fast with 3 kΩ. The demultiplexers capture
-their inputs 30 ps or more from the transitions at typical, slow and cold,
-over the whole ±12-code eye scan for the edge streams, which the lane now
-steps and reads as it runs in place of a retiming bench of its own; at fast
-the high scan end left 24.9 ps of setup in the retiming bench (signoff/pending). The top code's lone bit through the 14 dB
-channel, the forward V_BC of the tails under the clock pairs and the
-front-end offset run stay open. The benches add to about 400 CPU minutes
-with four lanes, over the plan of 120 and the limit of 180
+helper meets 1.5 V of V_CE at fast with 3 kΩ. The demultiplexers capture
+their inputs 30 ps or more from the transitions at typical, slow and cold
+over the whole ±12-code eye scan, which the lane steps and reads as it runs;
+at fast the high scan end keeps 25.01 ps against 25. The top code's lone bit
+through the 14 dB channel and the forward V_BC of the tails under the clock
+pairs stay open, and the front-end offset run, at about 48 CPU minutes for
+its 20 samples, runs outside CI (`make front-offset`). The benches of CI
+add to about 200 CPU minutes, over the plan of 120 and the limit of 180
 (signoff/pending, ci_run_time; doc/design_notes.rst, CI time).
 
 The plots in doc/ are the channel loss, the eye of the typical lane
-(doc/eye_typical.png, from the typical lane run of this change), the training
+(doc/eye_typical.png, from the typical lane of the CI run of commit 806034e), the training
 trace on the model (doc/training_typical.png) and the margin scan of the model
 at slow (doc/margin_slow.png, an estimate). Open rows and budgets are on
 signoff/pending with their best figures.

@@ -729,7 +729,7 @@ CPU split against the plan
    lanes, the retiming bench and front_offset are three quarters of it; it
    stands as ci_run_time on signoff/pending.
 
-   After the changes of this issue's second half (the retiming readings in
+   After the changes that followed (the retiming readings in
    the lane, front_offset outside CI, the characterisation and short decks
    under KLU with fewer operating points, the logic built once, the lane and
    energy decks at 3 ps), the ``.ci/run`` of commit 806034e on 8 cores read,

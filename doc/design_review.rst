@@ -494,7 +494,10 @@ signoff/pending.
      - Every bench's CPU time is read from ngspice's or the command's own
        process (ngspice's rusage gives wall time on this build), the faults'
        reruns and the drawn stages' configurations are counted, and CI
-       prints the sum; pi_step, deser and front_step are cheaper. The lanes
-       and front_offset keep the sum over the plan.
+       prints the sum. The lane carries the retiming readings, front_offset
+       runs outside CI (make front-offset), the characterisation and the
+       short decks run under KLU with fewer operating points, and the lane
+       and energy decks run at 3 ps: the CI run of commit 806034e read
+       about 204 CPU minutes, still over 180, most of it the four lanes.
      - CI's CPU table; ci_run_time, lane_run_time, pi_step_run_time,
        deser_run_time and front_step_run_time on signoff/pending

@@ -125,15 +125,16 @@ Supplies
 Results
 -------
 
-The table below is from the CI run of the change before the retiming, supply
-and V_BC repairs; the README's results table holds the figures of those
-repairs, with the runs that made them, and this table follows at the next
-whole CI run. Every figure is from the schematic with rx_ctle1 and rx_ctle2
+The lane and energy rows below are from the CI run of commit 806034e, after
+the retiming, supply and V_BC repairs: the lane simulates 314 bits of PRBS7
+at a 3 ps step limit, at the codes that the logic found on the models at
+each corner, steps the edge code to both ends of the eye scan while it runs,
+and compares 264 bits, which proves no error rate. The deck rows are from
+the CI run of the change before those repairs and follow at the next
+update of this page; the README's results table holds the deck figures of
+the repairs. Every figure is from the schematic with rx_ctle1 and rx_ctle2
 extracted (capacitance only) unless it says model; the other blocks are
-schematics. The deck figures are from the whole CI run of that change on a clean clone; the lane simulates 330
-bits of PRBS7 at the codes that the logic found on the models at each corner
-and compares 280, which proves no error rate. Every lane ran under KLU; at
-cold the deck with the samplers' starting states ran.
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -146,54 +147,54 @@ cold the deck with the samplers' starting states ran.
      - limit
      - run
    * - PRBS7 errors, bits compared
-     - 0, 280
-     - 0, 280
-     - 0, 280
-     - 0, 280
+     - 0, 264
+     - 0, 264
+     - 0, 264
+     - 0, 264
      - 0 errors, 254 bits
-     - lane (330 bits simulated), trained codes
+     - lane (314 bits simulated), trained codes
    * - eye height at the sampler input (mV)
-     - 197
-     - 134
-     - 225
-     - 156
+     - 189
+     - 121
+     - 221
+     - 145
      - 60 at slow
      - lane
    * - eye width at the sampler input (UI)
-     - 0.89
      - 0.87
-     - 0.91
-     - 0.87
+     - 0.83
+     - 0.90
+     - 0.84
      - 0.45 at slow
      - lane
    * - model eye against the transistors' (%)
-     - 3.68
-     - 11.59
-     - 3.10
-     - 3.18
+     - 5.54
+     - 11.32
+     - 6.48
+     - 4.39
      - 20
      - lane, model and schematic at the same codes
    * - largest V_CE of any npn13G2 over the transient (V)
-     - 1.305
-     - 1.214
-     - 1.511
-     - 1.308
+     - 1.297
+     - 1.210
+     - 1.460
+     - 1.303
      - 1.5 (own row)
      - lane, with ripple
-   * - trained codes CTLE1, CTLE2, PID
-     - 4, 4, 3
-     - 4, 4, 8
-     - 4, 4, 59
-     - 4, 4, 6
+   * - trained codes CTLE1, CTLE2, PID, PIE
+     - 4, 4, 5, 21
+     - 4, 4, 10, 26
+     - 4, 4, 61, 13
+     - 4, 4, 8, 24
      -
      - lane, logic on the model
-   * - energy (pJ/bit), VCC 129.1 mW and VDD 9.6 mW
-     - 8.67
+   * - energy (pJ/bit), VCC 132.5 mW and VDD 9.8 mW
+     - 8.90
      -
      -
      -
      - 10 at typical
-     - energy, fixed codes, 114 bits simulated
+     - energy, fixed codes, 114 bits simulated, 3 ps step limit
    * - peaking at 8 GHz, top code (dB)
      - 13.47
      - 11.86

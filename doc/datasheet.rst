@@ -125,16 +125,14 @@ Supplies
 Results
 -------
 
-The lane and energy rows below are from the CI run of commit 806034e, after
-the retiming, supply and V_BC repairs: the lane simulates 314 bits of PRBS7
-at a 3 ps step limit, at the codes that the logic found on the models at
-each corner, steps the edge code to both ends of the eye scan while it runs,
-and compares 264 bits, which proves no error rate. The deck rows are from
-the CI run of the change before those repairs and follow at the next
-update of this page; the README's results table holds the deck figures of
-the repairs. Every figure is from the schematic with rx_ctle1 and rx_ctle2
-extracted (capacitance only) unless it says model; the other blocks are
-schematics.
+The rows below are from the CI run of commit 806034e, the run that the
+README's results table quotes, unless their run column names another. The
+lane simulates 314 bits of PRBS7 at a 3 ps step limit, at the codes that the
+logic found on the models at each corner, steps the edge code to both ends of
+the eye scan while it runs, and compares 264 bits, which proves no error
+rate. Every figure is from the schematic with rx_ctle1 and rx_ctle2 extracted
+(capacitance only, each switch's fingers merged) unless it says model; the
+other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +179,13 @@ schematics.
      - 1.303
      - 1.5 (own row)
      - lane, with ripple
+   * - largest forward V_BC over the transient (V)
+     - 0.559
+     - 0.542
+     - 0.589
+     - 0.657
+     - 0.3 at slow and cold (own row)
+     - lane; over its row at slow and cold (signoff/pending, lane_vbc)
    * - trained codes CTLE1, CTLE2, PID, PIE
      - 4, 4, 5, 21
      - 4, 4, 10, 26
@@ -196,90 +201,105 @@ schematics.
      - 10 at typical
      - energy, fixed codes, 114 bits simulated, 3 ps step limit
    * - peaking at 8 GHz, top code (dB)
-     - 13.47
-     - 11.86
-     - 13.97
-     - 12.92
+     - 13.39
+     - 11.40
+     - 14.24
+     - 12.54
      - 10 at slow
-     - frontend_ac
+     - frontend_ac, CI run of commit 806034e
    * - peaking at 8 GHz, code 0 (dB)
-     - −1.21
-     - −3.93
-     - 0.87
-     - −2.70
+     - −1.54
+     - −4.28
+     - 0.54
+     - −3.02
      - 3 at slow
-     - frontend_ac
+     - frontend_ac, CI run of commit 806034e
    * - first CTLE zero over input pole, code farthest from 1
-     - 0.935
-     - 1.059
-     - 0.845
-     - 0.981
+     - 0.929
+     - 1.150
+     - 0.869
+     - 1.095
      - 0.8 to 1.25
-     - frontend_ac, all eight codes
+     - frontend_ac, all eight codes, CI run of commit 806034e
    * - rx_ctle2 output pole (GHz)
-     - 28.1
-     - 22.8
-     - 34.8
-     - 24.0
+     - 23.3
+     - 19.3
+     - 28.2
+     - 20.4
      - 16 (own row)
-     - frontend_ac
+     - frontend_ac, CI run of commit 806034e
    * - return loss, worst to 8 GHz (dB)
      -
      - 10.13
      - 10.16
      -
      - 8 at slow and fast
-     - return_loss, CAL switches in
-   * - lone bit after a run, top / lowest code (mV)
-     - 359 / 267
-     - 388 / 213
-     - 313 / 287
-     - 302 / 205
+     - return_loss, CAL switches in, CI run of commit 806034e
+   * - lone bit after a run, top code through 14 dB / lowest through 3 dB
+       (mV)
+     - 145.6 / 207.7
+     - 139.1 / 153.2
+     - 139.7 / 244.4
+     - 143.3 / 150.5
      - 150 (own rows)
-     - front_step, top code through 14 dB, lowest through 3 dB, at the
-       decision instant
+     - front_step at the decision instant, CI run of commit 806034e. The
+       top code fails its 150 mV row at every corner (signoff/pending,
+       front_isolated_bit); the lowest code meets its row.
    * - largest V_CE over the front_step transient (V)
-     - 1.356
-     - 1.273
-     - 1.516
-     - 1.288
+     - 1.313
+     - 1.250
+     - 1.474
+     - 1.285
      - 1.5 (own row)
-     - front_step, with ripple
+     - front_step, with ripple, CI run of commit 806034e
+   * - largest forward V_BC over the front_step transient (V)
+     - 0.340
+     - 0.396
+     - 0.307
+     - 0.529
+     - 0.3 at slow and cold (own row)
+     - front_step, CI run of commit 806034e; over its row at slow and cold
+       (signoff/pending, front_vbc)
    * - sampler offset after trim, worst of 20 samples (mV)
-     - 1.93
+     - 2.03
      -
      -
      -
      - 8
-     - sampler, 20 mismatch samples
-   * - front-end offset left after FTRIM, 20 samples (mV)
-     - 1.83 to 3.58 in 7 samples; 13 found no operating point
+     - sampler, 20 mismatch samples, CI run of commit 806034e
+   * - front-end offset left after FTRIM (mV)
+     - 3.29, 3.12, 1.80 and 3.84 in samples 1 to 4
      -
      -
      -
      - 8 (own row)
-     - front_offset, node damping; on signoff/pending
+     - front_offset, one transient a sample, outside CI (make
+       front-offset): samples 1 to 4 from ``signoff sim`` with four
+       samples before the bench left CI; samples 5, 7 and 8 read up to
+       2.89 from ngspice on the deck that signoff wrote, sample 6 stopped
+       and samples 9 to 20 were not run (signoff/pending, front_offset)
    * - deserialiser errors, bits compared
-     - 0, 284
-     - 0, 284
-     - 0, 284
-     - 0, 284
+     - 0, 264
+     - 0, 264
+     - 0, 264
+     - 0, 264
      - 0 errors, 256 bits
-     - deser
+     - deser, CI run of commit 806034e
    * - PI largest step (ps), INL (steps), monotonic
-     - 2.44, 0.42, yes
-     - 2.27, 0.36, yes
-     - 2.30, 0.35, yes
-     - 2.44, 0.45, yes
+     - 2.34, 0.36, yes
+     - 2.19, 0.32, yes
+     - 2.32, 0.32, yes
+     - 2.33, 0.40, yes
      - INL 1 (own rows)
-     - pi_step, all 64 codes
+     - pi_step, all 64 codes, CI run of commit cb0ca16; in the CI run of
+       commit 806034e every row met, INL 0.32 to 0.40
    * - PI steps 15/16, 31/32, 63/0: runts, divider slips
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
      - 0 (own rows)
-     - pi_step
+     - pi_step, CI run of commit cb0ca16
    * - largest V_CE over the pi_step sweep (V)
      - 1.304
      - 1.144
@@ -288,8 +308,8 @@ schematics.
      - 1.5 (own row)
      - pi_step
    * - rx_lvlshift PI line rise / fall (ns)
-     - 0.47 / 0.53
-     - 0.82 / 0.91
+     - 0.46 / 0.53
+     - 0.81 / 0.90
      - 0.31 / 0.35
      - 0.61 / 0.70
      - 1.6 (own rows)
@@ -321,7 +341,9 @@ schematics.
      -
      -
      - 3.2 (own row)
-     - logic, model
+     - logic, model, one 256-update window after one training at 0 ppm
+       (seed 1), peak to peak about the drift line; no other window, seed
+       or frequency offset is in this figure
 
 .. figure:: eye_typical.png
    :width: 600
@@ -410,7 +432,8 @@ Open items
 ----------
 
 signoff/pending lists every row and part that is not met or not built yet,
-with its reason. The main ones are V_CE of rx_bias's VBT helper at fast, the
-front-end offset run, whose mismatch samples lost their operating point on
-the extracted stages, the joint of the two drawn stages, the logic's flow and
-timing, the IBIS-AMI model, and the run time of the lane and of CI.
+with its reason. The main ones are the top code's lone bit through the 14 dB
+channel, the forward V_BC of the lane and of front_step at slow and cold, the
+front-end offset run, which is outside CI and not run on all 20 samples, the
+joint of the two drawn stages, the logic's flow and timing, the IBIS-AMI
+model, and the run time of the lane and of CI.

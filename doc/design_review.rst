@@ -501,3 +501,9 @@ signoff/pending.
        about 204 CPU minutes, still over 180, most of it the four lanes.
      - CI's CPU table; ci_run_time, lane_run_time, pi_step_run_time,
        deser_run_time and front_step_run_time on signoff/pending
+   * - X8
+     - The datasheet's deck rows came from an earlier run than the README's,
+       and showed the top code's lone bit passing.
+     - low
+     - The datasheet carries the README's run and names it.
+     - front_isolated_bit on signoff/pending

@@ -73,12 +73,12 @@ a short run proves no error rate.
 | sampler offset after trim, worst of 20 samples (mV) | 2.03 | | | | 8 | sampler, 20 mismatch samples |
 | front-end offset left after FTRIM (mV) | 3.29, 3.12, 1.80 and 3.84 in samples 1 to 4 | | | | 8 (own row) | front_offset, one transient a sample, signoff sim of this change, now outside CI (make front-offset); samples 5, 7 and 8 by hand read up to 2.89 and sample 6 stopped; on signoff/pending |
 | deserialiser errors, bits compared | 0, 264 | 0, 264 | 0, 264 | 0, 264 | 0 errors, 256 bits | deser |
-| PI largest step (ps), INL (steps), monotonic, runts, slips | 2.34, 0.36, yes, 0, 0 | 2.19, 0.32, yes, 0, 0 | 2.32, 0.32, yes, 0, 0 | 2.33, 0.40, yes, 0, 0 | INL 1 (own rows) | pi_step, CI run of an earlier change; in the run above every row met, INL 0.32 to 0.40 |
+| PI largest step (ps), INL (steps), monotonic, runts, slips | 2.34, 0.36, yes, 0, 0 | 2.19, 0.32, yes, 0, 0 | 2.32, 0.32, yes, 0, 0 | 2.33, 0.40, yes, 0, 0 | INL 1 (own rows) | pi_step, CI run of commit cb0ca16; in the run above every row met, INL 0.32 to 0.40 |
 | rx_lvlshift PI line rise / fall (ns) | 0.46 / 0.53 | 0.81 / 0.90 | 0.31 / 0.35 | 0.61 / 0.70 | 1.6 (own rows) | lvlshift |
 | code bits at their levels within an 8 ns hold | yes | yes | yes | yes | yes (own row) | lvlshift, every kind of code bit both ways |
 | logic bench cases failed | 0 | | | | 0 | logic, model with the sample parameters |
 | unknown outputs after reset | 0 | | | | 0 | logic, Icarus |
-| CDR dither (ps) | 0.00 | | | | 3.2 (own row) | logic, model |
+| CDR dither (ps) | 0.00 | | | | 3.2 (own row) | logic, model, one 256-update window after one training at 0 ppm (seed 1), peak to peak about the drift line; no other window, seed or frequency offset is in this figure |
 
 The damped on-die decoupling holds the board-to-die gain at 1.12 to 1.15,
 so the die sees about 57 mVpp of the board's 50 mVpp ripple, and rx_bias's VBT

@@ -21,7 +21,8 @@ degeneration ratio γ and their collector-base bias, so the junction part of
 each capacitance stays put. About a third of the zero's capacitance is not
 MIM (the off switches' junctions, the tail collectors through R13 and R14 and
 about 22 fF of emitter wiring), which spreads the zero over the pole from
-0.869 at fast to 1.150 at slow (frontend_ac, extracted).
+0.869 at fast to 1.150 at slow (frontend_ac, extracted, CI run of commit
+806034e).
 
 Ports
 -----
@@ -306,7 +307,9 @@ other blocks are schematics.
      - 1.470
      - 1.282
      - 1.5 (own row)
-     - pi_step
+     - pi_step, ``signoff sim`` of each corner on the deck that CI runs
+       (design notes, pi_step run time); 1.440 at most in the CI run of
+       commit 48d7847
    * - rx_lvlshift PI line rise / fall (ns)
      - 0.46 / 0.53
      - 0.81 / 0.90
@@ -370,8 +373,9 @@ other blocks are schematics.
    fitted front end (schematic, rx_ctle1 and rx_ctle2 extracted), at CTLE1 4
    and CTLE2 7, with the noise and jitter that
    model/budget.py states, from the parameter file of the slow lane's
-   characterisation in the CI run of this change (model/budget.py --plot, as
-   make margin does). The rates are estimates under those assumptions.
+   characterisation in the CI run whose figures commit a4d300c entered
+   (model/budget.py --plot, as make margin does). The rates are estimates
+   under those assumptions.
 
 .. figure:: channel_loss.png
    :width: 600
@@ -385,8 +389,8 @@ rx_ctle1 and rx_ctle2 are drawn from the kit's PCells by layout/rx_ctle1.py
 and layout/rx_ctle2.py. Each passes the kit's DRC deck with no error and
 matches its schematic in LVS, and every bench of the slice simulates its
 extraction (capacitance only). The other blocks are schematics. Figures are
-from the CI run of this change (``signoff run`` on signoff/rx_ctle1.toml and
-signoff/rx_ctle2.toml, extracted).
+from ``signoff run`` on signoff/rx_ctle1.toml and signoff/rx_ctle2.toml at
+commit 48d7847, both SIGNOFF PASS (extracted, each switch's fingers merged).
 
 .. list-table::
    :header-rows: 1

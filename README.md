@@ -30,7 +30,8 @@ ratio γ and the collector-base bias of both, so the device part of each
 capacitance stays put. About a third of the zero's capacitance is not MIM (the
 off switches' junctions, the tail collectors through R13 and R14, and about
 22 fF of emitter wiring), and that part spreads the zero over the pole from
-0.869 at fast to 1.150 at slow. rx_ctle2 carries the peaking. doc/blocks.rst
+0.869 at fast to 1.150 at slow (frontend_ac, CI run of commit 806034e).
+rx_ctle2 carries the peaking. doc/blocks.rst
 gives every block's ports, levels and clock phases.
 
 ## Results
@@ -89,7 +90,9 @@ at fast the high scan end keeps 25.01 ps against 25. The top code's lone bit
 through the 14 dB channel and the forward V_BC of the tails under the clock
 pairs stay open, and the front-end offset run, at about 48 CPU minutes for
 its 20 samples, runs outside CI (`make front-offset`). The benches of CI
-add to about 200 CPU minutes, over the plan of 120 and the limit of 180
+added to about 200 CPU minutes in the CI run of commit 806034e, over the
+plan of 120 and the limit of 180, and to 93.3 in the CI run of commit
+48d7847, which changed only documents, on the same kind of 8-core machine
 (signoff/pending, ci_run_time; doc/design_notes.rst, CI time).
 
 The plots in doc/ are the channel loss, the eye of the typical lane
